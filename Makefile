@@ -14,6 +14,7 @@ all: packages seq
 	@$(MAKE) --no-print-directory -j$(JOBS) results
 
 include mk/seq.mk
+include mk/crossings.mk
 
 packages: build/python-packages.stamp
 

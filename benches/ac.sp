@@ -10,7 +10,7 @@ Vref vref 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * controls as when READY, each from a kit buffer
-Xready en bias_on pre sel_a sel_b oe vdrv ready_controls
+Xready en bias_on pre sel_a sel_b oe vdrv vdrv ready_controls
 
 * elements, echo current, bias source and load
 Xelem_a elem_a cmut_element

@@ -18,7 +18,7 @@ Vref vref vdd 0
 Vdrv vdrv vdd 0
 
 * controls as when READY, each from a kit buffer
-Xready en bias_on pre sel_a sel_b oe vdrv ready_controls
+Xready en bias_on pre sel_a sel_b oe vdrv vdrv ready_controls
 
 * elements, echo current, bias source and load
 Xelem_a elem_a cmut_element

@@ -10,7 +10,7 @@ Vref vref 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * controls as when READY, each from a kit buffer
-Xready en bias_on pre sel_a sel_b oe vdrv ready_controls
+Xready en bias_on pre sel_a sel_b oe vdrv vdrv ready_controls
 
 * elements, echo tone, bias source and load
 Xelem_a elem_a cmut_element
@@ -22,7 +22,7 @@ Xload out tgc_load
 Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok vdd 0 dultra_afe
 
 .save v(out)
-+ @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[vds] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xafe.xcore.xm2c.msky130_fd_pr__pfet_01v8[vds] @m.xafe.xcore.xm2c.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
@@ -35,7 +35,7 @@ alter @iecho[sin] = [ 0 $&tone 35meg ]
 
 * 20 periods to settle, then 8 whole periods kept at 512 points a period
 tran 55.80357142857p 800n 571.4285714286n 55.80357142857p
-let load_room = abs(@m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[vdsat])
+let load_room = abs(@m.xafe.xcore.xm2c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xafe.xcore.xm2c.msky130_fd_pr__pfet_01v8[vdsat])
 let sink_room = abs(@m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat])
 let load_room_v = vecmin(load_room)
 let sink_room_v = vecmin(sink_room)

@@ -1,9 +1,10 @@
-* DULTRA analog front end: selector, core amplifier, bias and output gate
+* DULTRA analog front end: selector, hold capacitor, core amplifier, bias and output gate
 
 .subckt dultra_afe ELEM_A ELEM_B IBIAS OUT VO FB EN BIAS_ON PRE SEL_A SEL_B OE BIAS_OK VDD VSS
 Xsel ELEM_A ELEM_B IN SEL_A SEL_B VDD VSS dultra_sel
-Xcore IN FB VO VBP VBN VSH BIAS_ON VDD VSS dultra_core
-Xbias IBIAS EN BIAS_ON PRE VBP VBN VSH BIAS_OK VDD VSS dultra_bias
+Xhold IN SEL_A SEL_B PRE VDD VSS dultra_hold
+Xcore IN FB VO VBP VBN VCP VCN VSH BIAS_ON VDD VSS dultra_core
+Xbias IBIAS EN BIAS_ON PRE VBP VBN VCP VCN VSH BIAS_OK VDD VSS dultra_bias
 Xoe VO OUT OE VDD VSS dultra_oe
 
 * routing between the leaves
@@ -12,4 +13,6 @@ Cw_vo VO VSS 40f
 Cw_vbp VBP VSS 30f
 Cw_vbn VBN VSS 30f
 Cw_vsh VSH VSS 30f
+Cw_vcp VCP VSS 30f
+Cw_vcn VCN VSS 30f
 .ends dultra_afe

@@ -1,42 +1,61 @@
 * DULTRA core amplifier
 
-.subckt dultra_core IN FB VO VBP VBN VSH ON VDD VSS
+.subckt dultra_core IN FB VO VBP VBN VCP VCN VSH ON VDD VSS
+
+* junctions of a fingered device: 0.29 um of diffusion beyond each gate, drains between pairs
+.func drain_area(w, nf) {floor((nf + 1)/2)*w/nf*0.29}
+.func source_area(w, nf) {(floor(nf/2) + 1)*w/nf*0.29}
+.func drain_perim(w, nf) {floor((nf + 1)/2)*(2*w/nf + 0.58)}
+.func source_perim(w, nf) {(floor(nf/2) + 1)*(2*w/nf + 0.58)}
 
 * input stage
-* 200 um at L 0.25 puts 1.4 mA at gm/Id near 15, so gm1 is 21 mS with VGS1 near 0.65 V;
-* L 0.15 would halve ro and the loop gain with it
-XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-* VDSAT near 0.16 V leaves the load room at the top of the swing at ss and 1.62 V,
-* and L 0.5 keeps its ro (and the second harmonic it causes) in check
-XM2 D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=160 ad=116 as=117.4 pd=846.4 ps=857
+* 2.0 mA at gm/Id near 14 gives gm1 about 28 mS; its drain is held by the cascode, so L 0.25 is
+* kept for matching with the level-shift replica rather than for ro
+XM1 N1 IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=0.25 nf=60 ad={drain_area(300, 60)} as={source_area(300, 60)} pd={drain_perim(300, 60)} ps={source_perim(300, 60)}
+* cascode, gate at its own VGS plus 0.2 V, so M1 keeps about 0.1 V above its VDSAT
+XMC D1 VCN N1 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad={drain_area(200, 40)} as={source_area(200, 40)} pd={drain_perim(200, 40)} ps={source_perim(200, 40)}
+* bleed: 1.3 of M1's 2.0 mA enters below the cascode, so the load carries only 0.7 mA and
+* its VDSAT, gds and noise shrink; it shares the load's gate line and density
+XMB N1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1500 l=0.5 nf=300 ad={drain_area(1500, 300)} as={source_area(1500, 300)} pd={drain_perim(1500, 300)} ps={source_perim(1500, 300)}
+
+* cascoded load
+* 0.7 mA with VDSAT near 0.11 V; the cascode gate holds its VSD near 0.18 V
+XM2 P1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=160 ad={drain_area(800, 160)} as={source_area(800, 160)} pd={drain_perim(800, 160)} ps={source_perim(800, 160)}
+* short and half as wide as the load, since its drain is most of D1's capacitance
+XM2C D1 VCP P1 VDD sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=80 ad={drain_area(400, 80)} as={source_area(400, 80)} pd={drain_perim(400, 80)} ps={source_perim(400, 80)}
 
 * follower in its own deep n-well, body on its source
-* 300 um keeps VGS low (0.57 V at tt), so D1 sits low enough for the load
-XM3 VDD D1 VO VO sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
-* isolated p-well of XM3 (about 25 um x 16 um) against its deep n-well on VDD
-XDPW VO VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=84
-* 1.6 mA with VDSAT below 0.1 V, so OUT can swing 0.2 V below VO and keep 50 mV of room
-XM4 VO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=640 l=0.35 nf=128 ad=92.8 as=94.25 pd=677.1 ps=687.7
+* 600 um keeps VGS near 0.6 V at ss_cold, so D1 leaves the cascoded load its room at 1.62 V
+XM3 VDD D1 VO VO sky130_fd_pr__nfet_01v8_lvt w=600 l=0.15 nf=120 ad={drain_area(600, 120)} as={source_area(600, 120)} pd={drain_perim(600, 120)} ps={source_perim(600, 120)}
+* isolated p-well of XM3 (about 40 um x 20 um) against its deep n-well on VDD
+XDPW VO VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=800 perim=120
+* 1.8 mA with VDSAT near 0.07 V, so OUT can swing 0.2 V below VO; the current also keeps the
+* follower's pole, loaded by Cf and the TGC input, near 1 GHz for phase margin
+XM4 VO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1800 l=0.35 nf=360 ad={drain_area(1800, 360)} as={source_area(1800, 360)} pd={drain_perim(1800, 360)} ps={source_perim(1800, 360)}
 
 * feedback network
-* Rf is one unit; the bias block builds Rs and its divider from the same unit
-XRF IN FB VSS sky130_fd_pr__res_high_po w=1.41 l=4.17
-* 0.29 pF puts the Rf Cf zero near 440 MHz, for phase margin at ff_hot
-XCF IN FB sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Rf is one unit; the bias block builds its level-shift resistor from ten of them
+XRF IN FB VSS sky130_fd_pr__res_high_po w=1.41 l=4.4
+* 1.8 pF: the loop's second pole is the follower's, and Cf's zero near 75 MHz buys the phase
+* margin at ff_hot while the Rf Cf pole stays above the band at ss_hot
+XCF IN FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * level shift into IN
-* up to 0.3 mA at ss; L 0.5 and a VDSAT near 0.4 V keep its noise current low
-XM5 IN VSH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* up to 0.4 mA at fs with low passives; L 0.5 and a VDSAT near 0.4 V keep its noise current low.
+* Three times the bias block's XMS11, with its drain at the same level.
+XM5 IN VSH VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=15 ad={drain_area(75, 15)} as={source_area(75, 15)} pd={drain_perim(75, 15)} ps={source_perim(75, 15)}
 
 * sleep clamps
-XM6 ONB ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM7 ONB ON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM8 IN ONB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6 ONB ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+XM7 ONB ON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
+XM8 IN ONB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}
 * the smallest device, since its drain loads D1
-XM9 D1 ONB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM10 VO ONB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM9 D1 ONB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+XM10 VO ONB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}
 
 * estimated wire loads
 CD1 D1 VSS 30f
+CN1 N1 VSS 20f
+CP1 P1 VSS 20f
 
 .ends dultra_core

@@ -3,9 +3,9 @@
 .subckt dultra_sel ELEM_A ELEM_B IN SEL_A SEL_B VDD VSS
 
 * element A switches
-* 1596 um in 7 um fingers keeps Ron under 5 Ohm at ss, 1.62 V with IN at its own level, up to
-* 0.69 V at ss_cold, where the body effect leaves the switch little overdrive
-Xser_a IN gser_a ELEM_A VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1596 nf=228 ad=231.42 as=233.45 pd=1662.12 ps=1676.7
+* 2240 um in 7 um fingers keeps Ron under 5 Ohm at 1.62 V with IN at its own level, up to
+* 0.72 V at fs and 0 C, where the body effect leaves the switch little overdrive
+Xser_a IN gser_a ELEM_A VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2240 nf=320 ad=324.8 as=326.83 pd=2332.8 ps=2347.38
 * about 20 Ohm grounds the 45 pF element in a few ns
 Xshu_a ELEM_A gshu_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
 
@@ -42,7 +42,7 @@ Xhdrv_a_p2 gshu_a hdrv_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0
 Xhdrv_a_n2 gshu_a hdrv_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * element B, sized as element A
-Xser_b IN gser_b ELEM_B VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1596 nf=228 ad=231.42 as=233.45 pd=1662.12 ps=1676.7
+Xser_b IN gser_b ELEM_B VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2240 nf=320 ad=324.8 as=326.83 pd=2332.8 ps=2347.38
 Xshu_b ELEM_B gshu_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
 
 * element B select inverter

@@ -9,8 +9,8 @@
 `default_nettype none
 
 module dultra_seq #(
-  parameter int PRE_CYCLES = 5,
-  parameter int SETTLE_CYCLES = 2,
+  parameter int PRE_CYCLES = 6,
+  parameter int SETTLE_CYCLES = 5,
   parameter int READY_CYCLES = 2
 ) (
   input  wire  clk,

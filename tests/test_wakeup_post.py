@@ -219,6 +219,29 @@ def test_release_errors_have_their_signs(tmp_path):
     assert "err_vsh_mv" not in figures
 
 
+def test_restarted_precharge_counts_its_last_release(tmp_path):
+    time = time_axis()
+    t_release = 300e-9
+    columns = mean_tail_case(time, ready_at=600e-9)
+    glitch = edge(time, T_EN + 10e-9) - edge(time, T_EN + 20e-9)
+    columns["pre"] = glitch + edge(time, T_EN + 150e-9) - edge(time, t_release)
+    write(tmp_path, columns)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["release_ns"] == pytest.approx(200, abs=0.05)
+
+
+def test_pulse_after_ready_is_not_the_release(tmp_path):
+    time = time_axis()
+    columns = mean_tail_case(time, ready_at=600e-9)
+    columns["pre"] = (edge(time, T_EN + 25e-9) - edge(time, 300e-9)
+                      + edge(time, 900e-9) - edge(time, 950e-9))
+    write(tmp_path, columns)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["release_ns"] == pytest.approx(200, abs=0.05)
+
+
 def test_missing_file_fails(tmp_path):
     code, figures = run(tmp_path)
     assert code != 0

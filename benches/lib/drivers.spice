@@ -14,12 +14,12 @@ Xdiode gate gate VREF VREF sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 
 Xout IBIAS gate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends ibias_source
 
-* the front end's controls as when READY: enabled, biased, element A selected, output on,
-* pre-charge off; each pin from a kit buffer on VDRV, whose level is also the buffers' input
-.subckt ready_controls EN BIAS_ON PRE SEL_A SEL_B OE VDRV
+* the front end's controls as when READY: enabled, biased, output on, pre-charge off, element A
+* selected while SELECT is high; each pin from a kit buffer on VDRV
+.subckt ready_controls EN BIAS_ON PRE SEL_A SEL_B OE SELECT VDRV
 Xen VDRV EN VDRV pin_driver
 Xbias_on VDRV BIAS_ON VDRV pin_driver
-Xsel_a VDRV SEL_A VDRV pin_driver
+Xsel_a SELECT SEL_A VDRV pin_driver
 Xoe VDRV OE VDRV pin_driver
 Xpre 0 PRE VDRV pin_driver
 Xsel_b 0 SEL_B VDRV pin_driver

@@ -32,6 +32,16 @@ def first_rise(time, value, after=None):
     return records.crossing(time, value, final / 2, rising=True, after=after)
 
 
+def last_fall(time, value, level, start, stop=None):
+    """Last fall through level after start and before stop, so a pre-charge that restarts counts once."""
+    found = None
+    when = records.crossing(time, value, level, rising=False, after=start)
+    while when is not None and (stop is None or when < stop):
+        found = when
+        when = records.crossing(time, value, level, rising=False, after=when + 1e-15)
+    return found
+
+
 def settling(time, out):
     """Settled amplitude and mean, and the time from which OUT stays within bounds.
 
@@ -97,7 +107,7 @@ def main():
         after = time >= t0
         if not after.any() or np.max(pre[after]) <= 0:
             raise records.WaveError("PRE never rises after EN")
-        t_release = records.crossing(time, pre, np.max(pre[after]) / 2, rising=False, after=t0)
+        t_release = last_fall(time, pre, np.max(pre[after]) / 2, t0, t_ready)
         if t_release is None:
             raise records.WaveError("PRE never falls after EN")
         records.figure("release_ns", (t_release - t0) * 1e9)

@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""Write the crossing-corner table from what `signoff sim` printed at each crossing."""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+FIGURE = re.compile(r"[A-Za-z_]\w*=\S+")
+ROW = re.compile(r"row (?P<name>\w+), (?P<verdict>met|missed) on the (?P<netlist>[a-z]+): "
+                 r"(?P<value>\S+) (?P<unit>\S+) \((?P<limit>[^()]+)\) at (?P<corner>\S+)")
+
+
+class ReportError(Exception):
+    pass
+
+
+def load_config(path):
+    """The configuration and everything it includes, as one list of tables."""
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            table = tomllib.load(handle)
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise ReportError(f"{path} is not TOML: {error}") from error
+
+    includes = table.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    tables = [table]
+    for include in includes:
+        tables += load_config(include)
+    return tables
+
+
+def parse_figures(text):
+    items = [item.strip() for item in text.split(",")]
+    if not all(FIGURE.fullmatch(item) for item in items):
+        return False
+    for item in items:
+        try:
+            float(item.split("=", 1)[1])
+        except ValueError:
+            return False
+    return True
+
+
+def read_run(path, benches, corners):
+    """(bench, corner, rows) from the log of one `signoff sim` run."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}") from error
+
+    figure_lines = []
+    rows = []
+    for number, line in enumerate(lines, 1):
+        where = f"{path} line {number}"
+        head, _, rest = line.partition(": ")
+        words = head.split(" ")
+        if len(words) == 2 and words[0] in benches and words[1] in corners:
+            if not parse_figures(rest):
+                raise ReportError(f"{where} prints no figures: {line!r}")
+            figure_lines.append(words)
+        elif line.startswith("row "):
+            match = ROW.fullmatch(line)
+            if not match:
+                raise ReportError(f"{where} cannot be read: {line!r}")
+            try:
+                value = float(match["value"])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise ReportError(f"{where} has no figure: {line!r}")
+            rows.append(match.groupdict())
+
+    if len(figure_lines) != 1:
+        raise ReportError(f"{path} holds {len(figure_lines)} figure lines of a crossing run, not one")
+    bench, corner = figure_lines[0]
+    if not rows:
+        raise ReportError(f"{path} judges no row")
+    for row in rows:
+        if row["corner"] != corner:
+            raise ReportError(f"{path} judges {row['name']} at {row['corner']}, not at {corner}")
+    return bench, corner, rows
+
+
+def collect(config, corners, logs):
+    tables = load_config(config)
+    defined = {corner["name"]: corner for corner in tables[0].get("corner", [])}
+    for corner in corners:
+        if corner not in defined:
+            raise ReportError(f"{config} defines no corner {corner}")
+    benches = {bench["name"] for table in tables for bench in table.get("bench", [])}
+    specs = [spec for table in tables for spec in table.get("spec", [])]
+    order = {spec["name"]: index for index, spec in enumerate(specs)}
+
+    runs = set()
+    cells = {}
+    for log in logs:
+        bench, corner, rows = read_run(log, benches, corners)
+        if (bench, corner) in runs:
+            raise ReportError(f"{bench} at {corner} is given twice")
+        runs.add((bench, corner))
+        for row in rows:
+            if row["name"] not in order:
+                raise ReportError(f"{log} judges {row['name']}, which {config} does not hold")
+            if (row["name"], corner) in cells:
+                raise ReportError(f"{row['name']} at {corner} is judged twice")
+            cells[row["name"], corner] = row
+
+    names = sorted({name for name, _ in cells}, key=order.get)
+    for corner in corners:
+        for name in names:
+            if (name, corner) not in cells:
+                raise ReportError(f"no run judged {name} at {corner}")
+    for name in names:
+        limits = {(cells[name, corner]["limit"], cells[name, corner]["unit"]) for corner in corners}
+        if len(limits) != 1:
+            raise ReportError(f"{name} is printed with different limits or units")
+    netlists = {row["netlist"] for row in cells.values()}
+    if len(netlists) != 1:
+        raise ReportError(f"the runs used more than one netlist: {', '.join(sorted(netlists))}")
+
+    judged = {spec["name"]: spec for spec in specs if spec["name"] in names}
+    return [defined[corner] for corner in corners], names, judged, cells, netlists.pop()
+
+
+def render(config, corners, names, specs, cells, netlist, revision, date):
+    lines = [
+        "# Crossing corners",
+        "",
+        "This file is generated by `scripts/crossings_report.py` through `make crossings`. "
+        "Edits by hand are lost on the next run.",
+        "",
+        "The sign-off corners cover the extremes of each range on its own. At the crossings of those "
+        "ranges (slow and cold, fast and hot at low supply, passives against transistors) we run each "
+        f"block's shortest bench once, outside CI, with the corners of `{config}`.",
+        "",
+        "| Corner | Process | VDD | Temperature | Passives |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        passives = corner.get("res", "typical")
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | "
+                     f"{corner['temp']} C | {passives} |")
+
+    lines += ["", "The rows judged are these, with the limits that the sign-off printed.", "",
+              "| Row | Bench | Limit | Description |", "|---|---|---|---|"]
+    first = corners[0]["name"]
+    for name in names:
+        cell = cells[name, first]
+        limit = f"{cell['limit']} {cell['unit']}"
+        if specs[name].get("stretch"):
+            limit += " (stretch, gates nothing)"
+        bench = specs[name]["figure"].split(".")[0]
+        lines.append(f"| {name} | {bench} | {limit} | {specs[name].get('about', '')} |")
+
+    lines += ["", "## Results", "",
+              f"Every figure comes from one `signoff sim` run at revision {revision} on {date}, on the "
+              f"{netlist} netlists with no mismatch. Each cell gives the figure and the sign-off's verdict.",
+              "",
+              "| Corner | " + " | ".join(names) + " |",
+              "|---|" + "---|" * len(names)]
+    for corner in corners:
+        row = [f"{cells[name, corner['name']]['value']} {cells[name, corner['name']]['verdict']}"
+               for name in names]
+        lines.append(f"| {corner['name']} | " + " | ".join(row) + " |")
+
+    missed = [(name, corner["name"]) for name in names for corner in corners
+              if cells[name, corner["name"]]["verdict"] == "missed"]
+    lines += ["", "## Missed cases", ""]
+    if not missed:
+        lines.append("Every row was met at every crossing corner.")
+    else:
+        lines += ["These cases were missed:", ""]
+        for name, corner in missed:
+            cell = cells[name, corner]
+            note = ", a stretch row" if specs[name].get("stretch") else ""
+            lines.append(f"- {name}{note}, at {corner}: {cell['value']} {cell['unit']} ({cell['limit']})")
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments=None):
+    options = argparse.ArgumentParser(description=__doc__)
+    options.add_argument("--config", required=True, help="the crossings configuration")
+    options.add_argument("--corners", required=True, help="the crossing corners, in table order")
+    options.add_argument("--revision", required=True, help="git describe --always --dirty")
+    options.add_argument("--out", required=True, type=Path)
+    options.add_argument("logs", nargs="+", type=Path, help="what each `signoff sim` run printed")
+    arguments = options.parse_args(arguments)
+
+    corners = arguments.corners.split()
+    try:
+        if not corners or len(set(corners)) != len(corners):
+            raise ReportError(f"the corner list {arguments.corners!r} is empty or repeats a corner")
+        if not arguments.revision.strip():
+            raise ReportError("no revision was given")
+        table = collect(arguments.config, corners, arguments.logs)
+    except ReportError as error:
+        print(f"crossings_report: {error}", file=sys.stderr)
+        return 1
+
+    finished = max(log.stat().st_mtime for log in arguments.logs)
+    date = datetime.fromtimestamp(finished, timezone.utc).date().isoformat()
+    arguments.out.write_text(render(arguments.config, *table, arguments.revision, date))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

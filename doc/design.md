@@ -1,0 +1,87 @@
+# How DULTRA works
+
+DULTRA turns the echo current of one of two CMUT elements into a voltage for the TGC input. The core is a
+resistive-feedback transimpedance amplifier: Rf (about 1.18 kOhm) sets 61 dBOhm, and a high-gain amplifier
+holds its input node IN nearly still while the element's 45 pF swings nothing. Between echoes the macro
+sleeps, and a small sequencer wakes it in a few 40 MHz cycles.
+
+## Signal path
+
+The selected element reaches IN through a wide NMOS series switch in `dultra_sel`. IN is the gate of M1, an
+lvt common-source device at 2.0 mA. Its drain current flows through an lvt cascode (XMC) into D1, where a
+cascoded PMOS load (XM2 with its cascode XM2C) returns 0.7 mA. The other 1.3 mA of M1's current comes from a
+PMOS bleed (XMB) that feeds the node between M1 and its cascode, so the load only carries a third of the
+current. That keeps the load's VDSAT near 0.12 V and leaves room for its cascode at 1.62 V.
+
+With both sides cascoded, D1 is a high-impedance node, and the stage is an integrator set by M1's gm (about
+28 mS) and D1's capacitance (about 0.6 pF) up to a few MHz. An lvt follower (XM3) in its own deep n-well,
+body on its source, buffers D1 onto VO, and an NMOS sink (XM4, 1.5 to 1.7 mA) pulls it down. Rf and
+Cf (1.8 pF) return VO to IN. `dultra_oe` passes VO to OUT through a transmission gate and pulls OUT to VSS
+while the output is disabled.
+
+The loop has two integrators: D1, and IN with the element's capacitance against Rf (a pole near 2.7 MHz).
+Cf adds the zero near 75 MHz that gives 55 to 67 degrees of phase margin, and the follower's pole (VO
+carries Cf and the 3.2 pF TGC load) is the next one above the crossover near 200 MHz. At 35 MHz the loop
+gain is about 10, against 2.3 in the first cut, which is what the linear range is bought with: the input
+swing at 0.4 Vpp out is about 1.5 mV, and M1's own second harmonic is divided by the loop.
+
+## Output level
+
+At DC no signal current flows, so VO would sit at IN, which is M1's VGS (0.62 to 0.72 V over corners). A
+PMOS (XM5) sources a shift current Ish into IN that flows through Rf, so VO = VGS1 - Ish Rf. The bias block
+makes Ish with a small V-I converter. XMS1 is M1 at a twentieth of its width and current, so its gate G
+sits at M1's VGS. An amplifier (the pair XMS3, XMS4 with its mirror) drives the gate SHR of XMS11 until
+the top Q of a resistor string (23 units of Rf) equals G, so XMS11 carries VG / 23 Rf. XM5 is ten times
+XMS11 with its drain at the same level, and the string's lower 13 units stand for VX, so
+Ish Rf = VG - VX and VO lands on VX = 13/23 VG. The output level is a ratio of resistors times a
+replica VGS. It does not depend on VDD or on the resistor corner, and no term is a small difference of
+large currents.
+
+VO tracks VGS a little (0.37 V at ff_hot, 0.41 V at ss_cold), which is the direction the headroom wants:
+at ss the follower's VGS is largest and the top of D1 has the least room.
+
+## Bias lines
+
+`dultra_bias` takes the chip's 50 uA at IBIAS into a diode with a low-voltage cascode (NG). Every line
+is a mirror from there:
+
+| Line | Drives | Made by | Filter |
+|---|---|---|---|
+| VBP | load XM2 and bleed XMB | 70 uA into a PMOS diode at their density | 12 kOhm, 10 pF, about 200 ns |
+| VBN | sink XM4 | 50 uA into an NMOS diode at its density | 14 kOhm, 10 pF, about 200 ns |
+| VCP | load cascode XM2C | 50 uA into a PMOS diode with a sixth of XM2C's W/L per current | none |
+| VCN | input cascode XMC | 100 uA into a replica of XMC over 0.2 V in a resistor | 2 pF to VSS |
+| VSH | level shift XM5 | the V-I converter above | 20 kOhm, 5 pF, 100 ns |
+
+The filters keep the mirrors' noise out of the band. During pre-charge each filter resistor is bypassed
+and a ten-times boost leg drives VBP and VBN, and the V-I converter's tail is boosted ten times into a
+diode load at XMS11's density, so every line is near its operating point when pre-charge ends. bias_ok
+holds the sequencer in reset until VDD and the reference current are up.
+
+## Wake-up
+
+EN high starts the reference and the clock gate. Two cycles later the sequencer turns the bias on and
+starts pre-charge (5 cycles), then waits 3 cycles for the loop and the VSH filter to settle, closes the
+output gate, and raises READY 2 cycles later. The wake-up bench reads READY about 405 ns after EN at tt,
+about 20 ns after the output has settled to 20 mV and 0.5 dB.
+
+## Operating points
+
+From the operating point of the ac bench on the schematic at each corner (front end as when READY, no
+tone).
+
+| Node or device | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| VO (V) | 0.391 | 0.412 | 0.392 | 0.366 |
+| IN (V) | 0.666 | 0.705 | 0.672 | 0.622 |
+| D1 (V) | 0.943 | 1.034 | 0.968 | 0.824 |
+| N1, M1's drain (V) | 0.259 | 0.222 | 0.292 | 0.251 |
+| P1, the load's drain (V) | 1.641 | 1.471 | 1.447 | 1.801 |
+| M1 current (mA) and gm (mS) | 2.0, 29.7 | 2.0, 30.1 | 2.0, 26.2 | 2.1, 27.5 |
+| Room above VDSAT: M1, XMC (V) | 0.15, 0.61 | 0.12, 0.74 | 0.16, 0.58 | 0.13, 0.49 |
+| Room above VDSAT: XM2, XM2C (V) | 0.04, 0.58 | 0.04, 0.32 | 0.04, 0.34 | 0.05, 0.85 |
+| Room above VDSAT: sink XM4 (V) | 0.33 | 0.35 | 0.31 | 0.29 |
+| Front-end supply current (mA) | 4.3 | 4.1 | 4.2 | 4.4 |
+
+The room of XM2C and of the sink is at DC. With 0.4 Vpp at OUT, D1 swings about 0.23 V either way and VO
+0.2 V, and the thd bench prints the least room of both during the tone.
