@@ -56,35 +56,83 @@ class Element:
         return s * (self.c0 + self.c_bond) + 1 / (self.rm + s * self.lm + 1 / (s * self.cm))
 
 
+def interpolate_response(freq, values, s):
+    """A measured complex response at s, from its magnitude and phase against log f."""
+    log_f = np.log(np.abs(s) / (2 * np.pi))
+    grid = np.log(freq)
+    if np.any(log_f < grid[0] - 1e-9) or np.any(log_f > grid[-1] + 1e-9):
+        raise ValueError("response asked for outside its measured band")
+    # both follow an RC network's response closely between points
+    magnitude = np.exp(np.interp(log_f, grid, np.log(np.abs(values))))
+    phase = np.interp(log_f, grid, np.unwrap(np.angle(values)))
+    return magnitude * np.exp(1j * phase)
+
+
+@dataclass
+class MeasuredAdmittance:
+    freq: np.ndarray
+    values: np.ndarray
+
+    def admittance(self, s):
+        return interpolate_response(self.freq, self.values, s)
+
+
 @dataclass
 class LineCoupling:
     """A bias line seen through a device's gate-drain capacitance.
 
-    The drain's swing couples into the line's impedance, and the device's gm turns the line's
-    swing back into drain current, so the drain sees c_gd (1 - k) + gm k with k = s c_gd Z_line.
+    The drain's swing couples into the line's impedance, and the device turns the line's swing
+    back into drain current, so the drain sees c_gd (1 - k) + gm k with k = s c_gd Z_line.
     """
-    gm: float
     c_gd: float
     freq: np.ndarray
     impedance: np.ndarray
 
     def line_impedance(self, s):
-        log_f = np.log(np.abs(s) / (2 * np.pi))
-        grid = np.log(self.freq)
-        if np.any(log_f < grid[0] - 1e-9) or np.any(log_f > grid[-1] + 1e-9):
-            raise ValueError("line impedance asked for outside its measured band")
-        # magnitude and phase, both against log f, follow an RC line's response closely between points
-        magnitude = np.exp(np.interp(log_f, grid, np.log(np.abs(self.impedance))))
-        phase = np.interp(log_f, grid, np.unwrap(np.angle(self.impedance)))
-        return magnitude * np.exp(1j * phase)
+        return interpolate_response(self.freq, self.impedance, s)
 
-    def admittance(self, s):
-        k = s * self.c_gd * self.line_impedance(s)
-        return s * self.c_gd * (1 - k) + self.gm * k
+    def gate_share(self, s):
+        """k: the gate's swing per volt on the drain."""
+        return s * self.c_gd * self.line_impedance(s)
+
+    def admittance(self, s, gm):
+        k = self.gate_share(s)
+        return s * self.c_gd * (1 - k) + gm * k
 
 
-def coupling_admittance(coupling, s):
-    return 0 if coupling is None else coupling.admittance(s)
+def coupling_admittance(coupling, s, gm):
+    return 0 if coupling is None else coupling.admittance(s, gm)
+
+
+@dataclass
+class Cascode:
+    """A common-gate device between a low-impedance source node and D1.
+
+    With y_source the rest of the source node's admittance and g = gm + gmbs + gds, a current
+    into the source node reaches D1 as g / (y_source + g), and D1 sees gds y_source / (y_source + g).
+    """
+    gm: float
+    gmbs: float
+    gds: float
+    coupling: "LineCoupling | None" = None
+
+    def conductance(self):
+        return self.gm + self.gmbs + self.gds
+
+    def current_gain(self, y_source):
+        return self.conductance() / (y_source + self.conductance())
+
+    def gate_transconductance(self, y_source):
+        """Drain current per volt on the gate; the source node follows the gate and absorbs the rest."""
+        return self.gm * y_source / (y_source + self.conductance())
+
+    def feedthrough(self, s):
+        """Current into the held source per volt on the drain: gds, and gm on the gate's share."""
+        return self.gds + (0 if self.coupling is None else self.gm * self.coupling.gate_share(s))
+
+    def drain_admittance(self, s, y_source):
+        own = self.gds * y_source / (y_source + self.conductance())
+        return own + coupling_admittance(self.coupling, s, self.gate_transconductance(y_source))
 
 
 @dataclass
@@ -97,27 +145,41 @@ class FrontEnd:
     # feedback network
     rf: float
     cf: float
-    # input stage and its load
+    # input device, with the bleed into N1 and the cascode onto D1
     gm1: float
     gds1: float
     c_gs1: float
     c_gd1: float
-    c_d1: float
+    gm_bleed: float
+    gds_bleed: float
+    c_n1: float
+    input_cascode: Cascode
+    # load, with its cascode onto D1
+    gm2: float
     gds2: float
+    c_p1: float
+    load_cascode: Cascode
+    # D1 itself, apart from the cascodes' gate-drain coupling and the follower's gate
+    c_d1: float
     # follower and sink
     gm3: float
     gds3: float
     c_gs3: float
+    gm4: float
     gds4: float
     c_vo: float
-    # rest of IN
+    # level shift and the rest of IN
+    gm5: float
     g_in: float
     c_in: float
     # output gate and TGC input
     r_oe: float
     c_out: float
     g_out: float
-    # gate-drain coupling into the bias lines: load on D1, sink on VO, level shift on IN
+    # hold capacitor block on IN, as measured from IN
+    hold: "MeasuredAdmittance | None" = None
+    # gate-drain coupling into the bias lines: bleed on N1, load on P1, sink on VO, level shift on IN
+    bleed_coupling: "LineCoupling | None" = None
     load_coupling: "LineCoupling | None" = None
     sink_coupling: "LineCoupling | None" = None
     shift_coupling: "LineCoupling | None" = None
@@ -129,27 +191,56 @@ class FrontEnd:
         y_out = self.g_out + s * self.c_out
         y_gate = 1 / (self.r_oe + 1 / y_out)
         y_vo = (self.gds3 + self.gds4 + s * self.c_vo + y_gate + 1 / self.feedback(s)
-                + coupling_admittance(self.sink_coupling, s))
+                + coupling_admittance(self.sink_coupling, s, self.gm4))
         return (self.gm3 + s * self.c_gs3) / (self.gm3 + s * self.c_gs3 + y_vo)
 
-    def stage_gain(self, s):
+    # cascoded stage
+
+    def n1_admittance(self, s):
+        """N1 without the cascode: M1, the bleed, the junctions and M1's gate-drain capacitance."""
+        return (self.gds1 + self.gds_bleed + s * (self.c_n1 + self.c_gd1)
+                + coupling_admittance(self.bleed_coupling, s, self.gm_bleed))
+
+    def p1_admittance(self, s):
+        return self.gds2 + s * self.c_p1 + coupling_admittance(self.load_coupling, s, self.gm2)
+
+    def transconductance(self, s):
+        """Current drawn from D1 per volt at IN: M1's current, less what N1 keeps."""
+        return (self.gm1 - s * self.c_gd1) * self.input_cascode.current_gain(self.n1_admittance(s))
+
+    def d1_admittance(self, s):
         follower = self.follower_gain(s)
-        y_d1 = (self.gds1 + self.gds2 + s * (self.c_d1 + self.c_gd1) + s * self.c_gs3 * (1 - follower)
-                + coupling_admittance(self.load_coupling, s))
-        return -(self.gm1 - s * self.c_gd1) / y_d1
+        return (self.input_cascode.drain_admittance(s, self.n1_admittance(s))
+                + self.load_cascode.drain_admittance(s, self.p1_admittance(s))
+                + s * self.c_d1 + s * self.c_gs3 * (1 - follower))
+
+    def stage_gain(self, s):
+        """V_D1 / V_IN."""
+        return -self.transconductance(s) / self.d1_admittance(s)
+
+    def n1_gain(self, s):
+        """V_N1 / V_IN, from N1's node equation with D1 at the stage's gain."""
+        y_n1 = self.n1_admittance(s)
+        cascode = self.input_cascode
+        drive = cascode.feedthrough(s) * self.stage_gain(s) - (self.gm1 - s * self.c_gd1)
+        return drive / (y_n1 + cascode.conductance())
 
     def open_loop_gain(self, s):
         """A(s), positive at low frequency: VO = -A V_IN."""
         return -self.stage_gain(s) * self.follower_gain(s)
 
+    # input and loop
+
     def source_admittance(self, s):
         return 1 / (self.r_on + 1 / (self.element.admittance(s) + s * self.c_sel_element))
 
     def input_admittance(self, s):
-        """Everything from IN to ground, with the Miller share of M1's gate-drain capacitance."""
-        miller = s * self.c_gd1 * (1 - self.stage_gain(s))
-        shift = coupling_admittance(self.shift_coupling, s)
-        return self.source_admittance(s) + s * (self.c_sel_in + self.c_gs1 + self.c_in) + self.g_in + miller + shift
+        """Everything from IN to ground, with M1's gate-drain capacitance against N1's swing."""
+        miller = s * self.c_gd1 * (1 - self.n1_gain(s))
+        shift = coupling_admittance(self.shift_coupling, s, self.gm5)
+        hold = 0 if self.hold is None else self.hold.admittance(s)
+        return (self.source_admittance(s) + s * (self.c_sel_in + self.c_gs1 + self.c_in) + self.g_in
+                + miller + shift + hold)
 
     def input_capacitance(self, frequency=1e6):
         s = 2j * np.pi * frequency
@@ -175,20 +266,28 @@ class FrontEnd:
         z_in_node = -z_f * gain / (1 + gain + z_f * self.input_admittance(s))
         return z_in_node * self.element_share(s) * self.output_share(s)
 
+    def line_transconductances(self, s):
+        """Current drawn from D1 per volt on VBP, VCN and VCP."""
+        y_n1, y_p1 = self.n1_admittance(s), self.p1_admittance(s)
+        bleed = self.gm_bleed * self.input_cascode.current_gain(y_n1)
+        load = self.gm2 * self.load_cascode.current_gain(y_p1)
+        return {
+            "vbp": bleed + load,
+            "vcn": self.input_cascode.gate_transconductance(y_n1),
+            "vcp": self.load_cascode.gate_transconductance(y_p1),
+        }
+
 
 # Noise
 
 @dataclass
 class NoiseSources:
+    """Densities on a common frequency grid: the open-loop amplifier's input voltage noise, the
+    current noise into IN with Rf's far end held, and each bias line's own voltage noise."""
     freq: np.ndarray
     amplifier_v: np.ndarray
     input_i: np.ndarray
-    line_vbp: np.ndarray
-    line_vbn: np.ndarray
-    line_vsh: np.ndarray
-    gm2: float
-    gm4: float
-    gm5: float
+    lines: dict
     temperature_c: float
 
 
@@ -197,15 +296,19 @@ def input_noise(front_end, sources):
     s = 2j * np.pi * sources.freq
     kt4 = 4 * BOLTZMANN * (sources.temperature_c + 273.15)
 
-    # amplifier voltage noise, with the load line and sink line referred to M1's gate
+    # lines acting on D1, referred to IN through the stage's transconductance
+    v_total2 = sources.amplifier_v**2
+    stage_gm = front_end.transconductance(s)
+    for name, gm in front_end.line_transconductances(s).items():
+        v_total2 = v_total2 + np.abs(gm / stage_gm * sources.lines[name]) ** 2
+
+    # the sink's line acts on VO, so it is referred back through the stage
     stage = np.abs(front_end.stage_gain(s))
-    v_load_line = sources.gm2 / front_end.gm1 * sources.line_vbp
-    v_sink_line = sources.gm4 / front_end.gm3 * sources.line_vbn / stage
-    v_total2 = sources.amplifier_v**2 + v_load_line**2 + v_sink_line**2
+    v_total2 = v_total2 + (front_end.gm4 / front_end.gm3 * sources.lines["vbn"] / stage) ** 2
     y_total = front_end.input_admittance(s) + 1 / front_end.feedback(s)
 
     # currents into IN: Rf, the level shift and its line
-    i_total2 = sources.input_i**2 + (sources.gm5 * sources.line_vsh) ** 2
+    i_total2 = sources.input_i**2 + (front_end.gm5 * sources.lines["vsh"]) ** 2
 
     at_in2 = v_total2 * np.abs(y_total) ** 2 + i_total2
     share = np.abs(front_end.element_share(s))
@@ -216,15 +319,17 @@ def input_noise(front_end, sources):
 # Distortion
 
 def third_harmonic_dbc(front_end, coefficients, frequency, amplitude):
-    """HD3 of the closed loop at an output amplitude (V peak), from the open loop's a1, a2, a3 at DC.
+    """HD3 of the closed loop at an output amplitude (V peak), from the stage's current polynomial.
 
-    The stage's polynomial is scaled by the open loop's response at the fundamental, and the loop
-    reduces it as b3/b1^3 = (a3 (1 + T) + 2 a2^2 beta) / (a1^3 (1 + T)^2).
+    The stage is taken as a memoryless transconductor, i = g1 v + g2 v^2 + g3 v^3, into the linear
+    load of D1, so the open loop's terms at the fundamental are a_k = -A(s) g_k / g1. The loop
+    reduces them as b3/b1^3 = (a3 (1 + T) + 2 a2^2 beta) / (a1^3 (1 + T)^2). Only M1's curvature
+    enters, because D1's junctions and the follower are taken as linear.
     """
-    a1_dc, a2_dc, a3_dc = coefficients
+    g1, g2, g3 = coefficients
     s = 2j * np.pi * frequency
-    scale = front_end.open_loop_gain(s) / -a1_dc
-    a1, a2, a3 = a1_dc * scale, a2_dc * scale, a3_dc * scale
+    gain = front_end.open_loop_gain(s)
+    a1, a2, a3 = -gain, -gain * g2 / g1, -gain * g3 / g1
     beta = front_end.feedback_fraction(s)
     loop = -a1 * beta
     ratio = (a3 * (1 + loop) + 2 * a2**2 * beta) / (a1**3 * (1 + loop) ** 2)
@@ -259,6 +364,7 @@ class Sequencer:
 
 @dataclass
 class BiasLine:
+    """A bias line off its settled level by error when OE rises, decaying with its own tau."""
     name: str
     tau: float
     error: float
@@ -266,7 +372,7 @@ class BiasLine:
     gain_db: np.ndarray
 
     def gain_error(self, elapsed):
-        """Gain change in dB, NaN where the line lies outside the range of its gain table."""
+        """Gain change in dB at elapsed since OE, NaN where the line lies outside its gain table."""
         error = self.error * np.exp(-np.maximum(elapsed, 0) / self.tau)
         inside = (error >= self.offsets[0]) & (error <= self.offsets[-1])
         change = np.interp(error, self.offsets, self.gain_db)
@@ -275,18 +381,19 @@ class BiasLine:
 
 @dataclass
 class LoopRecovery:
-    """IN's error at release closes by slewing through Rf, then settles with Rf Cin / (1 + A0)."""
+    """IN's error at release closes by slewing through Rf, then settles with the closed loop's tau.
+
+    While the error exceeds what the open loop's gain a0 can correct with VO's drive, VO drives
+    Rf into the input capacitance at its full error.
+    """
     in_error: float
     drive: float
     rf: float
     c_in: float
     a0: float
+    tau: float
     level_offsets: np.ndarray = field(default_factory=lambda: np.array([0.0]))
     level_gain_db: np.ndarray = field(default_factory=lambda: np.array([0.0]))
-
-    @property
-    def tau(self):
-        return self.rf * self.c_in / (1 + self.a0)
 
     @property
     def slew_time(self):
@@ -297,6 +404,7 @@ class LoopRecovery:
         return excess * self.rf * self.c_in / self.drive
 
     def output_error(self, elapsed):
+        """VO's offset at elapsed since release, NaN while slewing."""
         start = min(abs(self.in_error), self.drive / self.a0) * self.a0
         settling = np.maximum(elapsed - self.slew_time, 0)
         error = np.sign(-self.in_error) * start * np.exp(-settling / self.tau)
@@ -312,12 +420,11 @@ class LoopRecovery:
 def gain_error_after_en(times, timeline, lines, loop=None):
     """Gain against settled, in dB, at times after EN; NaN while OUT is gated or a block is out of range."""
     times = np.asarray(times, dtype=float)
-    elapsed = times - timeline["release"]
     total = np.zeros_like(times)
     for line in lines:
-        total = total + line.gain_error(elapsed)
+        total = total + line.gain_error(times - timeline["oe"])
     if loop is not None:
-        total = total + loop.gain_error(elapsed)
+        total = total + loop.gain_error(times - timeline["release"])
     return np.where(times >= timeline["oe"], total, np.nan)
 
 

@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,15 +15,127 @@ BAND = (17.5e6, 52.5e6)
 CENTRE = 35e6
 THD_AMPLITUDE = 0.2
 SETTLE_GUARD = 1e-9
+EN_TIME = 20e-9
+# the wake deck's clock edges fall at 5 ns + k 25 ns
+CLOCK_PHASE = 5e-9
 
-M1 = "@m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt"
-M2 = "@m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8"
-M3 = "@m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt"
-M4 = "@m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8"
-M5 = "@m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8"
-TG_N = "@m.xafe.xoe.xtg_n.msky130_fd_pr__nfet_01v8"
-TG_P = "@m.xafe.xoe.xtg_p.msky130_fd_pr__pfet_01v8"
 
+# Probes into the front end, as the READY and wake decks instantiate it (Xafe)
+
+NODES = {
+    "in": "xafe.in",
+    "n1": "xafe.xcore.n1",
+    "d1": "xafe.xcore.d1",
+    "p1": "xafe.xcore.p1",
+    "vo": "vo",
+    "out": "out",
+    "vbp": "xafe.vbp",
+    "vbn": "xafe.vbn",
+    "vcp": "xafe.vcp",
+    "vcn": "xafe.vcn",
+    "vsh": "xafe.vsh",
+}
+
+DEVICES = {
+    "m1": "xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt",
+    "mc": "xafe.xcore.xmc.msky130_fd_pr__nfet_01v8_lvt",
+    "mb": "xafe.xcore.xmb.msky130_fd_pr__pfet_01v8",
+    "m2": "xafe.xcore.xm2.msky130_fd_pr__pfet_01v8",
+    "m2c": "xafe.xcore.xm2c.msky130_fd_pr__pfet_01v8",
+    "m3": "xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt",
+    "m4": "xafe.xcore.xm4.msky130_fd_pr__nfet_01v8",
+    "m5": "xafe.xcore.xm5.msky130_fd_pr__pfet_01v8",
+    "tg_n": "xafe.xoe.xtg_n.msky130_fd_pr__nfet_01v8",
+    "tg_p": "xafe.xoe.xtg_p.msky130_fd_pr__pfet_01v8",
+}
+
+DEVICE_PARAMETERS = ("id", "gm", "gds", "gmbs", "vgs", "vds", "vbs", "cgg", "cgs", "cgd", "cgb",
+                     "cgso", "cgdo", "cgbo", "capbd", "capbs")
+
+CAPACITORS = {
+    "cw_in": "xafe.cw_in",
+    "cw_vo": "xafe.cw_vo",
+    "cw_out": "xafe.xoe.cw_out",
+    "cd1": "xafe.xcore.cd1",
+    "cn1": "xafe.xcore.cn1",
+    "cp1": "xafe.xcore.cp1",
+    "rf_in": "xafe.xcore.xrf.xc0.c0",
+    "rf_vo": "xafe.xcore.xrf.xc1.c0",
+}
+
+DIODES = {
+    "follower_well": "xafe.xcore.xdpw.dsky130_fd_pr__model__parasitic__diode_pw2dn",
+}
+
+# bias lines and the core's devices whose gates sit on them
+LINES = {
+    "vbp": ("m2", "mb"),
+    "vbn": ("m4",),
+    "vcp": ("m2c",),
+    "vcn": ("mc",),
+    "vsh": ("m5",),
+}
+
+# wake.txt's columns
+WAKE_COLUMNS = {"pre": "pre", "ok": "bias_ok", "in": NODES["in"], "vo": NODES["vo"],
+                **{line: NODES[line] for line in LINES}}
+
+
+def node_vector(name):
+    return f"v({NODES[name]})"
+
+
+def device_vector(name, parameter):
+    return f"@m.{DEVICES[name]}[{parameter}]"
+
+
+def ready_probes():
+    """The READY deck's print lines, one for the nodes, one a device and one for the passives."""
+    lines = ["print " + " ".join(node_vector(name) for name in NODES)]
+    for name in DEVICES:
+        lines.append("print " + " ".join(device_vector(name, parameter) for parameter in DEVICE_PARAMETERS))
+    passives = [f"@c.{path}[capacitance]" for path in CAPACITORS.values()]
+    passives += [f"@d.{path}[cd]" for path in DIODES.values()]
+    lines.append("print " + " ".join(passives))
+    return lines
+
+
+def wake_probes():
+    return ["wrdata wake.txt " + " ".join(f"v({node})" for node in WAKE_COLUMNS.values())]
+
+
+class OperatingPoint:
+    """The READY deck's printed values, looked up by the names above."""
+
+    def __init__(self, values):
+        self.values = values
+
+    def lookup(self, vector):
+        if vector not in self.values:
+            raise SimulationError(f"ready.sp: no value for {vector}")
+        return self.values[vector]
+
+    def node(self, name):
+        return self.lookup(node_vector(name))
+
+    def device(self, name, parameter):
+        return self.lookup(device_vector(name, parameter))
+
+    def capacitor(self, name):
+        return self.lookup(f"@c.{CAPACITORS[name]}[capacitance]")
+
+    def diode(self, name):
+        return self.lookup(f"@d.{DIODES[name]}[cd]")
+
+    def gate_capacitance(self, name, terminal):
+        """Gate to source, drain or body: the model's intrinsic term, which it gives negated, and the overlap."""
+        return -self.device(name, f"cg{terminal}") + self.device(name, f"cg{terminal}o")
+
+    def gate_load(self, name):
+        return sum(self.device(name, parameter) for parameter in ("cgg", "cgso", "cgdo", "cgbo"))
+
+
+# Inputs from the repository
 
 def parse_spice_value(text):
     suffixes = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -59,8 +172,76 @@ def read_sequencer(path=ROOT / "rtl" / "dultra_seq.sv"):
     return dm.Sequencer(counts["PRE_CYCLES"], counts["SETTLE_CYCLES"], counts["READY_CYCLES"], int(match.group(1)) + 1)
 
 
+# Runs
+
+@dataclass
+class Runs:
+    run_dir: Path
+    vdd: float
+    temperature: float
+    op: OperatingPoint
+    zt35_transistor: float
+    input_network: dict
+    forced_log: str
+    sequencer: dm.Sequencer
+    ok_delay: float
+    timeline: dict
+
+
+def block_levels(op):
+    """The block decks' parameters: the READY levels and the core's gate loads on each line."""
+    levels = {"v_in": op.node("in"), "v_vo": op.node("vo")}
+    for line, gates in LINES.items():
+        levels[f"v_{line}"] = op.node(line)
+        levels[f"c_gate_{line}"] = sum(op.gate_load(name) for name in gates)
+    return levels
+
+
+def simulate(env):
+    run_dir = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    runner = Runner(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    sequencer = read_sequencer()
+
+    # READY operating point and the transistors' transimpedance
+    ready = runner.run("ready.sp", probes=ready_probes())
+    require(ready, ["zt35_dbohm"], "ready.sp")
+    op = OperatingPoint(ready)
+
+    # block runs at the READY levels
+    levels = block_levels(op)
+    input_network = runner.run("input.sp", levels)
+    ports = ("sel_through", "sel_from_in", "sel_through_el", "sel_from_el", "feedback")
+    require(input_network, [f"{name}_{part}" for name in ports for part in ("real", "imag")], "input.sp")
+    runner.run("amplifier.sp", levels)
+    runner.run("lines.sp", levels)
+    runner.run("forced.sp", levels)
+
+    # bias_ok's delay, then the wake-up with the sequencer's timing
+    runner.run("wake.sp", {"t_en": EN_TIME, "t_on": 1, "t_release": 2, "t_oe": 3, "t_stop": EN_TIME + 200e-9},
+               probes=wake_probes())
+    delay = ok_delay(read_table(run_dir / "wake.txt"), vdd, EN_TIME)
+    timeline = sequencer.timeline(EN_TIME, delay, clock_phase=CLOCK_PHASE)
+    runner.run("wake.sp", {"t_en": EN_TIME, "t_on": timeline["on"], "t_release": timeline["release"],
+                           "t_oe": timeline["oe"], "t_stop": timeline["oe"] + 20e-9}, probes=wake_probes())
+
+    return Runs(run_dir=run_dir, vdd=vdd, temperature=float(env["SIGNOFF_TEMP"]), op=op,
+                zt35_transistor=ready["zt35_dbohm"], input_network=input_network,
+                forced_log=(run_dir / "forced.log").read_text(), sequencer=sequencer, ok_delay=delay,
+                timeline=timeline)
+
+
+# Extraction
+
 def complex_column(table, name):
+    missing = [f"{name}_{part}" for part in ("real", "imag") if f"{name}_{part}" not in table]
+    if missing:
+        raise SimulationError(f"no column {', '.join(missing)}")
     return np.array(table[f"{name}_real"]) + 1j * np.array(table[f"{name}_imag"])
+
+
+def complex_value(values, name):
+    return values[f"{name}_real"] + 1j * values[f"{name}_imag"]
 
 
 def positive(value, name):
@@ -69,85 +250,90 @@ def positive(value, name):
     return value
 
 
-def line_impedances(run_dir):
-    table = read_table(run_dir / "blocks_lines.txt")
+def line_impedances(table):
     freq = np.array(table["frequency"])
-    return freq, {name: complex_column(table, name) for name in ("vbp", "vbn", "vsh")}
+    return freq, {line: complex_column(table, line) for line in LINES}
 
 
-def front_end_from(op, blocks, parts, lines):
-    """The model's small-signal parameters from the READY operating point and the selector's ac run."""
-    device = lambda prefix, parameter: op[f"{prefix}[{parameter}]"]
-    overlap = lambda prefix, intrinsic, extrinsic: -device(prefix, intrinsic) + device(prefix, extrinsic)
+def front_end_from(op, input_network, parts, lines, hold):
+    """The model's small-signal parameters from the READY operating point and the blocks' ac runs.
 
+    input_network holds the selector's and the feedback network's admittances at 35 MHz, lines the
+    bias lines' impedances, and hold the hold capacitor's admittance from IN, both against frequency.
+    """
     omega = 2 * np.pi * CENTRE
-    through = blocks["sel_through_real"] + 1j * blocks["sel_through_imag"]
-    from_in = blocks["sel_from_in_real"] + 1j * blocks["sel_from_in_imag"]
-    through_element = -(blocks["sel_through_el_real"] + 1j * blocks["sel_through_el_imag"])
-    from_element = blocks["sel_from_el_real"] + 1j * blocks["sel_from_el_imag"]
-
+    through = complex_value(input_network, "sel_through")
+    from_in = complex_value(input_network, "sel_from_in")
+    through_element = -complex_value(input_network, "sel_through_el")
+    from_element = complex_value(input_network, "sel_from_el")
+    feedback = complex_value(input_network, "feedback")
     freq, impedance = lines
-    feedback = blocks["feedback_real"] + 1j * blocks["feedback_imag"]
-    element = dm.Element(parts["C0"], parts["Cbond"], parts["Rm"], parts["Lm"], parts["Cm"])
-    rf_cpar_in = op["@c.xafe.xcore.xrf.xc0.c0[capacitance]"]
-    rf_cpar_vo = op["@c.xafe.xcore.xrf.xc1.c0[capacitance]"]
+    coupling = lambda device, line: dm.LineCoupling(op.gate_capacitance(device, "d"), freq, impedance[line])
+    device = op.device
+
+    input_cascode = dm.Cascode(gm=device("mc", "gm"), gmbs=device("mc", "gmbs"), gds=device("mc", "gds"),
+                               coupling=coupling("mc", "vcn"))
+    load_cascode = dm.Cascode(gm=device("m2c", "gm"), gmbs=device("m2c", "gmbs"), gds=device("m2c", "gds"),
+                              coupling=coupling("m2c", "vcp"))
     return dm.FrontEnd(
-        element=element,
+        element=dm.Element(parts["C0"], parts["Cbond"], parts["Rm"], parts["Lm"], parts["Cm"]),
         r_on=float(np.real(1 / through)),
         c_sel_in=float(np.imag(from_in - through) / omega),
         c_sel_element=float(np.imag(from_element - through_element) / omega),
         rf=positive(float(1 / np.real(feedback)), "Rf"),
-        cf=float(np.imag(feedback) / omega),
-        gm1=device(M1, "gm"),
-        gds1=device(M1, "gds"),
-        c_gs1=overlap(M1, "cgs", "cgso") + overlap(M1, "cgb", "cgbo"),
-        c_gd1=overlap(M1, "cgd", "cgdo"),
-        c_d1=(device(M1, "capbd") + device(M2, "capbd") + overlap(M3, "cgd", "cgdo") + op["@c.xafe.xcore.cd1[capacitance]"]),
-        gds2=device(M2, "gds"),
-        gm3=device(M3, "gm"),
-        gds3=device(M3, "gds"),
-        c_gs3=overlap(M3, "cgs", "cgso") + overlap(M3, "cgb", "cgbo"),
-        gds4=device(M4, "gds"),
-        c_vo=(device(M3, "capbd") + device(M4, "capbd")
-              + op["@d.xafe.xcore.xdpw.dsky130_fd_pr__model__parasitic__diode_pw2dn[cd]"]
-              + op["@c.xafe.cw_vo[capacitance]"] + device(TG_N, "capbs") + device(TG_P, "capbs")
-              + device(TG_N, "cgso") + device(TG_P, "cgso") + rf_cpar_vo),
-        g_in=device(M5, "gds"),
-        c_in=device(M5, "capbd") + op["@c.xafe.cw_in[capacitance]"] + rf_cpar_in,
-        r_oe=1 / (device(TG_N, "gds") + device(TG_P, "gds")),
-        c_out=(parts["Cload"] + op["@c.xafe.xoe.cw_out[capacitance]"] + device(TG_N, "capbd")
-               + device(TG_P, "capbd") + device(TG_N, "cgdo") + device(TG_P, "cgdo")),
+        cf=positive(float(np.imag(feedback) / omega), "Cf"),
+        gm1=positive(device("m1", "gm"), "gm of M1"),
+        gds1=device("m1", "gds"),
+        c_gs1=op.gate_capacitance("m1", "s") + op.gate_capacitance("m1", "b"),
+        c_gd1=op.gate_capacitance("m1", "d"),
+        gm_bleed=device("mb", "gm"),
+        gds_bleed=device("mb", "gds"),
+        c_n1=(device("m1", "capbd") + device("mb", "capbd") + device("mc", "capbs")
+              + op.gate_capacitance("mc", "s") + op.capacitor("cn1")),
+        input_cascode=input_cascode,
+        gm2=device("m2", "gm"),
+        gds2=device("m2", "gds"),
+        c_p1=(device("m2", "capbd") + device("m2c", "capbs") + op.gate_capacitance("m2c", "s")
+              + op.capacitor("cp1")),
+        load_cascode=load_cascode,
+        c_d1=(device("mc", "capbd") + device("m2c", "capbd") + op.gate_capacitance("m3", "d")
+              + op.capacitor("cd1")),
+        gm3=positive(device("m3", "gm"), "gm of M3"),
+        gds3=device("m3", "gds"),
+        c_gs3=op.gate_capacitance("m3", "s") + op.gate_capacitance("m3", "b"),
+        gm4=device("m4", "gm"),
+        gds4=device("m4", "gds"),
+        c_vo=(device("m3", "capbd") + device("m4", "capbd") + op.diode("follower_well") + op.capacitor("cw_vo")
+              + device("tg_n", "capbs") + device("tg_p", "capbs") + device("tg_n", "cgso") + device("tg_p", "cgso")
+              + op.capacitor("rf_vo")),
+        gm5=device("m5", "gm"),
+        g_in=device("m5", "gds"),
+        c_in=device("m5", "capbd") + op.capacitor("cw_in") + op.capacitor("rf_in"),
+        r_oe=1 / (device("tg_n", "gds") + device("tg_p", "gds")),
+        c_out=(parts["Cload"] + op.capacitor("cw_out") + device("tg_n", "capbd") + device("tg_p", "capbd")
+               + device("tg_n", "cgdo") + device("tg_p", "cgdo")),
         g_out=1 / parts["Rload"],
-        load_coupling=dm.LineCoupling(device(M2, "gm"), overlap(M2, "cgd", "cgdo"), freq, impedance["vbp"]),
-        sink_coupling=dm.LineCoupling(device(M4, "gm"), overlap(M4, "cgd", "cgdo"), freq, impedance["vbn"]),
-        shift_coupling=dm.LineCoupling(device(M5, "gm"), overlap(M5, "cgd", "cgdo"), freq, impedance["vsh"]),
+        hold=dm.MeasuredAdmittance(*hold),
+        bleed_coupling=coupling("mb", "vbp"),
+        load_coupling=coupling("m2", "vbp"),
+        sink_coupling=coupling("m4", "vbn"),
+        shift_coupling=coupling("m5", "vsh"),
     )
 
 
-def gate_capacitance(op, prefix):
-    return sum(op[f"{prefix}[{name}]"] for name in ("cgg", "cgso", "cgdo", "cgbo"))
-
-
-def gate_loads(op):
-    return {"c_gate_vbp": gate_capacitance(op, M2), "c_gate_vbn": gate_capacitance(op, M4),
-            "c_gate_vsh": gate_capacitance(op, M5)}
-
-
-def noise_sources(run_dir, op, temperature):
-    tables = {name: read_table(run_dir / f"blocks_noise_{name}.txt")
-              for name in ("amplifier", "input", "vbp", "vbn", "vsh")}
+def noise_sources(run_dir, temperature):
+    names = ["amplifier", "input", *LINES]
+    tables = {name: read_table(run_dir / f"noise_{name}.txt") for name in names}
     freq = np.array(tables["amplifier"]["frequency"])
     for name, table in tables.items():
-        if not np.allclose(table["frequency"], freq):
-            raise SimulationError(f"blocks_noise_{name}.txt: frequencies differ from the amplifier's")
+        if len(table["frequency"]) != freq.size or not np.allclose(table["frequency"], freq):
+            raise SimulationError(f"noise_{name}.txt: frequencies differ from the amplifier's")
+    column = lambda name, vector: np.array(require(tables[name], [vector], f"noise_{name}.txt")[vector])
     return dm.NoiseSources(
         freq=freq,
-        amplifier_v=np.array(tables["amplifier"]["amplifier_v"]),
-        input_i=np.array(tables["input"]["input_i"]),
-        line_vbp=np.array(tables["vbp"]["line_vbp_v"]),
-        line_vbn=np.array(tables["vbn"]["line_vbn_v"]),
-        line_vsh=np.array(tables["vsh"]["line_vsh_v"]),
-        gm2=op[f"{M2}[gm]"], gm4=op[f"{M4}[gm]"], gm5=op[f"{M5}[gm]"],
+        amplifier_v=column("amplifier", "amplifier_v"),
+        input_i=column("input", "input_i"),
+        lines={line: column(line, "line_v") for line in LINES},
         temperature_c=temperature,
     )
 
@@ -162,13 +348,13 @@ def read_sensitivities(log_text):
             try:
                 offset, value = float(fields[2]), float(fields[3])
             except ValueError:
-                raise SimulationError(f"blocks.log: unreadable line {line!r}") from None
+                raise SimulationError(f"forced.log: unreadable line {line!r}") from None
             table.setdefault(name, {}).setdefault(offset, {})[kind] = value
     result = {}
-    for name in ("vbp", "vbn", "vsh"):
+    for name in LINES:
         rows = table.get(name, {})
         if len(rows) < 3 or any(set(row) != {"gain", "level"} for row in rows.values()) or 0.0 not in rows:
-            raise SimulationError(f"blocks.log: incomplete sensitivity table for {name}")
+            raise SimulationError(f"forced.log: incomplete sensitivity table for {name}")
         offsets = np.array(sorted(rows))
         result[name] = {
             "offsets": offsets,
@@ -194,58 +380,220 @@ def usable_range(offsets, gain, tolerance_db=6.0):
     return slice(low, high + 1)
 
 
-def line_time_constants(run_dir):
-    table = read_table(run_dir / "blocks_lines.txt")
+def line_time_constants(table):
+    """Each line's time constant, from the -3 dB point of its impedance."""
     freq = np.array(table["frequency"])
     result = {}
-    for name in ("vbp", "vbn", "vsh"):
-        magnitude = 20 * np.log10(np.abs(complex_column(table, name)))
+    for line in LINES:
+        magnitude = 20 * np.log10(np.abs(complex_column(table, line)))
         edge = dm.band_edge(freq, magnitude, magnitude[0])
-        result[name] = 1 / (2 * np.pi * edge)
+        result[line] = 1 / (2 * np.pi * edge)
     return result
 
 
-def wake_errors(run_dir, op, vdd, sample_time):
-    """Each line's error and IN and VO at release, from the wake transient."""
-    table = read_table(run_dir / "wake.txt")
-    time = np.array(table["time"])
-    pre = np.array(table["pre"])
-    falling = np.nonzero((pre[:-1] >= vdd / 2) & (pre[1:] < vdd / 2))[0]
-    if falling.size != 1:
-        raise SimulationError(f"wake.txt: pre falls {falling.size} times, expected once")
-    index = falling[0]
-    release = time[index] + (vdd / 2 - pre[index]) / (pre[index + 1] - pre[index]) * (time[index + 1] - time[index])
-    if sample_time > time[-1]:
-        raise SimulationError("wake.txt ends before the sampling time")
-    value = lambda name, at: float(np.interp(at, time, np.array(table[name])))
-    result = {"release": release}
-    for name, settled in (("vbp", "v_vbp"), ("vbn", "v_vbn"), ("vsh", "v_vsh"), ("in", "v_in"), ("vo", "v_vo")):
-        result[f"{name}_release"] = value(name, release + SETTLE_GUARD) - op[settled]
-        result[f"{name}_sample"] = value(name, sample_time) - op[settled]
-    return result
+def crossing(time, values, level, rising):
+    """Times where values cross level in one direction, interpolated between samples."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if rising:
+        index = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    else:
+        index = np.nonzero((values[:-1] >= level) & (values[1:] < level))[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def ok_delay(run_dir, vdd, en_time):
-    table = read_table(run_dir / "wake.txt")
+def wake_column(table, name):
+    vector = f"v({WAKE_COLUMNS[name]})"
+    if vector not in table:
+        raise SimulationError(f"wake.txt: no column {vector}")
+    return np.array(table[vector])
+
+
+def ok_delay(table, vdd, en_time):
+    """bias_ok's delay after EN, at half the supply."""
     time = np.array(table["time"])
-    ok = np.array(table["ok"])
-    rising = np.nonzero((ok[:-1] < vdd / 2) & (ok[1:] >= vdd / 2) & (time[1:] > en_time))[0]
+    rising = crossing(time, wake_column(table, "ok"), vdd / 2, rising=True)
+    rising = rising[rising > en_time]
     if rising.size == 0:
         raise SimulationError("wake.txt: bias_ok never rises after EN")
-    return float(time[rising[0] + 1] - en_time)
+    return float(rising[0] - en_time)
 
 
-def open_loop_coefficients(run_dir, window=6e-3):
-    table = read_table(run_dir / "blocks_transfer.txt")
-    if "v-sweep" not in table or "vo" not in table:
-        raise SimulationError("blocks_transfer.txt: no v-sweep or vo column")
+def wake_errors(table, levels, vdd, oe_time):
+    """The release time, IN and VO just after it, and each line when OE rises, all off their READY levels."""
+    time = np.array(table["time"])
+    falling = crossing(time, wake_column(table, "pre"), vdd / 2, rising=False)
+    if falling.size != 1:
+        raise SimulationError(f"wake.txt: pre falls {falling.size} times, expected once")
+    release = float(falling[0])
+    if oe_time > time[-1] or release + SETTLE_GUARD > time[-1]:
+        raise SimulationError("wake.txt ends before the sampling time")
+    value = lambda name, at: float(np.interp(at, time, wake_column(table, name))) - levels[name]
+    result = {"release": release}
+    for name in ("in", "vo"):
+        result[f"{name}_release"] = value(name, release + SETTLE_GUARD)
+    for line in LINES:
+        result[f"{line}_oe"] = value(line, oe_time)
+    return result
+
+
+def stage_current_polynomial(table, window=20e-3, level_tolerance=0.01):
+    """g1, g2 and g3 of M1's current against IN's offset, from a fifth-order fit over the window.
+
+    The window is wide enough that the fit's curvature stands well above the solver's noise.
+    Points where the servo lost VO by more than level_tolerance are left out, since the stage
+    then leaves its operating region.
+    """
+    for name in ("v-sweep", "current", "vo"):
+        if name not in table:
+            raise SimulationError(f"transfer.txt: no {name} column")
     offset = np.array(table["v-sweep"])
-    output = np.array(table["vo"])
-    keep = np.abs(offset) <= window * (1 + 1e-9)
-    if keep.sum() < 9:
-        raise SimulationError("blocks_transfer.txt: too few points around the operating point")
-    fit = np.polynomial.polynomial.polyfit(offset[keep], output[keep], 5)
-    return fit[1], fit[2], fit[3]
+    current = np.array(table["current"])
+    level = np.array(table["vo"])
+    centre = int(np.argmin(np.abs(offset)))
+    if abs(offset[centre]) > 1e-9:
+        raise SimulationError("transfer.txt: the sweep misses the operating point")
+    keep = (np.abs(offset) <= window * (1 + 1e-9)) & (np.abs(level - level[centre]) <= level_tolerance)
+    if keep.sum() < 9 or offset[keep].min() > -0.9 * window or offset[keep].max() < 0.9 * window:
+        raise SimulationError("transfer.txt: too few points held around the operating point")
+    fit = np.polynomial.polynomial.polyfit(offset[keep], current[keep] - current[centre], 5)
+    return positive(fit[1], "the stage's transconductance"), fit[2], fit[3]
+
+
+def wake_lines(runs, taus):
+    """Each line's error when OE rises, with the usable part of its gain table."""
+    table = read_table(runs.run_dir / "wake.txt")
+    levels = {name: runs.op.node(name) for name in ("in", "vo", *LINES)}
+    errors = wake_errors(table, levels, runs.vdd, runs.timeline["oe"])
+    sensitivities = read_sensitivities(runs.forced_log)
+    lines = []
+    for line in LINES:
+        gains = sensitivities[line]
+        keep = usable_range(gains["offsets"], gains["gain"])
+        lines.append(dm.BiasLine(line, taus[line], errors[f"{line}_oe"], gains["offsets"][keep], gains["gain"][keep]))
+    return errors, sensitivities, lines
+
+
+@dataclass
+class Model:
+    front_end: dm.FrontEnd
+    sources: dm.NoiseSources
+    coefficients: tuple
+    taus: dict
+    errors: dict
+    lines: list
+    loop: dm.LoopRecovery
+
+
+def extract(runs):
+    parts = read_bench_parts()
+    line_table = read_table(runs.run_dir / "lines.txt")
+    hold_table = read_table(runs.run_dir / "hold.txt")
+    hold = (np.array(hold_table["frequency"]), complex_column(hold_table, "hold"))
+    front_end = front_end_from(runs.op, runs.input_network, parts, line_impedances(line_table), hold)
+
+    coefficients = stage_current_polynomial(read_table(runs.run_dir / "transfer.txt"))
+
+    # lines and the loop after release
+    # The loop's recovery after release kicks the lines through the gate-drain capacitances, so
+    # each line's error is read when OE rises and decays from there along its own time constant.
+    taus = line_time_constants(line_table)
+    errors, sensitivities, lines = wake_lines(runs, taus)
+    shift = sensitivities["vsh"]
+    keep = usable_range(shift["offsets"], shift["gain"])
+    order = np.argsort(shift["level"][keep])
+    loop = dm.LoopRecovery(
+        in_error=errors["in_release"],
+        drive=abs(errors["vo_release"]),
+        rf=front_end.rf,
+        c_in=front_end.input_capacitance(),
+        a0=float(np.real(front_end.open_loop_gain(2j * np.pi * 1e5))),
+        tau=1 / (2 * np.pi * closed_loop_edge(front_end)),
+        level_offsets=shift["level"][keep][order],
+        level_gain_db=shift["gain"][keep][order],
+    )
+    return Model(front_end=front_end, sources=noise_sources(runs.run_dir, runs.temperature),
+                 coefficients=coefficients, taus=taus, errors=errors, lines=lines, loop=loop)
+
+
+# Figures
+
+def in_band_edge(freq, magnitude_db):
+    in_band = (freq >= BAND[0]) & (freq <= BAND[1])
+    return dm.band_edge(freq, magnitude_db, magnitude_db[in_band].max())
+
+
+def closed_loop_edge(front_end):
+    freq = np.logspace(6, np.log10(2e9), 801)
+    return in_band_edge(freq, 20 * np.log10(np.abs(front_end.transimpedance(freq))))
+
+
+def cascode_pole(cascode, source_admittance):
+    """Where the cascode's source node, with the cascode's own conductance, turns capacitive."""
+    s = 2j * np.pi * CENTRE
+    y = source_admittance(s) + cascode.conductance()
+    return float(np.real(y) / (2 * np.pi * np.imag(y) / np.imag(s)))
+
+
+def figures(runs, model):
+    front_end, loop = model.front_end, model.loop
+    transistor_ac = read_table(runs.run_dir / "ready_ac.txt")
+    freq = np.array(transistor_ac["frequency"])
+    zt_model = 20 * np.log10(np.abs(front_end.transimpedance(freq)))
+    zt_transistor = 20 * np.log10(np.abs(complex_column(transistor_ac, "zt")))
+    zt35_model = float(20 * np.log10(np.abs(front_end.transimpedance(CENTRE))))
+
+    density = dm.input_noise(front_end, model.sources)
+    in_rms = dm.integrate_band(model.sources.freq, density, *BAND)
+    hd3 = dm.third_harmonic_dbc(front_end, model.coefficients, CENTRE, THD_AMPLITUDE)
+
+    earliest, records = dm.run_train(dm.PulseEchoTrain(), runs.sequencer, runs.ok_delay, model.lines, loop)
+    settles = [record["settle"] for record in records]
+    timeline = runs.timeline
+    s35 = 2j * np.pi * CENTRE
+
+    values = {
+        "zt35_dbohm": zt35_model,
+        "zt35_transistor_dbohm": runs.zt35_transistor,
+        "zt35_error_db": abs(zt35_model - runs.zt35_transistor),
+        "f3db_mhz": in_band_edge(freq, zt_model) / 1e6,
+        "f3db_transistor_mhz": in_band_edge(freq, zt_transistor) / 1e6,
+        "a0": loop.a0,
+        "a35": float(np.abs(front_end.open_loop_gain(s35))),
+        "loop_gain35": float(np.abs(front_end.open_loop_gain(s35) * front_end.feedback_fraction(s35))),
+        "rout_d1_kohm": float(1 / np.real(front_end.d1_admittance(2j * np.pi * 1e5))) / 1e3,
+        "cd1_pf": float(np.imag(front_end.d1_admittance(s35)) / np.imag(s35)) * 1e12,
+        "pole_n1_mhz": cascode_pole(front_end.input_cascode, front_end.n1_admittance) / 1e6,
+        "pole_p1_mhz": cascode_pole(front_end.load_cascode, front_end.p1_admittance) / 1e6,
+        "cin_pf": loop.c_in * 1e12,
+        "rf_ohm": front_end.rf,
+        "ron_ohm": front_end.r_on,
+        "in_rms_ua": in_rms * 1e6,
+        "in35_pa_rthz": float(np.interp(CENTRE, model.sources.freq, density)) * 1e12,
+        "vn35_nv_rthz": float(np.interp(CENTRE, model.sources.freq, model.sources.amplifier_v)) * 1e9,
+        "hd3_input_dbc": hd3,
+        "bias_ok_ns": runs.ok_delay * 1e9,
+        "release_ns": (timeline["release"] - EN_TIME) * 1e9,
+        "oe_ns": (timeline["oe"] - EN_TIME) * 1e9,
+        "ready_ns": (timeline["ready"] - EN_TIME) * 1e9,
+        **{f"tau_{line.name}_ns": line.tau * 1e9 for line in model.lines},
+        **{f"error_{line.name}_mv": line.error * 1e3 for line in model.lines},
+        "error_in_mv": loop.in_error * 1e3,
+        "loop_tau_ns": loop.tau * 1e9,
+        "loop_slew_ns": loop.slew_time * 1e9,
+        "gain_settle_min_ns": min(settles) * 1e9,
+        "gain_settle_max_ns": max(settles) * 1e9,
+        "earliest_echo_ns": earliest * 1e9,
+        "earliest_echo_mm": dm.depth_mm(earliest),
+    }
+    return check_figures(values)
+
+
+def check_figures(values):
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise SimulationError(f"{name} is not a number")
+    return values
 
 
 def environment():
@@ -257,119 +605,9 @@ def environment():
 
 
 def main():
-    env = environment()
-    run_dir = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    temperature = float(env["SIGNOFF_TEMP"])
-    runner = Runner(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-    sequencer = read_sequencer()
-    parts = read_bench_parts()
-
-    # READY operating point and the transistors' transimpedance
-    op = runner.run("ready.sp")
-    require(op, ["v_in", "v_vo", "v_vbp", "v_vbn", "v_vsh", "zt35_dbohm"], "ready.sp")
-    transistor_ac = read_table(run_dir / "ready_ac.txt")
-
-    # block runs at the READY levels
-    levels = {name: op[name] for name in ("v_in", "v_vo", "v_vbp", "v_vbn", "v_vsh")}
-    levels.update(gate_loads(op))
-    blocks = runner.run("blocks.sp", levels)
-    ports = ("sel_through", "sel_from_in", "sel_through_el", "sel_from_el", "feedback")
-    require(blocks, [f"{name}_{part}" for name in ports for part in ("real", "imag")], "blocks.sp")
-    blocks_log = (run_dir / "blocks.log").read_text()
-
-    # bias_ok's delay, then the wake-up with the sequencer's timing and clock edges at 5 ns + k 25 ns
-    en_time = 20e-9
-    runner.run("wake.sp", {"t_en": en_time, "t_on": 1, "t_release": 2, "t_oe": 3, "t_stop": en_time + 200e-9})
-    delay = ok_delay(run_dir, vdd, en_time)
-    timeline = sequencer.timeline(en_time, delay, clock_phase=5e-9)
-    runner.run("wake.sp", {"t_en": en_time, "t_on": timeline["on"], "t_release": timeline["release"],
-                           "t_oe": timeline["oe"], "t_stop": timeline["oe"] + 20e-9})
-    errors = wake_errors(run_dir, op, vdd, timeline["oe"])
-
-    # transfer function
-    front_end = front_end_from(op, blocks, parts, line_impedances(run_dir))
-    freq = np.array(transistor_ac["frequency"])
-    zt_model = 20 * np.log10(np.abs(front_end.transimpedance(freq)))
-    zt35_model = float(20 * np.log10(np.abs(front_end.transimpedance(CENTRE))))
-    in_band = (freq >= BAND[0]) & (freq <= BAND[1])
-    f3db = dm.band_edge(freq, zt_model, zt_model[in_band].max())
-    zt_transistor = 20 * np.log10(np.abs(complex_column(transistor_ac, "zt")))
-    f3db_transistor = dm.band_edge(freq, zt_transistor, zt_transistor[in_band].max())
-
-    # noise
-    sources = noise_sources(run_dir, op, temperature)
-    density = dm.input_noise(front_end, sources)
-    in_rms = dm.integrate_band(sources.freq, density, *BAND)
-
-    # distortion
-    coefficients = open_loop_coefficients(run_dir)
-    hd3 = dm.third_harmonic_dbc(front_end, coefficients, CENTRE, THD_AMPLITUDE)
-
-    # wake-up
-    # The loop's recovery after release kicks the lines through the load's and sink's gate-drain
-    # capacitance, so each line's error is read at OE and traced back to release along its own
-    # time constant, which gives the part that is still decaying when echoes can arrive.
-    taus = line_time_constants(run_dir)
-    sensitivities = read_sensitivities(blocks_log)
-    lines = []
-    since_release = timeline["oe"] - errors["release"]
-    for name in ("vbp", "vbn", "vsh"):
-        table = sensitivities[name]
-        keep = usable_range(table["offsets"], table["gain"])
-        error = errors[f"{name}_sample"] * np.exp(since_release / taus[name])
-        lines.append(dm.BiasLine(name, taus[name], error, table["offsets"][keep], table["gain"][keep]))
-    shift = sensitivities["vsh"]
-    keep = usable_range(shift["offsets"], shift["gain"])
-    order = np.argsort(shift["level"][keep])
-    loop = dm.LoopRecovery(
-        in_error=errors["in_release"],
-        drive=abs(errors["vo_release"]),
-        rf=front_end.rf,
-        c_in=front_end.input_capacitance(),
-        a0=float(np.real(front_end.open_loop_gain(2j * np.pi * 1e5))),
-        level_offsets=shift["level"][keep][order],
-        level_gain_db=shift["gain"][keep][order],
-    )
-    train = dm.PulseEchoTrain()
-    earliest, records = dm.run_train(train, sequencer, delay, lines, loop)
-    settles = [record["settle"] for record in records]
-
-    figures = {
-        "zt35_dbohm": zt35_model,
-        "zt35_transistor_dbohm": op["zt35_dbohm"],
-        "zt35_error_db": abs(zt35_model - op["zt35_dbohm"]),
-        "f3db_mhz": f3db / 1e6,
-        "f3db_transistor_mhz": f3db_transistor / 1e6,
-        "a0": loop.a0,
-        "cin_pf": loop.c_in * 1e12,
-        "rf_ohm": front_end.rf,
-        "ron_ohm": front_end.r_on,
-        "in_rms_ua": in_rms * 1e6,
-        "in35_pa_rthz": float(np.interp(CENTRE, sources.freq, density)) * 1e12,
-        "vn35_nv_rthz": float(np.interp(CENTRE, sources.freq, sources.amplifier_v)) * 1e9,
-        "hd3_dbc": hd3,
-        "bias_ok_ns": delay * 1e9,
-        "release_ns": (timeline["release"] - en_time) * 1e9,
-        "oe_ns": (timeline["oe"] - en_time) * 1e9,
-        "ready_ns": (timeline["ready"] - en_time) * 1e9,
-        "tau_vbp_ns": taus["vbp"] * 1e9,
-        "tau_vbn_ns": taus["vbn"] * 1e9,
-        "tau_vsh_ns": taus["vsh"] * 1e9,
-        "error_vbp_mv": lines[0].error * 1e3,
-        "error_vbn_mv": lines[1].error * 1e3,
-        "error_vsh_mv": lines[2].error * 1e3,
-        "error_in_mv": errors["in_release"] * 1e3,
-        "loop_tau_ns": loop.tau * 1e9,
-        "loop_slew_ns": loop.slew_time * 1e9,
-        "gain_settle_min_ns": min(settles) * 1e9,
-        "gain_settle_max_ns": max(settles) * 1e9,
-        "earliest_echo_ns": earliest * 1e9,
-        "earliest_echo_mm": dm.depth_mm(earliest),
-    }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise SimulationError(f"{name} is not a number")
+    runs = simulate(environment())
+    values = figures(runs, extract(runs))
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -20,6 +20,9 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+# a deck line that the model replaces with its probe lines
+PROBE_MARKER = "* probes"
+
 KIT_CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
 
@@ -90,6 +93,26 @@ def extract_kit_cells(run_dir):
     return target
 
 
+def render_deck(text, template, includes, params, probes=None):
+    """The deck with the corner's includes and parameters after its title, its own includes made
+    absolute, and the probe marker replaced by the probe lines."""
+    lines = text.splitlines()
+    if probes is not None and PROBE_MARKER not in lines:
+        raise SimulationError(f"{template}: no '{PROBE_MARKER}' line for the probes")
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(\S+)", line, re.I)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {ROOT / match.group(1)}"
+        if line == PROBE_MARKER and probes is not None:
+            body.extend(probes)
+            continue
+        body.append(line)
+    head = [lines[0]] + [f".include {path}" for path in includes]
+    head += [f".param {name}={value:.9g}" for name, value in params.items()]
+    return "\n".join(head + body) + "\n"
+
+
 class Runner:
     """Writes each deck into the run folder with the corner's header and cells, and runs it."""
 
@@ -103,27 +126,21 @@ class Runner:
         (self.run_dir / ".spiceinit").write_text(SPICEINIT)
         self.kit_cells = extract_kit_cells(self.run_dir)
 
-    def deck(self, template, params):
-        lines = (DECKS / template).read_text().splitlines()
-        body = []
-        for line in lines[1:]:
-            match = re.match(r"^\.include\s+(\S+)", line, re.I)
-            if match and not os.path.isabs(match.group(1)):
-                line = f".include {ROOT / match.group(1)}"
-            body.append(line)
-        head = [lines[0], f".include {self.header}", f".include {self.netlist}", f".include {self.kit_cells}"]
-        head += [f".param {name}={value:.9g}" for name, value in params.items()]
-        return "\n".join(head + body) + "\n"
+    def deck(self, template, params, probes=None):
+        includes = [self.header, self.netlist, self.kit_cells]
+        return render_deck((DECKS / template).read_text(), template, includes, params, probes)
 
-    def run(self, template, params=None):
+    def run(self, template, params=None, probes=None):
         name = Path(template).stem
         deck = self.run_dir / f"{name}.sp"
         log = self.run_dir / f"{name}.log"
-        deck.write_text(self.deck(template, params or {}))
+        deck.write_text(self.deck(template, params or {}, probes))
+        # ngspice's notes on stderr can land in the middle of a printed line, so the two streams
+        # are kept apart and only stdout is read for values
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run_dir,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        log.write_text(result.stdout)
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        log.write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise SimulationError(f"{deck.name}: ngspice exited with {result.returncode}, see {log.name}")
-        check_log(result.stdout, deck.name)
+        check_log(result.stdout + result.stderr, deck.name)
         return read_values(result.stdout)

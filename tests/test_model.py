@@ -20,6 +20,11 @@ from model import spice  # noqa: E402
 KT4 = 4 * dm.BOLTZMANN * 300.0
 
 
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx without its absolute floor of 1e-12, which would pass any femtofarad or picoamp."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 # RC network with a known answer
 
 def rc_response(freq, resistance, capacitance):
@@ -32,8 +37,8 @@ def test_band_edge_of_rc_lowpass():
     edge = dm.band_edge(freq, magnitude, magnitude[0])
     # exactly 3 dB down, as the ac testbench measures it, lies just below 1/(2 pi R C)
     corner = 1 / (2 * math.pi * 1e3 * 1e-9)
-    assert edge == pytest.approx(corner * math.sqrt(10**0.3 - 1), rel=1e-4)
-    assert dm.band_edge(freq, magnitude, magnitude[0], drop_db=10 * math.log10(2)) == pytest.approx(corner, rel=1e-4)
+    assert edge == approx(corner * math.sqrt(10**0.3 - 1), rel=1e-4)
+    assert dm.band_edge(freq, magnitude, magnitude[0], drop_db=10 * math.log10(2)) == approx(corner, rel=1e-4)
 
 
 def test_band_edge_takes_the_upper_edge_of_a_band():
@@ -43,7 +48,7 @@ def test_band_edge_takes_the_upper_edge_of_a_band():
     low_pass = 1 / (1 + s * 1e-9)
     magnitude = 20 * np.log10(np.abs(high_pass * low_pass))
     edge = dm.band_edge(freq, magnitude, magnitude.max())
-    assert edge == pytest.approx(1 / (2 * math.pi * 1e-9), rel=0.02)
+    assert edge == approx(1 / (2 * math.pi * 1e-9), rel=0.02)
 
 
 def test_band_edge_takes_the_last_fall():
@@ -51,13 +56,21 @@ def test_band_edge_takes_the_last_fall():
     notch = np.where((freq > 2e7) & (freq < 3e7), -10.0, 0.0)
     roll_off = 20 * np.log10(np.abs(1 / (1 + 1j * freq / 2e8)))
     edge = dm.band_edge(freq, notch + roll_off, 0.0)
-    assert edge == pytest.approx(2e8, rel=0.02)
+    assert edge == approx(2e8, rel=0.02)
 
 
 def test_band_edge_fails_without_a_fall():
     freq = np.logspace(6, 9, 31)
     with pytest.raises(ValueError):
         dm.band_edge(freq, np.zeros_like(freq), 0.0)
+
+
+def test_band_edge_fails_on_a_nan():
+    freq = np.logspace(6, 9, 31)
+    magnitude = -np.arange(31.0)
+    magnitude[5] = np.nan
+    with pytest.raises(ValueError):
+        dm.band_edge(freq, magnitude, 0.0)
 
 
 def test_noise_of_rc_over_a_band():
@@ -67,7 +80,7 @@ def test_noise_of_rc_over_a_band():
     density = np.sqrt(KT4 * resistance) * np.abs(1 / (1 + 1j * freq / corner))
     low, high = 1e6, 5e6
     expected = math.sqrt(KT4 * resistance * corner * (math.atan(high / corner) - math.atan(low / corner)))
-    assert dm.integrate_band(freq, density, low, high) == pytest.approx(expected, rel=1e-3)
+    assert dm.integrate_band(freq, density, low, high) == approx(expected, rel=1e-3)
 
 
 def test_noise_of_rc_towards_kt_over_c():
@@ -76,7 +89,7 @@ def test_noise_of_rc_towards_kt_over_c():
     freq = np.linspace(0, 2000 * corner, 200001)
     density = np.sqrt(KT4 * resistance) / np.sqrt(1 + (freq / corner) ** 2)
     rms = dm.integrate_band(freq, density, 0, freq[-1], points=200001)
-    assert rms == pytest.approx(math.sqrt(KT4 / 4 / capacitance), rel=2e-3)
+    assert rms == approx(math.sqrt(KT4 / 4 / capacitance), rel=2e-3)
 
 
 def test_noise_band_outside_the_data_fails():
@@ -85,36 +98,150 @@ def test_noise_band_outside_the_data_fails():
         dm.integrate_band(freq, np.ones_like(freq), 10e6, 52.5e6)
 
 
-# Transfer function
+def test_noise_integration_fails_on_a_nan():
+    freq = np.linspace(17.5e6, 52.5e6, 36)
+    density = np.ones_like(freq)
+    density[3] = np.nan
+    with pytest.raises(ValueError):
+        dm.integrate_band(freq, density, 17.5e6, 52.5e6)
+
+
+# Cascoded stage
+
+IDEAL_CASCODE = dm.Cascode(gm=1e12, gmbs=0.0, gds=0.0)
+
 
 def ideal_front_end(**changes):
     element = dm.Element(c0=47e-12, c_bond=0.0, rm=1e15, lm=0.0, cm=1e-30)
     values = dict(
         element=element, r_on=0.0, c_sel_in=0.0, c_sel_element=0.0, rf=1200.0, cf=0.3e-12,
-        gm1=1e9, gds1=1e-3, c_gs1=0.0, c_gd1=0.0, c_d1=0.0, gds2=0.0,
-        gm3=1e12, gds3=0.0, c_gs3=0.0, gds4=0.0, c_vo=0.0,
-        g_in=0.0, c_in=0.0, r_oe=0.0, c_out=3.2e-12, g_out=0.0,
+        gm1=1e9, gds1=0.0, c_gs1=0.0, c_gd1=0.0, gm_bleed=0.0, gds_bleed=0.0, c_n1=0.0,
+        input_cascode=IDEAL_CASCODE, gm2=0.0, gds2=1e-3, c_p1=0.0, load_cascode=dm.Cascode(0.0, 0.0, 1e-3),
+        c_d1=0.0, gm3=1e12, gds3=0.0, c_gs3=0.0, gm4=0.0, gds4=0.0, c_vo=0.0,
+        gm5=0.0, g_in=0.0, c_in=0.0, r_oe=0.0, c_out=3.2e-12, g_out=0.0,
     )
     values.update(changes)
     return dm.FrontEnd(**values)
+
+
+def test_cascode_known_answers():
+    cascode = dm.Cascode(gm=10e-3, gmbs=1e-3, gds=1e-3)
+    # a source node of 2 mS against 12 mS of cascode
+    assert cascode.current_gain(2e-3) == approx(12 / 14, rel=1e-12)
+    assert cascode.gate_transconductance(2e-3) == approx(10e-3 * 2 / 14, rel=1e-12)
+    assert cascode.drain_admittance(0.0, 2e-3) == approx(1e-3 * 2e-3 / 14e-3, rel=1e-12)
+
+
+def test_cascode_without_gm_is_two_conductances_in_series():
+    cascode = dm.Cascode(gm=0.0, gmbs=0.0, gds=2e-3)
+    assert cascode.drain_admittance(0.0, 2e-3) == approx(1e-3, rel=1e-12)
+    assert cascode.current_gain(2e-3) == approx(0.5, rel=1e-12)
+
+
+def test_cascode_gate_coupling_uses_its_gate_transconductance():
+    freq = np.logspace(4, 9, 51)
+    line = dm.LineCoupling(c_gd=0.1e-12, freq=freq, impedance=1 / (2j * np.pi * freq * 10e-12))
+    cascode = dm.Cascode(gm=10e-3, gmbs=1e-3, gds=1e-3, coupling=line)
+    s = 2j * np.pi * 35e6
+    own = 1e-3 * 2e-3 / 14e-3
+    expected = own + s * 0.1e-12 * 0.99 + 10e-3 * 2 / 14 * 0.01
+    assert cascode.drain_admittance(s, 2e-3) == approx(expected, rel=1e-6)
+
+
+def test_cascode_feedthrough_adds_the_gate_share():
+    freq = np.logspace(4, 9, 51)
+    line = dm.LineCoupling(c_gd=0.1e-12, freq=freq, impedance=1 / (2j * np.pi * freq * 10e-12))
+    s = 2j * np.pi * 35e6
+    assert dm.Cascode(10e-3, 1e-3, 1e-3, coupling=line).feedthrough(s) == approx(1e-3 + 10e-3 * 0.01)
+    assert dm.Cascode(10e-3, 1e-3, 1e-3).feedthrough(s) == approx(1e-3)
+
+
+def realistic_front_end():
+    return ideal_front_end(
+        gm1=30e-3, gds1=1.2e-3, c_gs1=0.3e-12, c_gd1=0.08e-12,
+        gm_bleed=19e-3, gds_bleed=0.12e-3, c_n1=0.8e-12,
+        input_cascode=dm.Cascode(gm=12.5e-3, gmbs=1.2e-3, gds=0.76e-3),
+        gm2=8.2e-3, gds2=0.45e-3, c_p1=0.9e-12,
+        load_cascode=dm.Cascode(gm=8.3e-3, gmbs=2.0e-3, gds=0.22e-3),
+        c_d1=0.35e-12, gm3=31e-3, gds3=1.7e-3, c_gs3=0.3e-12, gm4=35e-3, gds4=0.55e-3, c_vo=0.6e-12,
+        r_oe=20.0, g_out=1 / 310e3, cf=1.8e-12,
+    )
+
+
+def nodal_stage(front_end, s):
+    """V_N1, V_P1, V_D1 and V_VO for 1 V on IN, solved from the stage's node equations."""
+    fe = front_end
+    y_gate = 1 / (fe.r_oe + 1 / (fe.g_out + s * fe.c_out))
+    y_f = 1 / fe.rf + s * fe.cf
+    mc, m2c = fe.input_cascode, fe.load_cascode
+    # unknowns N1, P1, D1, VO; each row sums the currents leaving its node
+    matrix = np.zeros((4, 4), dtype=complex)
+    rhs = np.zeros(4, dtype=complex)
+    # N1: M1's drain, the bleed, the junctions, M1's gate-drain capacitance and the cascode's source
+    matrix[0, 0] = fe.gds1 + fe.gds_bleed + s * (fe.c_n1 + fe.c_gd1) + mc.gm + mc.gmbs + mc.gds
+    matrix[0, 2] = -mc.gds
+    rhs[0] = -(fe.gm1 - s * fe.c_gd1)
+    # P1: the load and the load cascode's source
+    matrix[1, 1] = fe.gds2 + s * fe.c_p1 + m2c.gm + m2c.gmbs + m2c.gds
+    matrix[1, 2] = -m2c.gds
+    # D1: both cascodes' drains, its own capacitance and the follower's gate
+    matrix[2, 0] = -(mc.gm + mc.gmbs + mc.gds)
+    matrix[2, 1] = -(m2c.gm + m2c.gmbs + m2c.gds)
+    matrix[2, 2] = mc.gds + m2c.gds + s * fe.c_d1 + s * fe.c_gs3
+    matrix[2, 3] = -s * fe.c_gs3
+    # VO: the follower's source, the sink, the output gate, and Rf with Cf to ground, as the open
+    # loop is taken
+    matrix[3, 2] = -(fe.gm3 + s * fe.c_gs3)
+    matrix[3, 3] = fe.gm3 + s * fe.c_gs3 + fe.gds3 + fe.gds4 + s * fe.c_vo + y_gate + y_f
+    return np.linalg.solve(matrix, rhs)
+
+
+@pytest.mark.parametrize("frequency", [1e5, 35e6, 300e6])
+def test_cascoded_stage_against_its_node_equations(frequency):
+    front_end = realistic_front_end()
+    s = 2j * np.pi * frequency
+    n1, p1, d1, vo = nodal_stage(front_end, s)
+    assert front_end.stage_gain(s) == approx(d1, rel=1e-9)
+    assert front_end.n1_gain(s) == approx(n1, rel=1e-9)
+    assert front_end.open_loop_gain(s) == approx(-vo, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency", [35e6, 300e6])
+def test_input_sees_m1_gate_drain_capacitance_against_n1(frequency):
+    front_end = realistic_front_end()
+    s = 2j * np.pi * frequency
+    n1 = nodal_stage(front_end, s)[0]
+    own = front_end.input_admittance(s) - front_end.source_admittance(s)
+    assert own == approx(s * 0.3e-12 + s * 0.08e-12 * (1 - n1), rel=1e-9)
+
+
+def test_cascoded_stage_gain_at_low_frequency():
+    # gm1 / (gds_c (gds1 + gds_bleed) / g_c + gds_2c gds2 / g_2c), with M1's current less N1's share
+    front_end = realistic_front_end()
+    s = 2j * np.pi * 1.0
+    g_n1, g_p1 = 1.2e-3 + 0.12e-3, 0.45e-3
+    g_c, g_2c = 12.5e-3 + 1.2e-3 + 0.76e-3, 8.3e-3 + 2.0e-3 + 0.22e-3
+    r_out = 1 / (0.76e-3 * g_n1 / (g_n1 + g_c) + 0.22e-3 * g_p1 / (g_p1 + g_2c))
+    expected = 30e-3 * g_c / (g_n1 + g_c) * r_out
+    assert -front_end.stage_gain(s).real == approx(expected, rel=1e-6)
 
 
 def test_transimpedance_with_infinite_gain_is_the_feedback_network():
     front_end = ideal_front_end()
     freq = np.array([1e6, 35e6, 100e6])
     expected = 1200 / np.abs(1 + 2j * np.pi * freq * 1200 * 0.3e-12)
-    assert np.abs(front_end.transimpedance(freq)) == pytest.approx(expected, rel=1e-5)
+    assert np.abs(front_end.transimpedance(freq)) == approx(expected, rel=1e-5)
 
 
 def test_transimpedance_with_finite_gain_and_input_capacitance():
-    # A = gm1 / gds1 = 40, and the follower has unit gain
-    front_end = ideal_front_end(gm1=40e-3, gds1=1e-3)
+    # the load's 2 mS behind a cascode of 2 mS and no gm leave 1 mS at D1, so A = 40
+    front_end = ideal_front_end(gm1=40e-3, gds2=2e-3, load_cascode=dm.Cascode(0.0, 0.0, 2e-3))
     freq = np.array([1e3, 35e6])
     s = 2j * np.pi * freq
     z_f = 1200 / (1 + s * 1200 * 0.3e-12)
     expected = z_f * 40 / (1 + 40 + z_f * s * 47e-12)
-    assert np.abs(front_end.transimpedance(freq)) == pytest.approx(np.abs(expected), rel=1e-4)
-    assert 20 * np.log10(np.abs(front_end.transimpedance(1e3))) == pytest.approx(
+    assert np.abs(front_end.transimpedance(freq)) == approx(np.abs(expected), rel=1e-4)
+    assert 20 * np.log10(np.abs(front_end.transimpedance(1e3))) == approx(
         20 * np.log10(1200 * 40 / 41), abs=1e-3)
 
 
@@ -125,30 +252,116 @@ def test_series_switch_and_output_gate_divide_as_expected():
     s = 2j * np.pi * freq
     share = 1 / (1 + 5.0 * s * 47e-12)
     gate = 1 / (1 + 20.0 * s * 3.2e-12)
-    assert switched.transimpedance(freq) == pytest.approx(base.transimpedance(freq) * share * gate, rel=1e-4)
+    assert switched.transimpedance(freq) == approx(base.transimpedance(freq) * share * gate, rel=1e-4)
 
 
 def test_line_coupling_through_a_capacitive_line():
     # a line of 10 pF seen through 0.1 pF: k = 0.01 at every frequency
     freq = np.logspace(4, 9, 51)
-    line = dm.LineCoupling(gm=0.02, c_gd=0.1e-12, freq=freq, impedance=1 / (2j * np.pi * freq * 10e-12))
+    line = dm.LineCoupling(c_gd=0.1e-12, freq=freq, impedance=1 / (2j * np.pi * freq * 10e-12))
     s = 2j * np.pi * 35e6
-    assert line.admittance(s) == pytest.approx(s * 0.1e-12 * 0.99 + 0.02 * 0.01, rel=1e-6)
+    assert line.admittance(s, 0.02) == approx(s * 0.1e-12 * 0.99 + 0.02 * 0.01, rel=1e-6)
     with pytest.raises(ValueError):
-        line.admittance(2j * np.pi * 5e9)
+        line.admittance(2j * np.pi * 5e9, 0.02)
+
+
+def test_measured_admittance_of_a_capacitor_between_its_points():
+    freq = np.logspace(4, 9, 6)
+    hold = dm.MeasuredAdmittance(freq, 2j * np.pi * freq * 40e-12)
+    s = 2j * np.pi * 35e6
+    assert hold.admittance(s) == approx(s * 40e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        hold.admittance(2j * np.pi * 1e3)
+
+
+def test_hold_adds_its_admittance_at_in():
+    freq = np.logspace(4, 9, 51)
+    base = ideal_front_end()
+    held = ideal_front_end(hold=dm.MeasuredAdmittance(freq, 2j * np.pi * freq * 10e-12))
+    s = 2j * np.pi * 35e6
+    assert held.input_admittance(s) - base.input_admittance(s) == approx(s * 10e-12, rel=1e-6)
+
+
+def test_line_transconductances_through_the_cascodes():
+    front_end = realistic_front_end()
+    s = 2j * np.pi * 35e6
+    y_n1 = 1.2e-3 + 0.12e-3 + s * (0.8e-12 + 0.08e-12)
+    y_p1 = 0.45e-3 + s * 0.9e-12
+    g_c, g_2c = 12.5e-3 + 1.2e-3 + 0.76e-3, 8.3e-3 + 2.0e-3 + 0.22e-3
+    lines = front_end.line_transconductances(s)
+    assert lines["vbp"] == approx(19e-3 * g_c / (y_n1 + g_c) + 8.2e-3 * g_2c / (y_p1 + g_2c), rel=1e-9)
+    assert lines["vcn"] == approx(12.5e-3 * y_n1 / (y_n1 + g_c), rel=1e-9)
+    assert lines["vcp"] == approx(8.3e-3 * y_p1 / (y_p1 + g_2c), rel=1e-9)
+
+
+# Noise
+
+def quiet_lines(freq):
+    return {line: np.zeros_like(freq) for line in bench.LINES}
 
 
 def test_input_noise_of_voltage_noise_and_feedback_resistor():
     front_end = ideal_front_end()
     freq = np.linspace(17.5e6, 52.5e6, 36)
     s = 2j * np.pi * freq
-    zeros = np.zeros_like(freq)
     v_n = np.full_like(freq, 1e-9)
     i_rf = np.full_like(freq, math.sqrt(KT4 / 1200))
-    sources = dm.NoiseSources(freq, v_n, i_rf, zeros, zeros, zeros, 0.0, 0.0, 0.0, 27.0)
+    sources = dm.NoiseSources(freq, v_n, i_rf, quiet_lines(freq), 27.0)
     y = s * 47e-12 + (1 + s * 1200 * 0.3e-12) / 1200
     expected = np.sqrt((1e-9 * np.abs(y)) ** 2 + KT4 / 1200)
-    assert dm.input_noise(front_end, sources) == pytest.approx(expected, rel=1e-4)
+    assert dm.input_noise(front_end, sources) == approx(expected, rel=1e-4)
+
+
+def test_load_line_noise_is_referred_through_both_devices_on_it():
+    # ideal cascodes pass the load's and the bleed's currents whole, so VBP counts (gm2 + gm_bleed) / gm1
+    front_end = ideal_front_end(gm1=30e-3, gm2=8e-3, gm_bleed=19e-3, load_cascode=IDEAL_CASCODE, c_d1=1e-12)
+    freq = np.linspace(17.5e6, 52.5e6, 36)
+    s = 2j * np.pi * freq
+    lines = quiet_lines(freq)
+    lines["vbp"] = np.full_like(freq, 2e-9)
+    sources = dm.NoiseSources(freq, np.zeros_like(freq), np.zeros_like(freq), lines, 27.0)
+    y = s * 47e-12 + (1 + s * 1200 * 0.3e-12) / 1200
+    expected = 2e-9 * 27e-3 / 30e-3 * np.abs(y)
+    assert dm.input_noise(front_end, sources) == approx(expected, rel=1e-6)
+
+
+def test_level_shift_line_noise_is_a_current_into_in():
+    front_end = ideal_front_end(gm5=1e-3)
+    freq = np.linspace(17.5e6, 52.5e6, 36)
+    lines = quiet_lines(freq)
+    lines["vsh"] = np.full_like(freq, 3e-9)
+    sources = dm.NoiseSources(freq, np.zeros_like(freq), np.zeros_like(freq), lines, 27.0)
+    assert dm.input_noise(front_end, sources) == approx(np.full_like(freq, 3e-12), rel=1e-9)
+
+
+def write_noise_tables(folder, freq, skip=None, shift=0.0):
+    names = {"amplifier": "amplifier_v", "input": "input_i", **{line: "line_v" for line in bench.LINES}}
+    for name, column in names.items():
+        if name == skip:
+            continue
+        grid = freq + (shift if name == "vcp" else 0.0)
+        rows = [f" frequency {column}"] + [f" {f:.9e} 1.0e-9" for f in grid]
+        (folder / f"noise_{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_noise_sources_read_every_line(tmp_path):
+    freq = np.linspace(17.5e6, 52.5e6, 36)
+    write_noise_tables(tmp_path, freq)
+    sources = bench.noise_sources(tmp_path, 27.0)
+    assert set(sources.lines) == set(bench.LINES)
+    assert sources.amplifier_v == approx(np.full(36, 1e-9))
+
+
+def test_noise_sources_fail_on_a_missing_line(tmp_path):
+    write_noise_tables(tmp_path, np.linspace(17.5e6, 52.5e6, 36), skip="vcn")
+    with pytest.raises(spice.SimulationError):
+        bench.noise_sources(tmp_path, 27.0)
+
+
+def test_noise_sources_fail_on_another_frequency_grid(tmp_path):
+    write_noise_tables(tmp_path, np.linspace(17.5e6, 52.5e6, 36), shift=1e3)
+    with pytest.raises(spice.SimulationError):
+        bench.noise_sources(tmp_path, 27.0)
 
 
 # Distortion
@@ -166,25 +379,78 @@ class FlatLoop:
 
 def test_third_harmonic_of_a_cubic_stage():
     loop = FlatLoop(40.0, 0.1)
-    a1, a3 = -40.0, 2000.0
-    hd3 = dm.third_harmonic_dbc(loop, (a1, 0.0, a3), 35e6, 0.2)
-    expected = abs(a3) * 0.2**2 / (4 * 40.0**3 * (1 + 4.0))
-    assert hd3 == pytest.approx(20 * math.log10(expected), abs=1e-6)
+    # g3 / g1 = 50 per volt squared, so a3 = -2000 against a1 = -40
+    hd3 = dm.third_harmonic_dbc(loop, (30e-3, 0.0, 1.5), 35e6, 0.2)
+    expected = 2000.0 * 0.2**2 / (4 * 40.0**3 * (1 + 4.0))
+    assert hd3 == approx(20 * math.log10(expected), abs=1e-6)
 
 
 def test_third_harmonic_from_second_order_through_the_loop():
     loop = FlatLoop(40.0, 0.1)
-    a1, a2 = -40.0, 300.0
-    hd3 = dm.third_harmonic_dbc(loop, (a1, a2, 0.0), 35e6, 0.2)
-    expected = 2 * a2**2 * 0.1 * 0.2**2 / (4 * 40.0**3 * (1 + 4.0) ** 2)
-    assert hd3 == pytest.approx(20 * math.log10(expected), abs=1e-6)
+    hd3 = dm.third_harmonic_dbc(loop, (30e-3, 0.225, 0.0), 35e6, 0.2)
+    expected = 2 * 300.0**2 * 0.1 * 0.2**2 / (4 * 40.0**3 * (1 + 4.0) ** 2)
+    assert hd3 == approx(20 * math.log10(expected), abs=1e-6)
+
+
+def test_third_harmonic_sign_of_the_cubic_term_against_the_second_order_term():
+    # a2 = -300 and a3 = -2000 or +2000: (a3 (1 + T) + 2 a2^2 beta) is 8000 or 28000
+    loop = FlatLoop(40.0, 0.1)
+    partial = dm.third_harmonic_dbc(loop, (30e-3, 0.225, 1.5), 35e6, 0.2)
+    adding = dm.third_harmonic_dbc(loop, (30e-3, 0.225, -1.5), 35e6, 0.2)
+    scale = 0.2**2 / (4 * 40.0**3 * 25)
+    assert partial == approx(20 * math.log10(8000 * scale), abs=1e-6)
+    assert adding == approx(20 * math.log10(28000 * scale), abs=1e-6)
 
 
 def test_third_harmonic_grows_with_the_square_of_amplitude():
     loop = FlatLoop(40.0, 0.1)
-    small = dm.third_harmonic_dbc(loop, (-40.0, 0.0, 2000.0), 35e6, 0.1)
-    large = dm.third_harmonic_dbc(loop, (-40.0, 0.0, 2000.0), 35e6, 0.2)
-    assert large - small == pytest.approx(20 * math.log10(4), abs=1e-9)
+    small = dm.third_harmonic_dbc(loop, (30e-3, 0.0, 1.5), 35e6, 0.1)
+    large = dm.third_harmonic_dbc(loop, (30e-3, 0.0, 1.5), 35e6, 0.2)
+    assert large - small == approx(20 * math.log10(4), abs=1e-9)
+
+
+def transfer_table(g1=30e-3, g2=0.4, g3=-5.0, lost_beyond=None):
+    offset = np.arange(-60, 61) * 1e-3
+    current = 2e-3 + g1 * offset + g2 * offset**2 + g3 * offset**3
+    level = np.full_like(offset, 0.39)
+    if lost_beyond is not None:
+        level = np.where(np.abs(offset) > lost_beyond, 0.5, level)
+    return {"v-sweep": list(offset), "current": list(current), "vo": list(level)}
+
+
+def test_stage_polynomial_of_a_known_cubic():
+    g1, g2, g3 = bench.stage_current_polynomial(transfer_table())
+    assert g1 == approx(30e-3, rel=1e-6)
+    assert g2 == approx(0.4, rel=1e-6)
+    assert g3 == approx(-5.0, rel=1e-6)
+
+
+def test_stage_polynomial_ignores_points_outside_the_window():
+    assert bench.stage_current_polynomial(transfer_table(lost_beyond=30e-3))[0] == approx(30e-3, rel=1e-6)
+
+
+def test_stage_polynomial_fails_where_vo_was_lost_inside_the_window():
+    with pytest.raises(spice.SimulationError):
+        bench.stage_current_polynomial(transfer_table(lost_beyond=10e-3))
+
+
+def test_stage_polynomial_fails_on_a_falling_current():
+    with pytest.raises(spice.SimulationError):
+        bench.stage_current_polynomial(transfer_table(g1=-30e-3))
+
+
+def test_stage_polynomial_fails_without_its_columns():
+    table = transfer_table()
+    del table["current"]
+    with pytest.raises(spice.SimulationError):
+        bench.stage_current_polynomial(table)
+
+
+def test_stage_polynomial_fails_when_the_sweep_misses_zero():
+    table = transfer_table()
+    table["v-sweep"] = [value + 0.5e-3 for value in table["v-sweep"]]
+    with pytest.raises(spice.SimulationError):
+        bench.stage_current_polynomial(table)
 
 
 # Sequencer timeline, settling and the pulse-echo train
@@ -194,15 +460,15 @@ SEQUENCER = dm.Sequencer(pre_cycles=3, settle_cycles=2, ready_cycles=2, sync_flo
 
 def test_timeline_counts_whole_cycles_from_the_first_edge_after_bias_ok():
     timeline = SEQUENCER.timeline(0.0, 10e-9, clock_phase=5e-9)
-    assert timeline["on"] == pytest.approx(80e-9)
-    assert timeline["release"] == pytest.approx(155e-9)
-    assert timeline["oe"] == pytest.approx(205e-9)
-    assert timeline["ready"] == pytest.approx(255e-9)
+    assert timeline["on"] == approx(80e-9)
+    assert timeline["release"] == approx(155e-9)
+    assert timeline["oe"] == approx(205e-9)
+    assert timeline["ready"] == approx(255e-9)
 
 
 def test_timeline_waits_for_the_next_edge_when_awake_on_an_edge():
     timeline = SEQUENCER.timeline(0.0, 30e-9, clock_phase=5e-9)
-    assert timeline["on"] == pytest.approx(105e-9)
+    assert timeline["on"] == approx(105e-9)
 
 
 def test_sequencer_counts_are_read_from_the_rtl():
@@ -210,7 +476,22 @@ def test_sequencer_counts_are_read_from_the_rtl():
     text = (ROOT / "rtl" / "dultra_seq.sv").read_text()
     assert f"PRE_CYCLES = {sequencer.pre_cycles}" in text
     assert f"SETTLE_CYCLES = {sequencer.settle_cycles}" in text
+    assert f"READY_CYCLES = {sequencer.ready_cycles}" in text
     assert sequencer.sync_flops >= 2
+
+
+def test_sequencer_counts_from_a_small_module(tmp_path):
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("module s #(parameter int PRE_CYCLES = 4, parameter int SETTLE_CYCLES = 3,\n"
+                   "parameter int READY_CYCLES = 1) (); logic [2:0] reset_sync; endmodule\n")
+    assert bench.read_sequencer(rtl) == dm.Sequencer(4, 3, 1, 3)
+
+
+def test_sequencer_without_counts_fails(tmp_path):
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("module dultra_seq; logic [1:0] reset_sync; endmodule\n")
+    with pytest.raises(spice.SimulationError):
+        bench.read_sequencer(rtl)
 
 
 def linear_line(error, tau, slope_db_per_volt=-100.0):
@@ -219,13 +500,13 @@ def linear_line(error, tau, slope_db_per_volt=-100.0):
 
 
 def test_settling_of_one_line_has_its_closed_form():
-    # -4 dB at release, so within 1 dB after tau ln 4
+    # -4 dB when OE rises, so within 1 dB after tau ln 4
     line = linear_line(0.04, 100e-9)
     timeline = {"release": 100e-9, "oe": 110e-9}
     times = np.arange(0, 1e-6, 0.1e-9)
     gain = dm.gain_error_after_en(times, timeline, [line])
     settle = dm.settled_from(times, gain)
-    assert settle == pytest.approx(100e-9 + 100e-9 * math.log(4), abs=0.2e-9)
+    assert settle == approx(110e-9 + 100e-9 * math.log(4), abs=0.2e-9)
 
 
 def test_settling_is_held_back_by_the_output_gate():
@@ -233,7 +514,7 @@ def test_settling_is_held_back_by_the_output_gate():
     timeline = {"release": 100e-9, "oe": 150e-9}
     times = np.arange(0, 1e-6, 0.1e-9)
     settle = dm.settled_from(times, dm.gain_error_after_en(times, timeline, [line]))
-    assert settle == pytest.approx(150e-9, abs=0.2e-9)
+    assert settle == approx(150e-9, abs=0.2e-9)
 
 
 def test_line_outside_its_table_counts_as_unsettled():
@@ -242,7 +523,17 @@ def test_line_outside_its_table_counts_as_unsettled():
     timeline = {"release": 0.0, "oe": 0.0}
     times = np.arange(0, 1e-6, 0.1e-9)
     settle = dm.settled_from(times, dm.gain_error_after_en(times, timeline, [line]))
-    assert settle == pytest.approx(100e-9 * math.log(4), abs=0.2e-9)
+    assert settle == approx(100e-9 * math.log(4), abs=0.2e-9)
+
+
+def test_two_lines_add_their_gain_errors():
+    # -3 dB and +0.5 dB at OE: the sum is within 1 dB once 2.5 exp(-t / tau) is, t = tau ln 2.5
+    falling = linear_line(0.03, 100e-9)
+    rising = linear_line(-0.005, 100e-9)
+    timeline = {"release": 0.0, "oe": 0.0}
+    times = np.arange(0, 1e-6, 0.1e-9)
+    settle = dm.settled_from(times, dm.gain_error_after_en(times, timeline, [falling, rising]))
+    assert settle == approx(100e-9 * math.log(2.5), abs=0.2e-9)
 
 
 def test_settled_from_takes_the_last_excursion():
@@ -260,9 +551,9 @@ def test_settled_from_fails_if_never_settled():
 
 
 def test_earliest_received_rounds_up_to_the_next_echo():
-    assert dm.earliest_received(212.4e-9, 2.5e-9) == pytest.approx(212.5e-9)
-    assert dm.earliest_received(212.5e-9, 2.5e-9) == pytest.approx(212.5e-9)
-    assert dm.earliest_received(210.1e-9, 2.5e-9) == pytest.approx(212.5e-9)
+    assert dm.earliest_received(212.4e-9, 2.5e-9) == approx(212.5e-9)
+    assert dm.earliest_received(212.5e-9, 2.5e-9) == approx(212.5e-9)
+    assert dm.earliest_received(210.1e-9, 2.5e-9) == approx(212.5e-9)
 
 
 def test_train_reports_the_latest_of_its_earliest_echoes_in_either_order():
@@ -271,30 +562,324 @@ def test_train_reports_the_latest_of_its_earliest_echoes_in_either_order():
     assert dm.latest_earliest(list(reversed(records))) == 225e-9
 
 
+def test_train_without_transmits_fails():
+    with pytest.raises(ValueError):
+        dm.latest_earliest([])
+
+
 def test_train_spans_a_whole_clock_period_of_phases():
     line = linear_line(0.0, 100e-9)
     earliest, records = dm.run_train(dm.PulseEchoTrain(), SEQUENCER, 10e-9, [line])
     phases = np.mod([record["phase"] for record in records], 25e-9)
     assert np.ptp(phases) > 20e-9
     # OE follows EN by bias_ok, up to one period to the first edge, then 2 + 3 + 2 cycles
-    assert earliest == pytest.approx(dm.earliest_received(10e-9 + 8 * 25e-9, 2.5e-9), abs=2.6e-9)
+    assert earliest == approx(dm.earliest_received(10e-9 + 8 * 25e-9, 2.5e-9), abs=2.6e-9)
     assert min(record["settle"] for record in records) >= 10e-9 + 7 * 25e-9 - 0.3e-9
 
 
 def test_loop_recovery_slews_then_settles():
-    loop = dm.LoopRecovery(in_error=-0.06, drive=0.6, rf=1000.0, c_in=50e-12, a0=40.0)
-    assert loop.tau == pytest.approx(1000 * 50e-12 / 41)
-    assert loop.slew_time == pytest.approx((0.06 - 0.6 / 40) * 1000 * 50e-12 / 0.6)
+    loop = dm.LoopRecovery(in_error=-0.06, drive=0.6, rf=1000.0, c_in=50e-12, a0=40.0, tau=2e-9)
+    assert loop.slew_time == approx((0.06 - 0.6 / 40) * 1000 * 50e-12 / 0.6)
     error = loop.output_error(np.array([0.0, loop.slew_time + loop.tau]))
     assert np.isnan(error[0])
-    assert error[1] == pytest.approx(0.6 * math.exp(-1))
+    # IN low leaves VO high
+    assert error[1] == approx(0.6 * math.exp(-1))
+
+
+def test_loop_recovery_within_its_linear_range_does_not_slew():
+    # 5 mV at IN against the 6 mV that 0.6 V of drive covers at a gain of 100
+    loop = dm.LoopRecovery(in_error=0.005, drive=0.6, rf=1000.0, c_in=50e-12, a0=100.0, tau=2e-9)
+    assert loop.slew_time == 0.0
+    assert loop.output_error(np.array([0.0, 2e-9])) == approx([-0.5, -0.5 * math.exp(-1)])
+
+
+# Wake-up run
+
+def wake_table(vdd=1.8, releases=(100e-9,), ok_rise=30e-9, values=None):
+    """wake.txt as read_table gives it: pre high from 40 ns to each release, bias_ok ramping up at ok_rise."""
+    time = np.arange(0, 300e-9, 1e-9)
+    pre = np.zeros_like(time)
+    start = 40e-9
+    for release in releases:
+        pre = np.where((time >= start) & (time < release), vdd, pre)
+        start = release + 40e-9
+    ok = np.clip((time - ok_rise) / 2e-9 + 0.5, 0, 1) * vdd
+    table = {"time": list(time), "v(pre)": list(pre), "v(bias_ok)": list(ok)}
+    for name in ("in", "vo", *bench.LINES):
+        column = (values or {}).get(name, lambda t: np.full_like(t, 0.5))
+        table[f"v({bench.WAKE_COLUMNS[name]})"] = list(column(time))
+    return table
+
+
+def test_ok_delay_interpolates_the_rise_after_en():
+    # bias_ok crosses half the supply exactly at 30 ns
+    assert bench.ok_delay(wake_table(ok_rise=30e-9), 1.8, 20e-9) == approx(10e-9, abs=1e-15)
+
+
+def test_ok_delay_fails_without_a_rise_after_en():
+    with pytest.raises(spice.SimulationError):
+        bench.ok_delay(wake_table(ok_rise=10e-9), 1.8, 20e-9)
+
+
+def test_wake_errors_are_read_against_the_ready_levels():
+    # each line ramps at its own rate, so a value read at the wrong time or with a swapped sign shows
+    rates = {"vbp": 1e6, "vbn": -2e6, "vcp": 3e6, "vcn": -4e6, "vsh": 5e6, "in": 6e6, "vo": -7e6}
+    values = {name: (lambda t, rate=rate: 0.5 + rate * t) for name, rate in rates.items()}
+    levels = {name: 0.5 for name in rates}
+    errors = bench.wake_errors(wake_table(releases=(99.5e-9,), values=values), levels, 1.8, 200e-9)
+    # pre falls through half the supply halfway between the samples at 99 and 100 ns
+    assert errors["release"] == approx(99.5e-9, abs=1e-15)
+    for line in bench.LINES:
+        assert errors[f"{line}_oe"] == approx(rates[line] * 200e-9, rel=1e-9)
+    for name in ("in", "vo"):
+        assert errors[f"{name}_release"] == approx(rates[name] * (99.5e-9 + bench.SETTLE_GUARD), rel=1e-9)
+
+
+def test_wake_run_with_two_releases_fails():
+    levels = {name: 0.5 for name in ("in", "vo", *bench.LINES)}
+    with pytest.raises(spice.SimulationError):
+        bench.wake_errors(wake_table(releases=(100e-9, 200e-9)), levels, 1.8, 250e-9)
+
+
+def test_wake_run_ending_before_oe_fails():
+    levels = {name: 0.5 for name in ("in", "vo", *bench.LINES)}
+    with pytest.raises(spice.SimulationError):
+        bench.wake_errors(wake_table(), levels, 1.8, 400e-9)
+
+
+def test_wake_run_without_a_line_fails():
+    table = wake_table()
+    del table["v(xafe.vcn)"]
+    levels = {name: 0.5 for name in ("in", "vo", *bench.LINES)}
+    with pytest.raises(spice.SimulationError):
+        bench.wake_errors(table, levels, 1.8, 200e-9)
+
+
+# Bias lines
+
+def test_line_time_constants_of_rc_lines():
+    freq = np.logspace(4, np.log10(2e9), 400)
+    taus = {"vbp": 200e-9, "vbn": 150e-9, "vcp": 1e-9, "vcn": 6e-9, "vsh": 100e-9}
+    table = {"frequency": list(freq)}
+    for line, tau in taus.items():
+        impedance = rc_response(freq, 10e3, tau / 10e3)
+        table[f"{line}_real"], table[f"{line}_imag"] = list(impedance.real), list(impedance.imag)
+    result = bench.line_time_constants(table)
+    # the band edge lies exactly 3 dB down, a hair below the RC corner
+    for line, tau in taus.items():
+        assert result[line] == approx(tau / math.sqrt(10**0.3 - 1), rel=2e-3)
+
+
+def test_line_time_constants_fail_without_a_line():
+    freq = np.logspace(4, 9, 100)
+    table = {"frequency": list(freq)}
+    impedance = rc_response(freq, 10e3, 1e-12)
+    for line in ("vbp", "vbn", "vsh"):
+        table[f"{line}_real"], table[f"{line}_imag"] = list(impedance.real), list(impedance.imag)
+    with pytest.raises(spice.SimulationError):
+        bench.line_time_constants(table)
+
+
+def test_sensitivity_table_must_be_complete():
+    with pytest.raises(spice.SimulationError):
+        bench.read_sensitivities((CASES / "forced_missing_line.log").read_text())
+
+
+def test_sensitivity_table_fails_on_an_unreadable_number():
+    text = (CASES / "forced_sensitivity.log").read_text() + "gain vbp 0.02 nan?\n"
+    with pytest.raises(spice.SimulationError):
+        bench.read_sensitivities(text)
+
+
+def test_sensitivity_table_is_relative_to_the_unforced_line():
+    table = bench.read_sensitivities((CASES / "forced_sensitivity.log").read_text())
+    assert list(table["vbp"]["offsets"]) == [-0.01, 0.0, 0.01]
+    assert list(table["vbp"]["gain"]) == approx([-0.06, 0.0, 0.06])
+    assert list(table["vbn"]["level"]) == approx([0.002, 0.0, -0.002])
+    assert list(table["vcn"]["gain"]) == approx([-0.02, 0.0, 0.02])
+
+
+def test_usable_range_stops_where_the_gain_first_leaves_6_db():
+    offsets = np.array([-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3])
+    gain = np.array([-20.0, -5.0, -1.0, 0.0, 2.0, 7.0, 1.0])
+    assert offsets[bench.usable_range(offsets, gain)].tolist() == [-0.2, -0.1, 0.0, 0.1]
+    backwards = offsets[::-1]
+    assert backwards[bench.usable_range(backwards, gain[::-1])].tolist() == [0.1, 0.0, -0.1, -0.2]
+
+
+# Probes and extraction
+
+def test_ready_probes_print_every_node_device_parameter_and_passive():
+    lines = bench.ready_probes()
+    assert all(line.startswith("print ") for line in lines)
+    text = " ".join(lines)
+    for name in bench.NODES:
+        assert bench.node_vector(name) in text
+    for name in bench.DEVICES:
+        for parameter in bench.DEVICE_PARAMETERS:
+            assert bench.device_vector(name, parameter) in text
+    for path in bench.CAPACITORS.values():
+        assert f"@c.{path}[capacitance]" in text
+
+
+def test_wake_probes_write_every_column():
+    (line,) = bench.wake_probes()
+    assert line.startswith("wrdata wake.txt ")
+    assert line.split()[2:] == [f"v({node})" for node in bench.WAKE_COLUMNS.values()]
+
+
+def test_deck_gets_its_probes_in_place_of_the_marker():
+    text = "title\n.include benches/lib/cmut.spice\n.control\nop\n* probes\n.endc\n.end\n"
+    deck = spice.render_deck(text, "t.sp", ["/h.spice"], {"vdd": 1.8}, ["print v(a)"]).splitlines()
+    assert deck[:3] == ["title", ".include /h.spice", ".param vdd=1.8"]
+    assert f".include {ROOT / 'benches/lib/cmut.spice'}" in deck
+    assert "print v(a)" in deck and "* probes" not in deck
+
+
+def test_deck_without_the_marker_fails_when_probes_are_given():
+    with pytest.raises(spice.SimulationError):
+        spice.render_deck("title\n.end\n", "t.sp", [], {}, ["print v(a)"])
+
+
+def test_model_decks_hold_the_probe_marker():
+    for deck in ("ready.sp", "wake.sp"):
+        assert spice.PROBE_MARKER in (spice.DECKS / deck).read_text().splitlines()
+
+
+def test_operating_point_fails_on_a_missing_probe():
+    op = bench.OperatingPoint({bench.device_vector("m1", "gm"): 0.03})
+    assert op.device("m1", "gm") == 0.03
+    with pytest.raises(spice.SimulationError):
+        op.device("m1", "gds")
+
+
+def test_gate_capacitance_negates_the_intrinsic_term():
+    op = bench.OperatingPoint({bench.device_vector("m1", "cgs"): -2e-13, bench.device_vector("m1", "cgso"): 5e-14})
+    assert op.gate_capacitance("m1", "s") == approx(2.5e-13)
+
+
+def synthetic_op(values):
+    """Every probe at zero except the given ones, keyed as (device, parameter), node or passive name."""
+    probes = {bench.node_vector(name): 0.0 for name in bench.NODES}
+    for name in bench.DEVICES:
+        for parameter in bench.DEVICE_PARAMETERS:
+            probes[bench.device_vector(name, parameter)] = 0.0
+    probes.update({f"@c.{path}[capacitance]": 0.0 for path in bench.CAPACITORS.values()})
+    probes.update({f"@d.{path}[cd]": 0.0 for path in bench.DIODES.values()})
+    for key, value in values.items():
+        if isinstance(key, tuple):
+            probes[bench.device_vector(*key)] = value
+        elif key in bench.NODES:
+            probes[bench.node_vector(key)] = value
+        elif key in bench.CAPACITORS:
+            probes[f"@c.{bench.CAPACITORS[key]}[capacitance]"] = value
+        else:
+            probes[f"@d.{bench.DIODES[key]}[cd]"] = value
+    return bench.OperatingPoint(probes)
+
+
+def test_block_levels_add_the_gate_loads_on_each_line():
+    op = synthetic_op({"vbp": 0.75, "vcn": 0.89, ("m2", "cgg"): 2e-12, ("mb", "cgg"): 3e-12,
+                       ("mb", "cgdo"): 0.1e-12, ("mc", "cgg"): 0.12e-12})
+    levels = bench.block_levels(op)
+    assert levels["v_vbp"] == 0.75 and levels["v_vcn"] == 0.89
+    assert levels["c_gate_vbp"] == approx(5.1e-12)
+    assert levels["c_gate_vcn"] == approx(0.12e-12)
+
+
+def test_front_end_takes_each_capacitance_from_its_node():
+    # powers of two, so every sum names exactly the terms that went into it
+    unit = 1e-15
+    op = synthetic_op({
+        ("m1", "gm"): 30e-3, ("m3", "gm"): 31e-3, ("tg_n", "gds"): 0.02, ("tg_p", "gds"): 0.03,
+        ("m1", "capbd"): 1 * unit, ("mb", "capbd"): 2 * unit, ("mc", "capbs"): 4 * unit,
+        ("mc", "cgso"): 8 * unit, "cn1": 16 * unit,
+        ("mc", "capbd"): 32 * unit, ("m2c", "capbd"): 64 * unit, ("m3", "cgdo"): 128 * unit, "cd1": 256 * unit,
+        ("m2", "capbd"): 512 * unit, ("m2c", "capbs"): 1024 * unit, ("m2c", "cgs"): -2048 * unit,
+        "cp1": 4096 * unit,
+        ("m1", "cgd"): -3 * unit, ("m1", "cgdo"): 5 * unit,
+    })
+    omega = 2 * np.pi * bench.CENTRE
+    network = {"sel_through_real": 0.5, "sel_through_imag": 0.0, "sel_from_in_real": 0.5,
+               "sel_from_in_imag": omega * 2e-12, "sel_through_el_real": -0.5, "sel_through_el_imag": 0.0,
+               "sel_from_el_real": 0.5, "sel_from_el_imag": omega * 3e-12,
+               "feedback_real": 1 / 1200, "feedback_imag": omega * 1.8e-12}
+    parts = {"C0": 44e-12, "Cbond": 1e-12, "Rm": 1e3, "Lm": 4.7e-6, "Cm": 4.4e-12, "Cload": 3.2e-12, "Rload": 310e3}
+    freq = np.logspace(4, 9, 11)
+    lines = (freq, {line: np.full(11, 100.0 + 0j) for line in bench.LINES})
+    hold = (freq, 2j * np.pi * freq * 1e-12)
+    front_end = bench.front_end_from(op, network, parts, lines, hold)
+    assert front_end.c_n1 == approx(31 * unit)
+    assert front_end.c_d1 == approx(480 * unit)
+    assert front_end.c_p1 == approx(7680 * unit)
+    assert front_end.c_gd1 == approx(8 * unit)
+    assert front_end.r_on == approx(2.0)
+    assert front_end.rf == approx(1200.0)
+    assert front_end.cf == approx(1.8e-12)
+    assert front_end.c_sel_in == approx(2e-12)
+    assert front_end.c_sel_element == approx(3e-12)
+    assert front_end.r_oe == approx(20.0)
+
+
+def test_front_end_takes_the_follower_output_and_input_capacitances():
+    unit = 1e-15
+    op = synthetic_op({
+        ("m1", "gm"): 30e-3, ("m3", "gm"): 31e-3, ("tg_n", "gds"): 0.02, ("tg_p", "gds"): 0.03,
+        ("m3", "capbd"): 1 * unit, ("m4", "capbd"): 2 * unit, "follower_well": 4 * unit, "cw_vo": 8 * unit,
+        ("tg_n", "capbs"): 16 * unit, ("tg_p", "capbs"): 32 * unit, ("tg_n", "cgso"): 64 * unit,
+        ("tg_p", "cgso"): 128 * unit, "rf_vo": 256 * unit,
+        ("m5", "capbd"): 512 * unit, "cw_in": 1024 * unit, "rf_in": 2048 * unit,
+        "cw_out": 4096 * unit, ("tg_n", "capbd"): 8192 * unit, ("tg_p", "capbd"): 16384 * unit,
+        ("tg_n", "cgdo"): 32768 * unit, ("tg_p", "cgdo"): 65536 * unit,
+        ("m1", "cgs"): -3 * unit, ("m1", "cgb"): -5 * unit, ("m3", "cgso"): 7 * unit, ("m3", "cgbo"): 11 * unit,
+    })
+    omega = 2 * np.pi * bench.CENTRE
+    network = {f"{name}_{part}": 1.0 for name in ("sel_through", "sel_from_in", "sel_through_el", "sel_from_el")
+               for part in ("real", "imag")}
+    network.update({"feedback_real": 1 / 1200, "feedback_imag": omega * 1.8e-12})
+    parts = {"C0": 44e-12, "Cbond": 1e-12, "Rm": 1e3, "Lm": 4.7e-6, "Cm": 4.4e-12, "Cload": 3.2e-12, "Rload": 310e3}
+    freq = np.logspace(4, 9, 11)
+    front_end = bench.front_end_from(op, network, parts, (freq, {line: np.ones(11) for line in bench.LINES}),
+                                     (freq, np.ones(11)))
+    assert front_end.c_vo == approx(511 * unit)
+    assert front_end.c_in == approx(3584 * unit)
+    assert front_end.c_out == approx(3.2e-12 + 126976 * unit)
+    assert front_end.c_gs1 == approx(8 * unit)
+    assert front_end.c_gs3 == approx(18 * unit)
+    assert front_end.g_out == approx(1 / 310e3)
+
+
+def test_front_end_fails_on_a_negative_feedback_resistance():
+    op = synthetic_op({("m1", "gm"): 30e-3, ("m3", "gm"): 31e-3, ("tg_n", "gds"): 0.02})
+    network = {f"{name}_{part}": 1.0 for name in ("sel_through", "sel_from_in", "sel_through_el", "sel_from_el")
+               for part in ("real", "imag")}
+    network.update({"feedback_real": -1 / 1200, "feedback_imag": 1e-4})
+    parts = {"C0": 44e-12, "Cbond": 1e-12, "Rm": 1e3, "Lm": 4.7e-6, "Cm": 4.4e-12, "Cload": 3.2e-12, "Rload": 310e3}
+    freq = np.logspace(4, 9, 11)
+    with pytest.raises(spice.SimulationError):
+        bench.front_end_from(op, network, parts, (freq, {line: np.ones(11) for line in bench.LINES}),
+                             (freq, np.ones(11)))
+
+
+def test_bench_parts_are_read_from_the_shared_library():
+    parts = bench.read_bench_parts()
+    assert parts["C0"] == approx(44e-12)
+    assert parts["Lm"] == approx(4.7e-6)
+    assert parts["Rload"] == approx(310e3)
+
+
+def test_bench_parts_fail_on_a_missing_value(tmp_path):
+    path = tmp_path / "cmut.spice"
+    path.write_text(".subckt cmut_element PIN\nC0 PIN 0 44p\n.ends\n")
+    with pytest.raises(spice.SimulationError):
+        bench.read_bench_parts(path)
 
 
 # Readers: missing or garbled input must fail
 
 def test_read_values_takes_name_number_lines():
-    values = spice.read_values("zt35_dbohm = 61.02\nnot a value\n@m.x[gm] = 2.0e-02\n")
-    assert values == {"zt35_dbohm": 61.02, "@m.x[gm]": 0.02}
+    values = spice.read_values("zt35_dbohm = 61.02\nnot a value\n@m.x[gm] = 2.0e-02\nv(xafe.in) = 6.6e-01\n")
+    assert values == {"zt35_dbohm": 61.02, "@m.x[gm]": 0.02, "v(xafe.in)": 0.66}
 
 
 def test_require_fails_on_a_missing_value():
@@ -319,35 +904,15 @@ def test_read_table_fails_on_a_garbled_table():
         spice.read_table(CASES / "wake_short_row.txt")
 
 
-def test_sensitivity_table_must_be_complete():
-    with pytest.raises(spice.SimulationError):
-        bench.read_sensitivities((CASES / "blocks_missing_line.log").read_text())
-
-
-def test_sensitivity_table_is_relative_to_the_unforced_line():
-    table = bench.read_sensitivities((CASES / "blocks_sensitivity.log").read_text())
-    assert list(table["vbp"]["offsets"]) == [-0.01, 0.0, 0.01]
-    assert list(table["vbp"]["gain"]) == pytest.approx([-0.05, 0.0, 0.06])
-    assert list(table["vbn"]["level"]) == pytest.approx([0.002, 0.0, -0.002])
-
-
-def test_wake_run_with_two_releases_fails(tmp_path):
-    (tmp_path / "wake.txt").write_text((CASES / "wake_two_releases.txt").read_text())
-    op = {"v_vbp": 0.7, "v_vbn": 0.7, "v_vsh": 0.65, "v_in": 0.65, "v_vo": 0.45}
-    with pytest.raises(spice.SimulationError):
-        bench.wake_errors(tmp_path, op, 1.8, 1e-9)
-
-
-def test_sequencer_without_counts_fails(tmp_path):
-    rtl = tmp_path / "seq.sv"
-    rtl.write_text("module dultra_seq; logic [1:0] reset_sync; endmodule\n")
-    with pytest.raises(spice.SimulationError):
-        bench.read_sequencer(rtl)
-
-
 def test_command_without_its_environment_fails():
     env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "-m", "model"], cwd=ROOT, env=env,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_figures_that_are_not_numbers_fail():
+    values = {"zt35_error_db": float("nan")}
+    with pytest.raises(spice.SimulationError):
+        bench.check_figures(values)

@@ -10,14 +10,7 @@ Vref vref 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * controls as when READY, each from a kit buffer
-Vhigh ctl_high 0 {vdd}
-Vlow ctl_low 0 0
-Xen ctl_high en vdrv pin_driver
-Xbias_on ctl_high bias_on vdrv pin_driver
-Xsel_a ctl_high sel_a vdrv pin_driver
-Xoe ctl_high oe vdrv pin_driver
-Xpre ctl_low pre vdrv pin_driver
-Xsel_b ctl_low sel_b vdrv pin_driver
+Xready en bias_on pre sel_a sel_b oe vdrv vdrv ready_controls
 
 * elements, echo current, bias source and load
 Xelem_a elem_a cmut_element
@@ -31,37 +24,8 @@ Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok vdd 0 d
 .control
 op
 
-* node voltages
-let in = v(xafe.in)
-let d1 = v(xafe.xcore.d1)
-let vo = v(vo)
-let out = v(out)
-let vbp = v(xafe.vbp)
-let vbn = v(xafe.vbn)
-let vsh = v(xafe.vsh)
-echo "v_in = $&in"
-echo "v_d1 = $&d1"
-echo "v_vo = $&vo"
-echo "v_out = $&out"
-echo "v_vbp = $&vbp"
-echo "v_vbn = $&vbn"
-echo "v_vsh = $&vsh"
-
-* core transistors
-print @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vbs] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[cgb] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[cgbo] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[capbd] @m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[capbs]
-print @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[id] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[gm] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[gds] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[vgs] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[vds] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[vbs] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[cgg] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[cgs] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[cgd] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[cgb] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[cgso] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[cgdo] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[cgbo] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[capbd] @m.xafe.xcore.xm2.msky130_fd_pr__pfet_01v8[capbs]
-print @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[vbs] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[cgb] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[cgbo] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[capbd] @m.xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[capbs]
-print @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[id] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[gm] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[gds] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[vgs] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[vbs] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[cgg] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[cgs] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[cgd] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[cgb] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[cgso] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[cgdo] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[cgbo] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[capbd] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[capbs]
-print @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[id] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[gm] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[gds] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[vgs] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[vbs] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[cgg] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[cgs] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[cgd] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[cgb] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[cgso] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[cgdo] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[cgbo] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[capbd] @m.xafe.xcore.xm5.msky130_fd_pr__pfet_01v8[capbs]
-
-* output gate, on
-print @m.xafe.xoe.xtg_n.msky130_fd_pr__nfet_01v8[gds] @m.xafe.xoe.xtg_n.msky130_fd_pr__nfet_01v8[capbd] @m.xafe.xoe.xtg_n.msky130_fd_pr__nfet_01v8[capbs] @m.xafe.xoe.xtg_n.msky130_fd_pr__nfet_01v8[cgso] @m.xafe.xoe.xtg_n.msky130_fd_pr__nfet_01v8[cgdo]
-print @m.xafe.xoe.xtg_p.msky130_fd_pr__pfet_01v8[gds] @m.xafe.xoe.xtg_p.msky130_fd_pr__pfet_01v8[capbd] @m.xafe.xoe.xtg_p.msky130_fd_pr__pfet_01v8[capbs] @m.xafe.xoe.xtg_p.msky130_fd_pr__pfet_01v8[cgso] @m.xafe.xoe.xtg_p.msky130_fd_pr__pfet_01v8[cgdo]
-
-* feedback network and passives on the signal path
-print @c.xafe.xcore.xrf.xc0.c0[capacitance] @c.xafe.xcore.xrf.xc1.c0[capacitance]
-print @c.xafe.xcore.xcf.c1[capacitance] @d.xafe.xcore.xdpw.dsky130_fd_pr__model__parasitic__diode_pw2dn[cd]
-print @c.xafe.cw_in[capacitance] @c.xafe.xcore.cd1[capacitance] @c.xafe.cw_vo[capacitance] @c.xafe.xoe.cw_out[capacitance]
+* node levels, device parameters and capacitances, one print line each
+* probes
 
 * transimpedance, as in the ac testbench
 ac dec 200 1meg 2g

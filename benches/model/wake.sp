@@ -34,20 +34,13 @@ Xload out tgc_load
 Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok vdd 0 dultra_afe
 
 .tran 0.05n {t_stop} 0 0.2n
-.save v(en) v(pre) v(bias_ok) v(xafe.vbp) v(xafe.vbn) v(xafe.vsh) v(xafe.in) v(vo)
 
 .control
 run
-let en = v(en)
-let pre = v(pre)
-let ok = v(bias_ok)
-let vbp = v(xafe.vbp)
-let vbn = v(xafe.vbn)
-let vsh = v(xafe.vsh)
-let in = v(xafe.in)
-let vo = v(vo)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt en pre ok vbp vbn vsh in vo
+
+* the wrdata line of wake.txt
+* probes
 .endc
 .end

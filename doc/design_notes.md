@@ -5,43 +5,47 @@ Failures met while building DULTRA, with their cause and the fix. Figures are fr
 
 ## Core amplifier
 
-**The lvt input device needs more gate voltage than planned.** At gm/Id of about 15 the real VGS of M1 is
-0.65 V at tt, 0.69 V at ss_cold and 0.60 V at ff_hot, against the 0.5, 0.6 and 0.4 V of the plan's headroom
-table. IN therefore sits about 0.15 V higher and the shift current is 0.16 to 0.30 mA. At L = 0.15 um the
-output resistance halved, so M1 takes L = 0.25 um.
+**Why the first cut's THD held only in a narrow window.** We studied it on copies of the front end with
+ideal mirror currents, the filtered bias lines and a DC servo that sets VO, outside the product (figures at
+35 MHz and 0.4 Vpp, schematic).
+- The loop gain at 35 MHz was only 2.3 at tt (Tian probe: 7.3 dB at -89 degrees, 5.7 dB at ss_hot). D1's
+  resistance (2.1 kOhm from the ro of M1 and the load) gave A0 = 43, and D1's pole sat near 30 MHz, so the
+  amplifier gain from IN to D1 was 37 at 35 MHz. The input then swings about 7.6 mV.
+- HD2 is set by M1's transconductance. In moderate inversion (gm/Id near 15) its second-order term is about
+  v (gm/Id) / 4 of the signal current, 3 % (-31 dB) at 7.6 mV, and the loop divides it by |1 + T| of
+  only 2.2 to 2.6. Zeroing every junction area in the core moved THD by less than 0.2 dB, and replacing the
+  output gate and the selector by resistors by less than 0.6 dB, so the distortion is the core's own.
+- M1's drain is D1. As D1 swings 0.23 V, M1's output conductance rises with its VDS while the load's falls
+  with its own, and their second-order terms in the D1 current have opposite signs. Near the edge of the
+  load's room the load's term grows until it cancels M1's HD2. That is the window: at ff_hot, where the
+  load has room to spare, HD2 was -35.8 dBc at VO 0.35 V and -49.8 dBc at 0.50 V, and at ss_hot the
+  window closed above 0.41 V as the load ran out of room.
+- HD3 stayed below -44 dBc until the load left saturation.
 
-**THD at ss_hot read -34.7 dBc with VO at VDD/4.** The slow corners wanted VO lower and the fast corner
-higher. VO now lands on 10/27 of VDD less the VGS of a follower replica, and the load (800 um) and the
-follower (300 um) are wider. THD at ss_hot is -43.4 dBc with 0.22 V of load room.
+**Why the lvt cascode on M1 (attempt 4) made THD worse at 1.62 V.** With M1's drain fixed by the cascode,
+M1's half of the cancellation is gone, and the load's ro alone sets D1's resistance, so its nonlinearity
+shows in full. The gain from IN to D1 doubled (37 to 73 at 35 MHz), but the D1 pole moved down to near
+35 MHz, so the loop gain's phase at 35 MHz went from -89 to -102 degrees and |1 + T| only rose from 2.3 to
+3.4. HD2 at ss_hot went from -45 to -33 dBc at VO 0.40 V. More output resistance buys linear range only if
+it is linear itself and the loop keeps its phase.
 
-**A VO target of IBIAS times resistor units failed THD at ss_hot.** To take VDD out of VO we tried VX as a
-mirror current into seven units of Rf. With high passives at 85 C that lifted VO to about 0.53 V, which left
-the load 0.079 V of room and gave -29.7 dBc. We went back to the follower-replica target. Its VDD term is the
-cause of the open start-up row below.
+**The revised core.** Both sides of D1 are cascoded, so D1 becomes an integrator up to a few MHz and the
+gain at 35 MHz is set by gm1 / (2 pi 35 MHz C_D1), about 190. A cascoded PMOS load at 1.4 mA had no room at
+1.62 V (0.40 V for two devices with VDSAT near 0.16 V), which a bleed fixes: 1.3 mA enters below the input
+cascode, the load carries 0.7 mA, and its two devices fit in 0.30 V. M1 went to 2.0 mA (gm1 28 mS) and the
+follower to about 1.5 mA with a 1800 um sink, because the follower's pole, loaded by Cf and the TGC input,
+is the second pole of the loop. Cf grew to 1.8 pF for 55 degrees at ff_hot, and Rf to 4.4 um for 61 dBOhm
+at tt. The loop gain at 35 MHz is now about 10 (20 to 24 dB), the input swings about 1.5 mV, and THD is
+-44 to -47 dBc at the four corners.
 
-**The output level follows VDD.** With VX taken from VDD, VO moves by about 0.37 V for each volt of supply.
-bias_ok must trip below 1.62 V, so on a supply ramp READY can rise while VDD, and with it the output level,
-is still moving. The start-up row is open until VX is made independent of VDD without losing the headroom
-it buys at the corners.
+**A cascode gate line with 5 kOhm of source impedance cost 4 dB of THD.** D1's swing reached VCN through
+XMC's gate-drain capacitance and moved M1's drain. 2 pF on VCN, with its current raised to 100 uA, took
+THD at tt from -41.5 to -45 dBc.
 
-**No VDD-free output level keeps THD within -40 dBc at every corner (attempts 2 to 4).** The first attempt
-is the IBIAS-times-resistor target above. The next three were exploration runs of the thd bench on copies
-of the front end with VX forced, at both ends of the supply; none is in the product.
-- Attempt 2, VO forced and swept: THD stays within -40 dBc for VO of 0.38 to 0.41 V at ss_hot, 0.32 to
-  0.42 V at ss_cold, 0.42 to 0.51 V at ff_hot and 0.36 to 0.57 V at tt. No single VO fits ss_hot and
-  ff_hot. A target would have to rise by about 60 mV from ss to ff, within about +-15 mV, with no VDD term.
-  res_high_po spreads from -15 % (low, 0 C) to +17 % (high, 85 C), so IBIAS times a resistor cannot give
-  it, and a k(Vref - VGS) form would need a reference within about 2.5 %.
-- Attempt 3, the core wider (sink 960 um, follower 600 um, load 1200 um): the windows hardly move. At
-  ss_hot, 1.62 V, VO 0.45 V THD is -37.0 to -39.8 dBc; at ss_hot, 1.98 V, VO 0.35 V it is -37.2 to
-  -39.4 dBc; at ff_hot, 1.98 V, VO 0.40 V it is -37.6 to -39.5 dBc. The second harmonic of M1 is cancelled
-  by that of the load near the edge of the load's room, so the best VO follows VDD whatever the widths.
-- Attempt 4, an lvt cascode (200/0.15 um) on M1 with its gate at an ideal 0.95 V: THD is worse at 1.62 V
-  (ss_hot -35.0 dBc at VO 0.35 V and down to -22.7 dBc higher; ss_cold -40.0 dBc at 0.35 V only; tt at
-  1.62 V -36.4 dBc at best) and better at 1.98 V (-38.6 to -48 dBc). There is no common window.
-
-The start-up row and the two slow-ramp rows stay open in `signoff/pending`. Closing them needs a more linear
-core, a change of architecture that takes its own review.
+**No single VO fitted every corner once VDD left the level.** A level from IBIAS times a resistor would spread
+by the resistor's 16 %, which at ss_hot (high passives) pushes VO into the top of D1's room. The level is now
+4/7 of a replica of M1's VGS, from resistor ratios alone, and moves 0.36 to 0.41 V over the corners and by
+less than 1 mV from 1.5 V to 1.62 V at ss_cold.
 
 ## Bias
 
@@ -66,16 +70,40 @@ two fingers at most corners. Every geometry in the core and bias was checked at 
 
 **Three cycles of pre-charge were too few.** The lines settle in 50 to 60 ns, and the loop then still has to
 charge IN. At ss_cold three cycles left VO 530 mV and VBN 16 mV off at release, four left 7.6 mV, and five
-leave 4 mV or less. The sequencer pre-charges for five cycles.
+leave 4 mV or less. The sequencer pre-charged for five cycles (six since the hold capacitor, see Wake-up).
 
 **ngspice's integrated input noise is not a number.** The kit's p-well diode has rs = 900e-12 with its area in
 um^2, about 2e-12 Ohm, and `inoise_total` comes out NaN. The noise bench integrates the spectrum itself.
+
+**The level-shift loop had 26 to 35 degrees of margin.** Its first cut used a 1.5 pF Miller capacitor
+around XMS11, with the second pole at Q (27 kOhm of resistor string against the pair's gates). A Tian probe
+at the pair's input, in an exploration copy of the bias block, showed the margin at six corners. The
+string is now seven units instead of 23 and the pair half as wide, which moves the Q pole up four times,
+and 5 pF on SHR makes the dominant pole: 71 to 76 degrees at tt, ss_cold, ss_hot, ff_hot, ff_cold and
+sf_cold (exploration runs, schematic). No CI bench breaks this loop, because the break is inside the cell.
+
+**VSH was 0.33 V off at release.** The pair's tail, boosted during pre-charge, had no room under the 0.65 V
+of its inputs and slewed SHR from VDD at a few uA, and the Miller capacitor then drove Q below ground.
+During pre-charge a diode at the density of XMS11 now loads SHR, so the boosted pair pre-sets the line to
+within 14 to 27 mV of its final value, and the loop removes the rest behind the 100 ns filter.
+
+**bias_ok dropped for a few ns as pre-charge started.** Switching the boost cascode gates onto IBIAS dips
+the reference, and the bias_ok detector reset the sequencer, which restarted the wake-up 75 ns later. The
+release errors that the wake-up bench printed were read at this false release. bias_ok now falls only
+after about 20 ns (a weak pull-down and 0.3 pF), and the wake-up bench reads the release as the last fall
+of PRE before READY.
 
 ## Wake-up
 
 **READY one cycle after OE came before the output settled.** The settling time is read at the end of a
 window of one 35 MHz period, so the output cannot count as settled until 28.6 ns after OE. READY now comes
 two cycles after OE.
+
+**The hold capacitor slowed pre-charge at ss.** With 20 pF held on IN through pre-charge, the loop must
+charge about 49 pC, and at ss_hot IN was still 47 mV short at release. Pre-charge is now six cycles and
+settling five, which gives READY 405 ns after EN with 18 to 21 ns of margin at the four corners. The
+margin is set by the settling window, because the output cannot count as settled until one tone period
+after OE.
 
 ## Channel selector
 
@@ -90,6 +118,9 @@ reads 4.41 Ohm at ss_cold and 2.99 Ohm at ss_hot, and adds about 4.5 pF to IN.
 
 **The ron deck printed nothing for element A.** After `reset` the value measured for A was left in the first
 plot and lost. The deck now carries it across as an ngspice variable.
+
+**A switch sized at ss_cold missed 5 Ohm at fs and 0 C.** IN sits at 0.72 V there with the revised core,
+the highest of any corner, and 1596 um read 5.85 Ohm. The switch is now 2240 um.
 
 ## Output gate
 
