@@ -3,8 +3,8 @@ DULTRA function: an echo on the selected element as READY rises, then one on the
 .include netlist/dultra.spice
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
+.include benches/lib/stimulus.spice
 
-.param echo_amp=178u
 .param t_en=100n
 .param burst_ns=228.57
 .param other_delay_ns=500
@@ -29,8 +29,8 @@ Cclock since_ready 0 1n
 Rclock since_ready 0 1e15
 
 * eight-cycle bursts of 35 MHz echo current, the first as READY rises
-Becho_a 0 elem_a I = (v(since_ready) > 0 && v(since_ready) < {burst_ns}) ? {echo_amp}*sin(2*pi*35e6*v(since_ready)*1e-9) : 0
-Becho_b 0 elem_b I = (v(since_ready) > {other_delay_ns} && v(since_ready) < {other_delay_ns + burst_ns}) ? {echo_amp}*sin(2*pi*35e6*(v(since_ready) - {other_delay_ns})*1e-9) : 0
+Becho_a 0 elem_a I = (v(since_ready) > 0 && v(since_ready) < {burst_ns}) ? {tone_amp}*sin(2*pi*{tone_freq}*v(since_ready)*1e-9) : 0
+Becho_b 0 elem_b I = (v(since_ready) > {other_delay_ns} && v(since_ready) < {other_delay_ns + burst_ns}) ? {tone_amp}*sin(2*pi*{tone_freq}*(v(since_ready) - {other_delay_ns})*1e-9) : 0
 
 * elements, bias source and load
 Xelem_a elem_a cmut_element

@@ -3,8 +3,8 @@ DULTRA start-up: VDD ramps with EN already high and a 35 MHz echo tone on the se
 .include netlist/dultra.spice
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
+.include benches/lib/stimulus.spice
 
-.param tone_amp=178u
 .param t_ramp=1u
 .csparam t_stop={t_ramp + 2.6u}
 
@@ -22,7 +22,7 @@ Xsel sel_source sel vdrv pin_driver
 
 Xelem_a elem_a cmut_element
 Xelem_b elem_b cmut_element
-Itone 0 elem_a sin(0 {tone_amp} 35meg)
+Itone 0 elem_a sin(0 {tone_amp} {tone_freq})
 Xibias ibias vdd vref ibias_source
 Xload out tgc_load
 

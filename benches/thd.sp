@@ -3,6 +3,9 @@ DULTRA distortion: 35 MHz echo tone scaled for 0.4 Vpp at OUT, macro static as w
 .include netlist/dultra_afe.spice
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
+.include benches/lib/stimulus.spice
+
+.csparam tone_freq={tone_freq}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -15,7 +18,7 @@ Xready en bias_on pre sel_a sel_b oe vdrv vdrv ready_controls
 * elements, echo tone, bias source and load
 Xelem_a elem_a cmut_element
 Xelem_b elem_b cmut_element
-Iecho 0 elem_a dc 0 ac 1 sin(0 178u 35meg)
+Iecho 0 elem_a dc 0 ac 1 sin(0 {tone_amp} {tone_freq})
 Xibias ibias vdd vref ibias_source
 Xload out tgc_load
 
@@ -27,13 +30,15 @@ Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok vdd 0 d
 
 .control
 * scale the tone from the small-signal gain at 35 MHz, so OUT swings 0.4 Vpp
-ac lin 1 35meg 35meg
+ac lin 1 $&tone_freq $&tone_freq
 let tone = 0.2/abs(v(out))
 let tone_ua = tone*1e6
 echo "tone_ua = $&tone_ua"
-alter @iecho[sin] = [ 0 $&tone 35meg ]
+alter @iecho[sin] = [ 0 $&tone $&tone_freq ]
 
 * 20 periods to settle, then 8 whole periods kept at 512 points a period
+* The times are typed out for the 35 MHz tone and must follow tone_freq. A value passed
+* through $& keeps only six digits, too few for the step.
 tran 55.80357142857p 800n 571.4285714286n 55.80357142857p
 let load_room = abs(@m.xafe.xcore.xm2c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xafe.xcore.xm2c.msky130_fd_pr__pfet_01v8[vdsat])
 let sink_room = abs(@m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat])

@@ -3,9 +3,8 @@ DULTRA wake-up: EN rises with a 35 MHz echo tone on the selected element
 .include netlist/dultra.spice
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
+.include benches/lib/stimulus.spice
 
-* tone for about 0.4 Vpp at OUT (1122 Ohm at 61 dBOhm)
-.param tone_amp=178u
 .param t_en=100n
 
 * supplies
@@ -24,7 +23,7 @@ Xsel sel_source sel vdrv pin_driver
 * elements, bias source and load
 Xelem_a elem_a cmut_element
 Xelem_b elem_b cmut_element
-Itone 0 elem_a sin(0 {tone_amp} 35meg)
+Itone 0 elem_a sin(0 {tone_amp} {tone_freq})
 Xibias ibias vdd vref ibias_source
 Xload out tgc_load
 

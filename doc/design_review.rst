@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand
-from the kit's models and Liberty files. A second review of the plan added the case S1. Each row gives the
-failing case, its severity, the fix and the run that covers it. A run marked *not yet run* has not been made
-on the current circuit.
+from the kit's models and Liberty files. A second review of the plan added the case S1. The first cut was
+then read as at a design review (cases C1 to C5), its revision by one reader (V1 to V5), and the revised
+core, from the specification and the design document alone, by one more (V6 to V10). Each row gives the
+failing case, its severity, the fix and the run that covers it. A run marked *not yet run* has not been
+made on the current circuit. Figures are from schematic runs of `signoff sim` on the revised circuit.
 
 .. list-table::
    :header-rows: 1
@@ -38,9 +40,10 @@ on the current circuit.
    * - R4
      - VO followed VGS1, so at ff_hot a fixed shift left the lowest OUT no room above the sink's VDSAT.
      - serious
-     - The shift current tracks VGS of a replica of M1, holding VO near 0.45 V at ss and 0.40 V at ff.
-     - thd bench (load_room_v, sink_room_v) at every corner, run, met; the crossing runs at ff with high
-       passives and at ff, 1.62 V, 85 C not yet run
+     - The shift current comes from a replica of M1, so VO = 4/7 VGS1: 0.36 V at ff_hot, 0.39 V at tt
+       and ss_hot, 0.41 V at ss_cold.
+     - thd bench (load_room_v, sink_room_v) at every corner and in the crossing runs at ff with high
+       passives and at ff, 1.62 V, 85 C (make crossings); run, met
    * - R5
      - D1 carried 0.38 to 0.5 pF rather than 0.24 pF, so the margin at ff_hot fell to about 40 degrees.
      - serious
@@ -74,8 +77,7 @@ on the current circuit.
      - EN high during the supply ramp left the flops unreset, so READY could rise with the lines at the rails.
      - serious
      - bias_ok holds the sequencer in reset until VDD and the reference current are up.
-     - logic bench case with EN high from time zero, run, met; startup bench at every corner, run,
-       missed at ff_hot (open, see S1)
+     - logic bench case with EN high from time zero, run, met; startup bench at every corner, run, met
    * - R11
      - On sleep entry a small shunt turned on before the 0.6 pF series gate fell, and an unsynchronised SEL
        edge could swap the switches without dropping READY.
@@ -98,16 +100,120 @@ on the current circuit.
      - A fault that leaves Cf out may miss the 45 degree row narrowly.
      - minor
      - Each planted fault is checked to fail its row with margin where it aims.
-     - signoff faults check; not yet run, no fault is planted yet
+     - signoff faults check with the two circuit faults (a 0.29 pF Cf reads 19.6 to 24.7 degrees against
+       45, the boost leg left off fails ready_after_settle); run. The layout and logic faults are not
+       planted yet
    * - S1
      - With a 100 us supply ramp at ss_cold, bias_ok tripping at 1.30 V lets READY rise while the load has
        0.03 V against its 0.2 V VDSAT.
      - serious
      - bias_ok takes its VDD threshold from a replica of the core's headroom, below 1.62 V at every corner
-       (1.28 to 1.52 V). This is not enough, because the output level follows VDD at about 0.37 V/V, so
-       READY can still rise while a slow ramp moves the output. Three attempts at a VO target without a
-       VDD term found none that keeps THD within -40 dBc at both ss and ff (design notes, Core amplifier);
-       closing the case needs a more linear core.
-     - startup bench (1 us ramp) at every corner, run, missed at ff_hot; ramp bench (VDD swept slowly, the
-       front end read where bias_ok rises) at every corner, rows slow_ramp_level and slow_ramp_gain, run,
-       missed. Still open
+       (1.25 to 1.51 V). The revised core's output level is free of VDD (see C2), so the level is right
+       wherever bias_ok rises.
+     - startup bench (1 us ramp) at every corner, run, met; ramp bench (VDD swept slowly, the front end
+       read where bias_ok rises) at every corner: slow_ramp_level met (0.1 to 2.6 mV), slow_ramp_gain met
+       at tt, ss_cold and ss_hot and missed at ff_hot (1.15 dB, open, see V4)
+   * - C1
+     - The shift current was the difference of two mirror currents, multiplied by 12 into Rf, so 5 mV of
+       replica offset moved VO by 39 mV and THD failed in 3 of 6 samples at ss_hot.
+     - serious
+     - A V-I converter sets Ish Rf = VG - 4/7 VG from a replica of M1, a pair that forces the top of a
+       resistor string to VG, and a 1:3 copy into XM5. No term is a difference of large currents.
+     - thd_mismatch row, 10 samples at ss_hot (-44.2 to -42.8 dBc) and ff_hot (-45.0 to -43.6 dBc);
+       run, met
+   * - C2
+     - THD held only where the load's second harmonic cancelled M1's, in a window of VO that moved with
+       VDD, so VO followed VDD at 0.37 V/V and READY rose 216.6 ns early on a supply ramp at ff_hot.
+     - serious
+     - Way 1: both sides of D1 cascoded and a bleed under the input cascode, so the loop gain at 35 MHz is
+       about 10 instead of 2.3 and VO is free of VDD (design notes, Core amplifier).
+     - thd at every corner (-43.7 to -47.0 dBc) and at the six crossings; startup at every corner;
+       slow_ramp_level at every corner; run, met
+   * - C3
+     - With both series switches open the loop crossed near 600 MHz with 40 degrees at ss_cold, and the
+       revised core's higher gain took it to 17 to 20 degrees.
+     - minor
+     - dultra_hold puts 20 pF (a PMOS in accumulation) on IN whenever neither element is selected and
+       through pre-charge.
+     - stability_open row (second case of the stb bench) at every corner, 66 to 71 degrees; run, met
+   * - C4
+     - The reference mirror's L = 1 um mains had no VDS margin at ff_hot, against a comment that claimed
+       50 mV.
+     - minor
+     - XRC lengthened to 19 um (0.24 V); the mains keep 35 to 80 mV, least at ff_hot, and the comment
+       says so.
+     - operating point of the ac bench at tt, ss_cold, ss_hot and ff_hot, outside CI; run
+   * - C5
+     - Comments in dultra_bias and this table's R4 contradicted the netlist on the output level.
+     - minor
+     - The level scheme was rewritten, with its comments and R4 taken from the operating points of the
+       revised circuit.
+     - operating point table in the design document; run
+   * - V1
+     - Way 1's lever was attempt 4, the lvt cascode on M1, which made THD worse at 1.62 V.
+     - serious
+     - The cascode removed M1's half of the second-order cancellation at D1 and left the load's ro in
+       charge, while the loop's phase at 35 MHz got worse. Cascoding the load too, with the bleed, fixes
+       both (design notes, Core amplifier).
+     - thd bench at every corner; exploration sweeps of VO with the rooms logged, outside CI; run
+   * - V2
+     - Four times the output resistance at D1 would cost 20 to 25 degrees of margin with the first
+       cut's 0.29 pF Cf.
+     - serious
+     - Cf is 1.8 pF, and the follower runs at 1.5 mA so its pole stays near 1 GHz; margin 55 to 61
+       degrees at the four corners, 56 to 69 at the crossings.
+     - stability row at every corner and at the crossings; the first cut's Cf is the planted core fault;
+       run, met
+   * - V3
+     - Way 2 would need sigma(VO) of 4 mV to pass THD under mismatch.
+     - serious
+     - Way 2 was not needed. Way 1's level scheme is judged in the THD mismatch row.
+     - thd_mismatch row; run, met
+   * - V4
+     - Way 2 could not close the slow-ramp rows.
+     - serious
+     - Way 1 leaves VO free of VDD, and slow_ramp_level is met at every corner. slow_ramp_gain is missed at
+       ff_hot (1.15 dB where bias_ok rises at 1.25 V): the series switch's gate sees VDD, and its
+       overdrive above IN is then too small. With the selector's gates at 1.8 V the gain at 1.35 V equals
+       its final value (exploration run). Open, in signoff/pending.
+     - ramp bench at every corner; run, missed at ff_hot
+   * - V5
+     - Way 2's comparator could trip on supply ripple.
+     - serious
+     - No comparator was built, because way 1 holds.
+     - none needed
+   * - V6
+     - With both series switches open the loop would ring, and the new element, grounded, would pull IN
+       from 0.705 V to 0.055 V while READY stayed high.
+     - serious
+     - A SEL change already drops READY and OE and runs pre-charge and release again; the design
+       document now says so. The hold capacitor keeps the loop's margin while both switches are open.
+     - stability_open row; logic bench SEL cases; a transistor run of a SEL change not yet run
+   * - V7
+     - The level-shift loop, a Miller-compensated pair around XMS11, had no dominant pole and 26 to 35
+       degrees of margin.
+     - serious
+     - The string is seven units and the pair half as wide, and 5 pF on SHR makes the dominant pole: 71 to
+       76 degrees at six corners.
+     - Tian probe at the pair's input in an exploration copy of the bias block, outside CI, because the
+       break lies inside the cell; run. No CI bench covers it
+   * - V8
+     - VO following VGS costs headroom at both tight ends: 21 mV at the top at ss_cold and 25 mV at the
+       bottom at ff_hot.
+     - minor
+     - No change. THD keeps at least 3.7 dB at the four corners and 1 dB at ff, 1.62 V, 85 C; the
+       design document's argument was corrected.
+     - thd bench rooms at every corner and in mismatch; run
+   * - V9
+     - READY came only 20 ns after the output settled, on tails of 100 to 200 ns.
+     - minor
+     - Pre-charge is six cycles and settling five. The lines now settle before OE, and the 18 to 21 ns of
+       margin is set by the settling window, which cannot close until one tone period after OE.
+     - ready_after_settle at every corner and in 10 mismatch samples; run
+   * - V10
+     - The 40 MHz clock keeps running while echoes arrive, and 0.1 fF from the clock to IN makes a 30 nA
+       tone that .noise cannot see.
+     - minor
+     - None yet. The sequencer needs the clock to sample SEL while READY is high; stopping it needs an
+       asynchronous SEL detector. The layout must keep clock lines off IN.
+     - not run; open for the layout

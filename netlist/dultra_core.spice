@@ -8,6 +8,9 @@
 .func drain_perim(w, nf) {floor((nf + 1)/2)*(2*w/nf + 0.58)}
 .func source_perim(w, nf) {(floor(nf/2) + 1)*(2*w/nf + 0.58)}
 
+* length of one Rf unit
+.param rf_unit_length=4.4
+
 * input stage
 * 2.0 mA at gm/Id near 14 gives gm1 about 28 mS; its drain is held by the cascode, so L 0.25 is
 * kept for matching with the level-shift replica rather than for ro
@@ -34,8 +37,8 @@ XDPW VO VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=800 perim=120
 XM4 VO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1800 l=0.35 nf=360 ad={drain_area(1800, 360)} as={source_area(1800, 360)} pd={drain_perim(1800, 360)} ps={source_perim(1800, 360)}
 
 * feedback network
-* Rf is one unit; the bias block builds its level-shift resistor from ten of them
-XRF IN FB VSS sky130_fd_pr__res_high_po w=1.41 l=4.4
+* Rf is one unit; the bias block builds its level-shift string from seven of them
+XRF IN FB VSS sky130_fd_pr__res_high_po w=1.41 l={rf_unit_length}
 * 1.8 pF: the loop's second pole is the follower's, and Cf's zero near 75 MHz buys the phase
 * margin at ff_hot while the Rf Cf pole stays above the band at ss_hot
 XCF IN FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30

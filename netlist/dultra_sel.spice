@@ -2,72 +2,78 @@
 
 .subckt dultra_sel ELEM_A ELEM_B IN SEL_A SEL_B VDD VSS
 
+* junctions of a fingered device: 0.29 um of diffusion beyond each gate, drains between pairs
+.func drain_area(w, nf) {floor((nf + 1)/2)*w/nf*0.29}
+.func source_area(w, nf) {(floor(nf/2) + 1)*w/nf*0.29}
+.func drain_perim(w, nf) {floor((nf + 1)/2)*(2*w/nf + 0.58)}
+.func source_perim(w, nf) {(floor(nf/2) + 1)*(2*w/nf + 0.58)}
+
 * element A switches
 * 2240 um in 7 um fingers keeps Ron under 5 Ohm at 1.62 V with IN at its own level, up to
 * 0.72 V at fs and 0 C, where the body effect leaves the switch little overdrive
-Xser_a IN gser_a ELEM_A VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2240 nf=320 ad=324.8 as=326.83 pd=2332.8 ps=2347.38
+Xser_a IN gser_a ELEM_A VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2240 nf=320 ad={drain_area(2240, 320)} as={source_area(2240, 320)} pd={drain_perim(2240, 320)} ps={source_perim(2240, 320)}
 * about 20 Ohm grounds the 45 pF element in a few ns
-Xshu_a ELEM_A gshu_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
+Xshu_a ELEM_A gshu_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=12 ad={drain_area(84, 12)} as={source_area(84, 12)} pd={drain_perim(84, 12)} ps={source_perim(84, 12)}
 
 * element A select inverter, light load of one NOR input
-Xinv_a_p selb_a SEL_A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xinv_a_n selb_a SEL_A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinv_a_p selb_a SEL_A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
+Xinv_a_n selb_a SEL_A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
 
 * series gate A is the NOR of selb_a and the sensed shunt gate
 * a weak PMOS stack and a wider NMOS on the sensed input put the threshold low, so the shunt is off first
-Xsnor_a_p1 sn_a_mid selb_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsnor_a_p2 snor_a gshu_a sn_a_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsnor_a_n1 snor_a selb_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsnor_a_n2 snor_a gshu_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsnor_a_p1 sn_a_mid selb_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xsnor_a_p2 snor_a gshu_a sn_a_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xsnor_a_n1 snor_a selb_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xsnor_a_n2 snor_a gshu_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
 
 * series gate A driver, first stage a tenth of the last
-Xsdrv_a_p1 sdrv_a snor_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xsdrv_a_n1 sdrv_a snor_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xsdrv_a_p1 sdrv_a snor_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad={drain_area(3, 1)} as={source_area(3, 1)} pd={drain_perim(3, 1)} ps={source_perim(3, 1)}
+Xsdrv_a_n1 sdrv_a snor_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad={drain_area(1.5, 1)} as={source_area(1.5, 1)} pd={drain_perim(1.5, 1)} ps={source_perim(1.5, 1)}
 * equal widths make the pull-up the weaker side, so the 1.5 pF gate falls in 0.3 ns and rises in 1.5 ns
-Xsdrv_a_p2 gser_a sdrv_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xsdrv_a_n2 gser_a sdrv_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xsdrv_a_p2 gser_a sdrv_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
+Xsdrv_a_n2 gser_a sdrv_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 
 * shunt gate A is the NOR of SEL_A and the sensed series gate
 * the low threshold again, so the series gate is near ground before the shunt starts
-Xhnor_a_p1 hn_a_mid SEL_A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhnor_a_p2 hnor_a gser_a hn_a_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhnor_a_n1 hnor_a SEL_A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhnor_a_n2 hnor_a gser_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhnor_a_p1 hn_a_mid SEL_A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xhnor_a_p2 hnor_a gser_a hn_a_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xhnor_a_n1 hnor_a SEL_A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xhnor_a_n2 hnor_a gser_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
 
 * shunt gate A driver, minimum first stage
-Xhdrv_a_p1 hdrv_a hnor_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhdrv_a_n1 hdrv_a hnor_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhdrv_a_p1 hdrv_a hnor_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xhdrv_a_n1 hdrv_a hnor_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
 * a 1 um pull-up slows the shunt's turn-on to about 1.5 ns, while the 2 um pull-down stays fast
-Xhdrv_a_p2 gshu_a hdrv_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhdrv_a_n2 gshu_a hdrv_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhdrv_a_p2 gshu_a hdrv_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xhdrv_a_n2 gshu_a hdrv_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
 
 * element B, sized as element A
-Xser_b IN gser_b ELEM_B VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2240 nf=320 ad=324.8 as=326.83 pd=2332.8 ps=2347.38
-Xshu_b ELEM_B gshu_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
+Xser_b IN gser_b ELEM_B VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2240 nf=320 ad={drain_area(2240, 320)} as={source_area(2240, 320)} pd={drain_perim(2240, 320)} ps={source_perim(2240, 320)}
+Xshu_b ELEM_B gshu_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=12 ad={drain_area(84, 12)} as={source_area(84, 12)} pd={drain_perim(84, 12)} ps={source_perim(84, 12)}
 
 * element B select inverter
-Xinv_b_p selb_b SEL_B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xinv_b_n selb_b SEL_B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinv_b_p selb_b SEL_B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
+Xinv_b_n selb_b SEL_B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
 
 * series gate B
-Xsnor_b_p1 sn_b_mid selb_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsnor_b_p2 snor_b gshu_b sn_b_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsnor_b_n1 snor_b selb_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsnor_b_n2 snor_b gshu_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsdrv_b_p1 sdrv_b snor_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xsdrv_b_n1 sdrv_b snor_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xsdrv_b_p2 gser_b sdrv_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xsdrv_b_n2 gser_b sdrv_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xsnor_b_p1 sn_b_mid selb_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xsnor_b_p2 snor_b gshu_b sn_b_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xsnor_b_n1 snor_b selb_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xsnor_b_n2 snor_b gshu_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
+Xsdrv_b_p1 sdrv_b snor_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad={drain_area(3, 1)} as={source_area(3, 1)} pd={drain_perim(3, 1)} ps={source_perim(3, 1)}
+Xsdrv_b_n1 sdrv_b snor_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad={drain_area(1.5, 1)} as={source_area(1.5, 1)} pd={drain_perim(1.5, 1)} ps={source_perim(1.5, 1)}
+Xsdrv_b_p2 gser_b sdrv_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
+Xsdrv_b_n2 gser_b sdrv_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 
 * shunt gate B
-Xhnor_b_p1 hn_b_mid SEL_B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhnor_b_p2 hnor_b gser_b hn_b_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhnor_b_n1 hnor_b SEL_B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhnor_b_n2 hnor_b gser_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xhdrv_b_p1 hdrv_b hnor_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhdrv_b_n1 hdrv_b hnor_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhdrv_b_p2 gshu_b hdrv_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhdrv_b_n2 gshu_b hdrv_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhnor_b_p1 hn_b_mid SEL_B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xhnor_b_p2 hnor_b gser_b hn_b_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xhnor_b_n1 hnor_b SEL_B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xhnor_b_n2 hnor_b gser_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
+Xhdrv_b_p1 hdrv_b hnor_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xhdrv_b_n1 hdrv_b hnor_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xhdrv_b_p2 gshu_b hdrv_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xhdrv_b_n2 gshu_b hdrv_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
 
 * estimated wire loads
 Cw_elem_a ELEM_A VSS 80f

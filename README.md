@@ -6,19 +6,21 @@ elements into a single-ended voltage for the TGC input, at 61 dBOhm over 17.5 to
 while the pulser fires, drawing only leakage, and a SystemVerilog sequencer wakes it in a few 40 MHz cycles
 once EN rises. READY tells the chip when gain and output level have settled.
 
-The bias lines of the core are filtered by RC sections of about 200 ns, so the mirrors add almost no noise in
-band. During pre-charge each filter resistor is bypassed and a ten-times boost leg drives its line, so the
-lines reach their operating points within a few cycles. A level shift through Rf, whose current tracks VGS of
-a replica of the input transistor, keeps the output level where the load and the follower's sink both have
-room at every corner.
+The core's gain node is cascoded on both sides, and a current bleed under the input cascode lets the load
+carry only a third of the input device's current, so the cascoded load fits in the room left at 1.62 V. The
+loop gain at 35 MHz is about 10, which keeps THD at -43.7 dBc or better over the corners. The bias lines are
+filtered by RC sections of 100 to 200 ns, so the mirrors add almost no noise in band, and during pre-charge
+each filter is bypassed and a boost leg drives its line. A level shift through Rf sets the output level to
+4/7 of a replica of the input device's VGS, from resistor ratios alone, so the level does not move with VDD.
+`doc/design.md` explains the circuit block by block.
 
 ## Block diagram
 
 ```
-ELEM_A ──┤ dultra_sel  ├── IN ──┬── M1 (CS, lvt) ── D1 ── follower (lvt, own deep n-well) ── VO ── dultra_oe ── OUT
-ELEM_B ──┤ series+shunt│        │        PMOS load (VBP)            sink (VBN)             │
-                                └────────────── Rf ∥ Cf ──────────────── FB ───────────────┘
-IBIAS, EN ── dultra_bias ── VBP, VBN, VSH (filtered, bypassed and boosted in pre-charge), bias_ok
+ELEM_A ──┤ dultra_sel  ├── IN ──┬── M1 (CS, lvt) ── cascode ── D1 ── follower (lvt, own deep n-well) ── VO ── dultra_oe ── OUT
+ELEM_B ──┤ series+shunt│   │    │      bleed (VBP)        cascoded PMOS load (VBP, VCP)   sink (VBN)   │
+              dultra_hold ─┘    └───────────────────── Rf ∥ Cf ─────────────────────── FB ───────────┘
+IBIAS, EN ── dultra_bias ── VBP, VBN, VSH (filtered, bypassed and boosted in pre-charge), VCP, VCN, bias_ok
 CLK, EN, SEL ── dultra_seq ── bias_on, pre, sel_a, sel_b, oe, READY
 ```
 
@@ -92,6 +94,9 @@ numpy, scipy and pytest from `requirements.txt`. The last line of `signoff run` 
 is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints.
 
+`make crossings` runs each block's shortest benches once at the six crossing corners (slow and cold, fast
+and hot at low supply, passives against transistors), outside CI, and writes `doc/crossings.md`.
+
 A supply that ramps in 100 us or more is checked by the ramp bench: it sweeps VDD slowly with the front end
 held as when READY, and reads the output level and the gain where bias_ok rises against their values at the
 corner's supply (the project's rows slow_ramp_level and slow_ramp_gain).
@@ -100,13 +105,13 @@ corner's supply (the project's rows slow_ramp_level and slow_ramp_gain).
 
 | Path | Contents |
 |---|---|
-| `netlist/` | One hand-written SPICE subcircuit a block: `dultra_sel`, `dultra_core`, `dultra_bias`, `dultra_oe`, the front end `dultra_afe` and the macro `dultra` |
+| `netlist/` | One hand-written SPICE subcircuit a block: `dultra_sel`, `dultra_hold`, `dultra_core`, `dultra_bias`, `dultra_oe`, the front end `dultra_afe` and the macro `dultra` |
 | `rtl/` | The sequencer `dultra_seq.sv` |
 | `benches/` | ngspice decks, one a bench, with the shared CMUT and driver models in `benches/lib/` and the Python measurements in `benches/post/` |
 | `model/` | The behavioural model in Python, which takes its parameters from block runs at the same corner and runs a duty-cycled pulse-echo train |
 | `tb/` | The sequencer's Icarus testbench and its reference model |
 | `flow/` | The sequencer's run through the stock OpenROAD flow |
-| `scripts/` | Synthesis, the gate-netlist converter and the flow report |
-| `signoff/` | The sign-off configuration, the locked limits and the open items |
-| `doc/` | The design review table and the design notes |
-| `tests/` | Unit tests of the measurements and scripts, with their inputs in `tests/cases/` |
+| `scripts/` | Synthesis, the gate-netlist converter, the flow report and the crossings report |
+| `signoff/` | The sign-off configuration, the locked limits, the open items and the crossing corners |
+| `doc/` | How the macro works, the design review table, the design notes and the crossing-corner results |
+| `tests/` | Unit tests of the measurements and scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

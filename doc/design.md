@@ -31,14 +31,16 @@ At DC no signal current flows, so VO would sit at IN, which is M1's VGS (0.62 to
 PMOS (XM5) sources a shift current Ish into IN that flows through Rf, so VO = VGS1 - Ish Rf. The bias block
 makes Ish with a small V-I converter. XMS1 is M1 at a twentieth of its width and current, so its gate G
 sits at M1's VGS. An amplifier (the pair XMS3, XMS4 with its mirror) drives the gate SHR of XMS11 until
-the top Q of a resistor string (23 units of Rf) equals G, so XMS11 carries VG / 23 Rf. XM5 is ten times
-XMS11 with its drain at the same level, and the string's lower 13 units stand for VX, so
-Ish Rf = VG - VX and VO lands on VX = 13/23 VG. The output level is a ratio of resistors times a
+the top Q of a resistor string (seven units of Rf) equals G, so XMS11 carries VG / 7 Rf, about 80 uA.
+XM5 is three times XMS11 with its drain at the same level, and the string's lower four units stand for
+VX, so Ish Rf = VG - VX and VO lands on VX = 4/7 VG. The output level is a ratio of resistors times a
 replica VGS. It does not depend on VDD or on the resistor corner, and no term is a small difference of
-large currents.
+large currents. 5 pF on SHR is the dominant pole of this loop (71 to 76 degrees of margin), and a
+20 kOhm, 5 pF filter keeps the amplifier's noise off XM5.
 
-VO tracks VGS a little (0.37 V at ff_hot, 0.41 V at ss_cold), which is the direction the headroom wants:
-at ss the follower's VGS is largest and the top of D1 has the least room.
+VO tracks VGS a little (0.37 V at ff_hot, 0.41 V at ss_cold). That is not what the headroom wants: at
+ss_cold it takes about 20 mV off the top of D1, and at ff_hot about 25 mV off the sink. THD still keeps
+at least 3.7 dB at the four corners, so we kept the simpler scheme.
 
 ## Bias lines
 
@@ -54,16 +56,31 @@ is a mirror from there:
 | VSH | level shift XM5 | the V-I converter above | 20 kOhm, 5 pF, 100 ns |
 
 The filters keep the mirrors' noise out of the band. During pre-charge each filter resistor is bypassed
-and a ten-times boost leg drives VBP and VBN, and the V-I converter's tail is boosted ten times into a
-diode load at XMS11's density, so every line is near its operating point when pre-charge ends. bias_ok
-holds the sequencer in reset until VDD and the reference current are up.
+and a ten-times boost leg drives VBP and VBN, and the V-I converter's tail is boosted twenty times into a
+diode load (XMS19) sized so that the boosted pair leaves SHR near its operating point. bias_ok holds the
+sequencer in reset until VDD and the reference current are up, and falls only after about 20 ns, so the
+small dip of the reference when pre-charge starts does not reset the sequencer.
 
 ## Wake-up
 
-EN high starts the reference and the clock gate. Two cycles later the sequencer turns the bias on and
-starts pre-charge (5 cycles), then waits 3 cycles for the loop and the VSH filter to settle, closes the
-output gate, and raises READY 2 cycles later. The wake-up bench reads READY about 405 ns after EN at tt,
-about 20 ns after the output has settled to 20 mV and 0.5 dB.
+EN high starts the reference and the clock gate. Once bias_ok is up and two synchroniser cycles have
+passed, the sequencer turns the bias on with the selected element's switch closed and starts pre-charge
+(6 cycles). The loop charges IN and the element through Rf while the lines are boosted. It then waits
+5 cycles for the loop and the filters to settle, closes the output gate, and raises READY 2 cycles
+later. The wake-up bench reads READY about 405 ns after EN at every corner, 18 to 21 ns after the output
+has settled to 20 mV and 0.5 dB. That margin is set by the settling window, because the output cannot
+count as settled until one tone period after OE.
+
+## Changing the element
+
+SEL is synchronised by two flops. A change drops READY and the output gate, opens both series switches
+for one cycle, closes the new element's switch, and runs pre-charge, settling and READY as at wake-up.
+While neither series switch is closed, and through pre-charge, `dultra_hold` connects 20 pF from IN to
+VSS (a PMOS in accumulation with its well switched to VSS), so the loop keeps 66 to 71 degrees of
+margin without an element. Its well sits at VSS also between holds (through a weak NMOS), so the
+capacitor charges with IN during pre-charge and nothing moves when its switch opens or closes. The new
+element, grounded until its switch closes, shares its charge with IN, which the loop then recovers
+during pre-charge.
 
 ## Operating points
 
