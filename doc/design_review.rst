@@ -201,8 +201,9 @@ made on the current circuit. Figures are from schematic runs of `signoff sim` on
      - VO following VGS costs headroom at both tight ends: 21 mV at the top at ss_cold and 25 mV at the
        bottom at ff_hot.
      - minor
-     - No change. THD keeps at least 3.7 dB at the four corners and 1 dB at ff, 1.62 V, 85 C; the
-       design document's argument was corrected.
+     - No change. THD keeps at least 3.7 dB at the four corners but only 0.8 dB at ff, 1.62 V, 85 C, short
+       of the 2 dB we aim for (see the design notes on the p-well diode); the design document's argument
+       was corrected.
      - thd bench rooms at every corner and in mismatch; run
    * - V9
      - READY came only 20 ns after the output settled, on tails of 100 to 200 ns.

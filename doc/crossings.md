@@ -31,32 +31,24 @@ The rows judged are these, with the limits that the sign-off printed.
 
 ## Results
 
-Every figure comes from one `signoff sim` run at revision e310639-dirty on 2026-12-23, on the schematic netlists with no mismatch. Each cell gives the figure and the sign-off's verdict.
+Every figure comes from one `signoff sim` run at revision fbfc333-dirty on 2026-12-23, on the schematic netlists with no mismatch. Each cell gives the figure and the sign-off's verdict.
 
 | Corner | stability_open | zt35 | bw | noise | noise_stretch | stability | thd | ron | wakeup | ready_after_settle | wakeup_stretch |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_hipass | 16.6797 missed | 62.122 met | 60.4394 met | 0.12305 met | 0.12305 met | 56.9923 met | -47.875 met | 0.689334 met | 364.931 met | -34.9875 missed | 364.931 missed |
-| ff_hot_lowv | 20.5309 missed | 60.813 met | 111.842 met | 0.131844 met | 0.131844 met | 57.2657 met | -41.043 met | 1.47417 met | 308.531 met | 21.3852 met | 308.531 missed |
-| ff_cold | 18.5531 missed | 60.4742 met | 115.749 met | 0.110968 met | 0.110968 met | 55.9301 met | -45.559 met | 0.413588 met | 308.24 met | 21.7454 met | 308.24 missed |
-| sf_cold | 19.4323 missed | 60.4531 met | 118.825 met | 0.112571 met | 0.112571 met | 57.13 met | -45.0007 met | 1.40468 met | 384.379 met | 20.8455 met | 384.379 missed |
-| fs_cold | 21.9352 missed | 60.3818 met | 105.764 met | 0.11415 met | 0.11415 met | 69.2603 met | -44.2174 met | 5.84794 missed | 384.357 met | 20.8762 met | 384.357 missed |
-| ss_cold_hipass | 18.9098 missed | 61.8167 met | 63.362 met | 0.107568 met | 0.107568 met | 68.4257 met | -49.5342 met | 4.51703 met | 385.178 met | 20.2037 met | 385.178 missed |
+| ff_hot_hipass | 66.3751 met | 62.1251 met | 60.4038 met | 0.121786 met | 0.121786 met | 57.0081 met | -47.5834 met | 0.560096 met | 384.128 met | 20.8161 met | 384.128 missed |
+| ff_hot_lowv | 71.9239 met | 60.8235 met | 111.997 met | 0.131659 met | 0.131659 met | 56.8465 met | -40.7768 met | 1.19784 met | 383.977 met | 20.9388 met | 383.977 missed |
+| ff_cold | 71.2652 met | 60.4798 met | 115.404 met | 0.10902 met | 0.10902 met | 56.027 met | -45.4315 met | 0.33605 met | 383.686 met | 21.299 met | 383.686 missed |
+| sf_cold | 72.7005 met | 60.4622 met | 119.244 met | 0.11045 met | 0.11045 met | 56.5326 met | -44.7857 met | 1.14132 met | 384.379 met | 20.7825 met | 384.379 missed |
+| fs_cold | 71.5316 met | 60.4105 met | 108.464 met | 0.112837 met | 0.112837 met | 66.1136 met | -43.3552 met | 4.7514 met | 384.357 met | 20.8248 met | 384.357 missed |
+| ss_cold_hipass | 66.6603 met | 61.8369 met | 63.7496 met | 0.10555 met | 0.10555 met | 65.7456 met | -49.2973 met | 3.66972 met | 404.821 met | 0.560835 met | 404.821 missed |
 
 ## Missed cases
 
 These cases were missed:
 
-- stability_open, at ff_hot_hipass: 16.6797 deg (at least 45)
-- stability_open, at ff_hot_lowv: 20.5309 deg (at least 45)
-- stability_open, at ff_cold: 18.5531 deg (at least 45)
-- stability_open, at sf_cold: 19.4323 deg (at least 45)
-- stability_open, at fs_cold: 21.9352 deg (at least 45)
-- stability_open, at ss_cold_hipass: 18.9098 deg (at least 45)
-- ron, at fs_cold: 5.84794 Ω (at most 5)
-- ready_after_settle, at ff_hot_hipass: -34.9875 ns (at least 0)
-- wakeup_stretch, a stretch row, at ff_hot_hipass: 364.931 ns (at most 200)
-- wakeup_stretch, a stretch row, at ff_hot_lowv: 308.531 ns (at most 200)
-- wakeup_stretch, a stretch row, at ff_cold: 308.24 ns (at most 200)
+- wakeup_stretch, a stretch row, at ff_hot_hipass: 384.128 ns (at most 200)
+- wakeup_stretch, a stretch row, at ff_hot_lowv: 383.977 ns (at most 200)
+- wakeup_stretch, a stretch row, at ff_cold: 383.686 ns (at most 200)
 - wakeup_stretch, a stretch row, at sf_cold: 384.379 ns (at most 200)
 - wakeup_stretch, a stretch row, at fs_cold: 384.357 ns (at most 200)
-- wakeup_stretch, a stretch row, at ss_cold_hipass: 385.178 ns (at most 200)
+- wakeup_stretch, a stretch row, at ss_cold_hipass: 404.821 ns (at most 200)

@@ -2,7 +2,7 @@
 
 DULTRA turns the echo current of one of two CMUT elements into a voltage for the TGC input. The core is a
 resistive-feedback transimpedance amplifier: Rf (about 1.18 kOhm) sets 61 dBOhm, and a high-gain amplifier
-holds its input node IN nearly still while the element's 45 pF swings nothing. Between echoes the macro
+holds its input node IN nearly still, so the element's 45 pF takes almost none of the echo current. Between echoes the macro
 sleeps, and a small sequencer wakes it in a few 40 MHz cycles.
 
 ## Signal path
@@ -13,14 +13,15 @@ cascoded PMOS load (XM2 with its cascode XM2C) returns 0.7 mA. The other 1.3 mA 
 PMOS bleed (XMB) that feeds the node between M1 and its cascode, so the load only carries a third of the
 current. That keeps the load's VDSAT near 0.12 V and leaves room for its cascode at 1.62 V.
 
-With both sides cascoded, D1 is a high-impedance node, and the stage is an integrator set by M1's gm (about
-28 mS) and D1's capacitance (about 0.6 pF) up to a few MHz. An lvt follower (XM3) in its own deep n-well,
+With both sides cascoded, D1 is a high-impedance node (about 13.6 kOhm at tt), so the DC gain from IN to D1
+is about 340, and above D1's pole near 20 MHz the stage is an integrator set by M1's gm (about 28 mS) and
+D1's capacitance (about 0.6 pF). The gain at 35 MHz is about 150 (model figures at tt). An lvt follower (XM3) in its own deep n-well,
 body on its source, buffers D1 onto VO, and an NMOS sink (XM4, 1.5 to 1.7 mA) pulls it down. Rf and
 Cf (1.8 pF) return VO to IN. `dultra_oe` passes VO to OUT through a transmission gate and pulls OUT to VSS
 while the output is disabled.
 
 The loop has two integrators: D1, and IN with the element's capacitance against Rf (a pole near 2.7 MHz).
-Cf adds the zero near 75 MHz that gives 55 to 67 degrees of phase margin, and the follower's pole (VO
+Cf adds the zero near 75 MHz that gives 55 to 61 degrees of phase margin at the four corners, and the follower's pole (VO
 carries Cf and the 3.2 pF TGC load) is the next one above the crossover near 200 MHz. At 35 MHz the loop
 gain is about 10, against 2.3 in the first cut, which is what the linear range is bought with: the input
 swing at 0.4 Vpp out is about 1.5 mV, and M1's own second harmonic is divided by the loop.
@@ -38,7 +39,7 @@ replica VGS. It does not depend on VDD or on the resistor corner, and no term is
 large currents. 5 pF on SHR is the dominant pole of this loop (71 to 76 degrees of margin), and a
 20 kOhm, 5 pF filter keeps the amplifier's noise off XM5.
 
-VO tracks VGS a little (0.37 V at ff_hot, 0.41 V at ss_cold). That is not what the headroom wants: at
+VO tracks VGS a little (0.36 V at ff_hot, 0.41 V at ss_cold). That is not what the headroom wants: at
 ss_cold it takes about 20 mV off the top of D1, and at ff_hot about 25 mV off the sink. THD still keeps
 at least 3.7 dB at the four corners, so we kept the simpler scheme.
 
@@ -85,20 +86,21 @@ during pre-charge.
 ## Operating points
 
 From the operating point of the ac bench on the schematic at each corner (front end as when READY, no
-tone).
+tone), run outside CI on the netlists of revision fbfc333 with an `op` added to the deck.
 
 | Node or device | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| VO (V) | 0.391 | 0.412 | 0.392 | 0.366 |
+| VO (V) | 0.386 | 0.409 | 0.389 | 0.362 |
 | IN (V) | 0.666 | 0.705 | 0.672 | 0.622 |
-| D1 (V) | 0.943 | 1.034 | 0.968 | 0.824 |
-| N1, M1's drain (V) | 0.259 | 0.222 | 0.292 | 0.251 |
+| D1 (V) | 0.938 | 1.031 | 0.965 | 0.819 |
+| N1, M1's drain (V) | 0.258 | 0.221 | 0.292 | 0.250 |
 | P1, the load's drain (V) | 1.641 | 1.471 | 1.447 | 1.801 |
+| VSH (V) | 0.641 | 0.375 | 0.545 | 0.925 |
 | M1 current (mA) and gm (mS) | 2.0, 29.7 | 2.0, 30.1 | 2.0, 26.2 | 2.1, 27.5 |
-| Room above VDSAT: M1, XMC (V) | 0.15, 0.61 | 0.12, 0.74 | 0.16, 0.58 | 0.13, 0.49 |
-| Room above VDSAT: XM2, XM2C (V) | 0.04, 0.58 | 0.04, 0.32 | 0.04, 0.34 | 0.05, 0.85 |
-| Room above VDSAT: sink XM4 (V) | 0.33 | 0.35 | 0.31 | 0.29 |
-| Front-end supply current (mA) | 4.3 | 4.1 | 4.2 | 4.4 |
+| Room above VDSAT: M1, XMC (V) | 0.15, 0.61 | 0.12, 0.74 | 0.16, 0.58 | 0.13, 0.48 |
+| Room above VDSAT: XM2, XM2C (V) | 0.04, 0.58 | 0.04, 0.32 | 0.04, 0.35 | 0.05, 0.85 |
+| Room above VDSAT: sink XM4 (V) | 0.32 | 0.35 | 0.31 | 0.28 |
+| Front-end supply current (mA) | 4.3 | 4.2 | 4.3 | 4.5 |
 
 The room of XM2C and of the sink is at DC. With 0.4 Vpp at OUT, D1 swings about 0.23 V either way and VO
 0.2 V, and the thd bench prints the least room of both during the tone.

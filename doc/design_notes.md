@@ -47,6 +47,15 @@ by the resistor's 16 %, which at ss_hot (high passives) pushes VO into the top o
 4/7 of a replica of M1's VGS, from resistor ratios alone, and moves 0.36 to 0.41 V over the corners and by
 less than 1 mV from 1.5 V to 1.62 V at ss_cold.
 
+**THD at ff, 1.62 V, 85 C reads close to the limit, and the reading depends on the integrator.** The crossing
+run gives -40.8 dBc there, against -43.9 dBc at ff_hot (1.98 V). The excess is third and fifth harmonic.
+In exploration runs of the same deck it read -43.0 dBc with gear integration and -41.2 dBc with a tenfold
+tighter reltol, each with a different mix of harmonics, and -45.9 dBc with the follower's p-well diode
+(pw2dn) replaced by its 0.19 pF as a linear capacitor. Large lines on VBN, VCN, VCP or the hold capacitor
+moved it by 1 dB at most. The kit's diode has a series resistance near zero, which makes transients stiff,
+so we take most of the excess to be numerical. The row is met, but the 2 dB we aim for at the crossings is
+not shown there, and the layout's own extraction of the well must be checked again.
+
 ## Bias
 
 **The PMOS threshold left no room for a plain cascode.** pfet_01v8 has a VT of about 0.9 to 1.0 V at
