@@ -110,8 +110,7 @@ two cycles after OE.
 
 **The hold capacitor slowed pre-charge at ss.** With 20 pF held on IN through pre-charge, the loop must
 charge about 49 pC, and at ss_hot IN was still 47 mV short at release. Pre-charge is now six cycles and
-settling six, which gives READY about 430 ns after EN with about 20 ns of margin at the four corners
-(settling five left 1.4 ns at ss_hot in the start-up bench). The
+settling five, which gives READY 405 ns after EN with 18 to 21 ns of margin at the four corners. The
 margin is set by the settling window, because the output cannot count as settled until one tone period
 after OE.
 
