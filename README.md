@@ -40,43 +40,46 @@ CLK, EN, SEL ── dultra_seq ── bias_on, pre, sel_a, sel_b, oe, READY
 ## Results
 
 Every figure below comes from one `signoff run signoff/dultra.toml`, made by `.ci/run` on a clean clone of
-revision bd493e7, on the schematic netlists with junction areas and estimated wire loads (no layout is drawn
-yet), or from the Python model where the source says so. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
-0 C, low passives), ss_hot (1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low passives). The
-whole run took 25 minutes on 8 cores, most of it in the start-up bench (up to 20 minutes a corner).
+revision c8d61e9 (the same circuits, benches and logic as this revision), on the schematic netlists with
+junction areas and estimated wire loads (no layout is drawn yet), or from the Python model where the source
+says so. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, low passives), ss_hot (1.62 V, 85 C, high
+passives) and ff_hot (1.98 V, 85 C, low passives). The whole CI run took 1141 s on 8 cores; the sign-off's
+spec check took 952 s and its faults check 173 s, and the start-up bench is the longest.
 
-The start-up row is missed at ff_hot, and the project's two slow-ramp rows are missed (the level at every
-corner, the gain at all but ss_cold). The output level follows VDD at about 0.37 V/V, so READY can rise
-while a supply ramp still moves it. These rows stand open in `signoff/pending`, together with the layout, the
-planted faults and the crossing corners, which are not built or run yet. The wake-up stretch of 200 ns is
-missed (284 ns) and listed in `signoff/pending`, and the noise stretch of 0.15 uA is met.
+The verdict is SIGNOFF OPEN: 25 of 26 rows are met, and both planted circuit faults are caught. The
+project row slow_ramp_gain is missed at ff_hot, because bias_ok rises at 1.25 V there and the series
+switches' gates, driven from VDD, then have too little overdrive. It stands open in `signoff/pending`
+with the wake-up stretch, the core's layout and the layout and logic faults, which are not built yet. The
+start-up row is met with only 1.4 ns to spare at ss_hot. The crossing corners are in `doc/crossings.md`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
-|---|---|---|---|---|---|---|
-| Echo transimpedance as READY rises, typical | 59 to 63 dBOhm | 60.98 |  |  |  | schematic, whole macro with the sequencer |
-| Echo transimpedance as READY rises | 59 to 63 dBOhm | 60.98 | 59.61 | 61.89 | 60.04 | schematic, whole macro with the sequencer |
-| Transimpedance at 35 MHz | 59 to 63 dBOhm | 61.00 | 59.63 | 61.96 | 60.05 | schematic |
-| Upper -3 dB frequency | >= 52.5 MHz | 108.6 | 123.4 | 86.8 | 120.5 | schematic |
-| Input noise, 17.5 to 52.5 MHz | <= 0.3 uA rms (stretch 0.15) | 0.104 | 0.103 | 0.122 | 0.116 | schematic, .noise |
-| Phase margin at FB | >= 45 deg | 76.4 | 74.5 | 79.7 | 74.0 | schematic |
-| THD at 0.4 Vpp, 35 MHz | <= -40 dBc | -44.6 | -50.6 | -42.5 | -49.0 | schematic |
-| Series switch resistance | <= 5 Ohm | 1.09 | 4.41 | 2.99 | 0.77 | schematic |
-| Wake-up from EN | <= 1000 ns (stretch 200) | 284 | 284 | 284 | 284 | schematic, whole macro with the sequencer |
-| READY after settling | >= 0 ns | 21.4 | 21.1 | 21.3 | 21.3 | schematic, whole macro with the sequencer |
-| READY after settling, VDD ramped in 1 us | >= 0 ns | 21.1 | 21.1 | 21.5 | -216.6 | schematic, whole macro with the sequencer |
-| Slow ramp: output level where bias_ok rises, off its final value | <= 20 mV (project row) | 107.1 | 27.6 | 48.9 | 192.7 | schematic, front end held as when READY |
-| Slow ramp: transimpedance where bias_ok rises, off its final value | <= 0.5 dB (project row) | 0.75 | 0.48 | 0.63 | 1.31 | schematic, front end held as when READY |
-| Supply current asleep | <= 10 uA | 0.39 | 0.26 | 0.28 | 2.43 | schematic, whole macro with the sequencer |
-| Active power | <= 10 mW at tt | 6.00 |  |  |  | schematic, whole macro with the sequencer |
-| Model against transistors at 35 MHz | <= 0.5 dB | 0.009 | 0.008 | 0.004 | 0.011 | model |
-| Earliest echo within 1 dB, pulse-echo train | <= 1000 ns | 262.5 | 267.5 | 267.5 | 277.5 | model |
-| Transimpedance, 20 mismatch samples at tt | 59 to 63 dBOhm | 60.74 to 61.15 | | | | schematic |
-| Wake-up, 10 mismatch samples at tt | <= 1000 ns | 283.5 to 284.1 | | | | schematic, whole macro with the sequencer |
-| READY after settling, 10 mismatch samples | >= 0 ns | 21.0 to 21.5 | | | | schematic, whole macro with the sequencer |
-| Sequencer bench failures (Icarus, RTL and gate netlist) | 0 | 0 | | | | logic bench |
-| Setup slack, slow corner, 5 % derate | >= 0 ns | 16.73 | | | | routed sequencer |
-| Hold slack, fast corner, 5 % derate | >= 0 ns | 0.25 | | | | routed sequencer |
-| Routing violations | 0 | 0 | | | | routed sequencer |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Echo transimpedance as READY rises (function, function_tt) | 59 to 63 dBOhm | 61.44 | 60.38 | 62.10 | 60.79 | schematic, whole macro with the sequencer | met |
+| Transimpedance at 35 MHz (zt35) | 59 to 63 dBOhm | 61.46 | 60.40 | 62.16 | 60.81 | schematic | met |
+| Transimpedance, 20 mismatch samples at tt (zt35_mismatch) | 59 to 63 dBOhm | 61.33 to 61.60 | | | | schematic | met |
+| Upper -3 dB frequency (bw) | >= 52.5 MHz | 83.9 | 116.3 | 63.9 | 114.0 | schematic | met |
+| Input noise, 17.5 to 52.5 MHz (noise, noise_stretch) | <= 0.3 uA rms (stretch 0.15) | 0.113 | 0.113 | 0.127 | 0.130 | schematic, .noise | met |
+| Phase margin at FB (stability) | >= 45 deg | 56.4 | 61.4 | 58.4 | 55.0 | schematic | met |
+| Phase margin, both series switches open (stability_open, project) | >= 45 deg | 68.7 | 71.3 | 66.4 | 70.8 | schematic | met |
+| THD at 0.4 Vpp, 35 MHz (thd) | <= -40 dBc | -46.7 | -47.0 | -43.7 | -43.9 | schematic | met |
+| THD, 10 mismatch samples at ss_hot and ff_hot (thd_mismatch, project) | <= -40 dBc | -45.0 to -42.8 | | | | schematic | met |
+| Series switch resistance (ron) | <= 5 Ohm | 0.81 | 3.77 | 2.31 | 0.56 | schematic | met |
+| Wake-up from EN (wakeup) | <= 1000 ns | 384 | 385 | 387 | 384 | schematic, whole macro with the sequencer | met |
+| Wake-up, 10 mismatch samples at tt (wakeup_mismatch) | <= 1000 ns | 384 to 384 | | | | schematic, whole macro with the sequencer | met |
+| Wake-up, stretch (wakeup_stretch) | <= 200 ns | 384 | 385 | 387 | 384 | schematic, whole macro with the sequencer | missed, stretch, in signoff/pending |
+| READY after settling (ready_after_settle) | >= 0 ns | 20.9 | 20.7 | 18.6 | 20.8 | schematic, whole macro with the sequencer | met |
+| READY after settling, 10 mismatch samples (ready_after_settle_mismatch) | >= 0 ns | 21.0 to 21.1 | | | | schematic, whole macro with the sequencer | met |
+| READY after settling, VDD ramped in 1 us (startup) | >= 0 ns | 22.4 | 20.2 | 1.4 | 21.8 | schematic, whole macro with the sequencer | met |
+| Slow ramp: output level where bias_ok rises (slow_ramp_level, project) | <= 20 mV | 0.12 | 0.21 | 0.82 | 2.59 | schematic, front end held as when READY | met |
+| Slow ramp: transimpedance where bias_ok rises (slow_ramp_gain, project) | <= 0.5 dB | 0.42 | 0.39 | 0.29 | 1.15 | schematic, front end held as when READY | missed at ff_hot, in signoff/pending |
+| Supply current asleep (idd_off) | <= 10 uA | 0.39 | 0.26 | 0.29 | 2.48 | schematic, whole macro with the sequencer | met |
+| Active power (power) | <= 10 mW at tt | 7.74 |  |  |  | schematic, whole macro with the sequencer | met |
+| Model against transistors at 35 MHz (model_agreement) | <= 0.5 dB | 0.000 | 0.003 | 0.010 | 0.007 | model | met |
+| Earliest echo within 1 dB, pulse-echo train (model_earliest_echo) | <= 1000 ns | 365.0 | 372.5 | 375.0 | 362.5 | model | met |
+| Sequencer bench failures, Icarus RTL and gates (logic_bench) | 0 | 0 |  |  |  | logic bench | met |
+| Setup slack, slow corner, 5 % derate (flow_setup) | >= 0 ns | 16.81 |  |  |  | routed sequencer | met |
+| Hold slack, fast corner, 5 % derate (flow_hold) | >= 0 ns | 0.267 |  |  |  | routed sequencer | met |
+| Routing violations (flow_drc) | 0 | 0 |  |  |  | routed sequencer | met |
 
 ## Use
 

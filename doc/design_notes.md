@@ -114,6 +114,11 @@ settling five, which gives READY 405 ns after EN with 18 to 21 ns of margin at t
 margin is set by the settling window, because the output cannot count as settled until one tone period
 after OE.
 
+**Six settling cycles broke the start-up run at ss_cold.** We tried a sixth cycle for margin on the 1 us supply
+ramp at ss_hot, where the start-up row is met by only 1.4 ns. The wake-up bench gained its 25 ns, but the
+start-up deck at ss_cold then stopped with "timestep too small" at 485 ns on the clock source's branch,
+during the ramp. The sequencer went back to five cycles; the thin start-up margin at ss_hot stays.
+
 ## Channel selector
 
 **The planned series switch was too resistive.** 500 um of nfet_01v8 read 6.84 Ohm at ss_hot with its source
