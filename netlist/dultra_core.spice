@@ -22,7 +22,7 @@ XMC D1 VCN N1 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad={drain_area(
 XMB N1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1500 l=0.5 nf=300 ad={drain_area(1500, 300)} as={source_area(1500, 300)} pd={drain_perim(1500, 300)} ps={source_perim(1500, 300)}
 
 * cascoded load
-* 0.7 mA with VDSAT near 0.11 V; the cascode gate holds its VSD near 0.18 V
+* 0.7 mA with VDSAT near 0.12 V; the cascode gate holds its VSD near 0.16 V, 35 to 50 mV above it
 XM2 P1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=160 ad={drain_area(800, 160)} as={source_area(800, 160)} pd={drain_perim(800, 160)} ps={source_perim(800, 160)}
 * short and half as wide as the load, since its drain is most of D1's capacitance
 XM2C D1 VCP P1 VDD sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=80 ad={drain_area(400, 80)} as={source_area(400, 80)} pd={drain_perim(400, 80)} ps={source_perim(400, 80)}
@@ -32,7 +32,7 @@ XM2C D1 VCP P1 VDD sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=80 ad={drain_area(400
 XM3 VDD D1 VO VO sky130_fd_pr__nfet_01v8_lvt w=600 l=0.15 nf=120 ad={drain_area(600, 120)} as={source_area(600, 120)} pd={drain_perim(600, 120)} ps={source_perim(600, 120)}
 * isolated p-well of XM3 (about 40 um x 20 um) against its deep n-well on VDD
 XDPW VO VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=800 perim=120
-* 1.8 mA with VDSAT near 0.07 V, so OUT can swing 0.2 V below VO; the current also keeps the
+* 1.5 to 1.7 mA with VDSAT near 0.07 V, so OUT can swing 0.2 V below VO; the current also keeps the
 * follower's pole, loaded by Cf and the TGC input, near 1 GHz for phase margin
 XM4 VO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1800 l=0.35 nf=360 ad={drain_area(1800, 360)} as={source_area(1800, 360)} pd={drain_perim(1800, 360)} ps={source_perim(1800, 360)}
 
@@ -44,7 +44,7 @@ XRF IN FB VSS sky130_fd_pr__res_high_po w=1.41 l={rf_unit_length}
 XCF IN FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * level shift into IN
-* up to 0.4 mA at fs with low passives; L 0.5 and a VDSAT near 0.4 V keep its noise current low.
+* 0.2 to 0.3 mA over the corners; L 0.5 and a VDSAT near 0.19 V keep its noise current low.
 * Three times the bias block's XMS11, with its drain at the same level.
 XM5 IN VSH VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=15 ad={drain_area(75, 15)} as={source_area(75, 15)} pd={drain_perim(75, 15)} ps={source_perim(75, 15)}
 

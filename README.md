@@ -8,7 +8,7 @@ once EN rises. READY tells the chip when gain and output level have settled.
 
 The core's gain node is cascoded on both sides, and a current bleed under the input cascode lets the load
 carry only a third of the input device's current, so the cascoded load fits in the room left at 1.62 V. The
-loop gain at 35 MHz is about 10, which keeps THD at -43.7 dBc or better over the corners. The bias lines are
+loop gain at 35 MHz is about 10, which keeps THD at -43.7 dBc or better over the corners (schematic, the CI run in Results). The bias lines are
 filtered by RC sections of 100 to 200 ns, so the mirrors add almost no noise in band, and during pre-charge
 each filter is bypassed and a boost leg drives its line. A level shift through Rf sets the output level to
 4/7 of a replica of the input device's VGS, from resistor ratios alone, so the level does not move with VDD.
