@@ -24,9 +24,8 @@ Xload out tgc_load
 
 Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok vdd 0 dultra_afe
 
-.save v(out)
-+ @m.xafe.xcore.xm2c.msky130_fd_pr__pfet_01v8[vds] @m.xafe.xcore.xm2c.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+* the core is extracted, so its headroom is read from labelled nets rather than devices
+.save v(out) v(vo) v(xafe.xcore.d1) v(xafe.xcore.p1)
 
 .control
 * scale the tone from the small-signal gain at 35 MHz, so OUT swings 0.4 Vpp
@@ -40,12 +39,11 @@ alter @iecho[sin] = [ 0 $&tone $&tone_freq ]
 * The times are typed out for the 35 MHz tone and must follow tone_freq. A value passed
 * through $& keeps only six digits, too few for the step.
 tran 55.80357142857p 800n 571.4285714286n 55.80357142857p
-let load_room = abs(@m.xafe.xcore.xm2c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xafe.xcore.xm2c.msky130_fd_pr__pfet_01v8[vdsat])
-let sink_room = abs(@m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xafe.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let load_room_v = vecmin(load_room)
-let sink_room_v = vecmin(sink_room)
-echo "load_room_v = $&load_room_v"
-echo "sink_room_v = $&sink_room_v"
+let cascode_vsd = v(xafe.xcore.p1) - v(xafe.xcore.d1)
+let cascode_vsd_min_v = vecmin(cascode_vsd)
+let sink_vds_min_v = vecmin(v(vo))
+echo "cascode_vsd_min_v = $&cascode_vsd_min_v"
+echo "sink_vds_min_v = $&sink_vds_min_v"
 
 * uniform grid for the FFT in the post script
 linearize v(out)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import dultra_model as dm
-from .spice import ROOT, Runner, SimulationError, read_table, require
+from .spice import ROOT, Runner, SimulationError, read_subcircuits, read_table, require
 
 BAND = (17.5e6, 52.5e6)
 CENTRE = 35e6
@@ -36,36 +36,73 @@ NODES = {
     "vsh": "xafe.vsh",
 }
 
+# cells whose devices the model reads, with their instances in the decks
+CELLS = {
+    "core": ("xafe.xcore", "dultra_core"),
+    "oe": ("xafe.xoe", "dultra_oe"),
+}
+
+MOS_PROBE = "@m.{instance}.m{model}[{parameter}]"
+CAPACITOR_PROBE = "@c.{element}[capacitance]"
+
+# substrate capacitance at end r0 or r1; the fixed-width resistors wrap the scalable one as x0
+RESISTOR_END_PROBES = {
+    r"sky130_fd_pr__res_high_po": "@c.{instance}.xc{end}.c0[capacitance]",
+    r"sky130_fd_pr__res_high_po_\d+p\d+": "@c.{instance}.x0.xc{end}.c0[capacitance]",
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    cell: str
+    model: str
+    gate: str
+    drain: str
+    source: str
+    body: str
+
+
+# A device is every kit MOS instance in its cell with its model, gate and body, and with drain and
+# source on its two nets in either order. The extracted core has one instance for each finger.
 DEVICES = {
-    "m1": "xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt",
-    "mc": "xafe.xcore.xmc.msky130_fd_pr__nfet_01v8_lvt",
-    "mb": "xafe.xcore.xmb.msky130_fd_pr__pfet_01v8",
-    "m2": "xafe.xcore.xm2.msky130_fd_pr__pfet_01v8",
-    "m2c": "xafe.xcore.xm2c.msky130_fd_pr__pfet_01v8",
-    "m3": "xafe.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt",
-    "m4": "xafe.xcore.xm4.msky130_fd_pr__nfet_01v8",
-    "m5": "xafe.xcore.xm5.msky130_fd_pr__pfet_01v8",
-    "tg_n": "xafe.xoe.xtg_n.msky130_fd_pr__nfet_01v8",
-    "tg_p": "xafe.xoe.xtg_p.msky130_fd_pr__pfet_01v8",
+    "m1": Device("core", "sky130_fd_pr__nfet_01v8_lvt", gate="in", drain="n1", source="vss", body="vss"),
+    "mc": Device("core", "sky130_fd_pr__nfet_01v8_lvt", gate="vcn", drain="d1", source="n1", body="vss"),
+    "mb": Device("core", "sky130_fd_pr__pfet_01v8", gate="vbp", drain="n1", source="vdd", body="vdd"),
+    "m2": Device("core", "sky130_fd_pr__pfet_01v8", gate="vbp", drain="p1", source="vdd", body="vdd"),
+    "m2c": Device("core", "sky130_fd_pr__pfet_01v8", gate="vcp", drain="d1", source="p1", body="vdd"),
+    "m3": Device("core", "sky130_fd_pr__nfet_01v8_lvt", gate="d1", drain="vdd", source="vo", body="vo"),
+    "m4": Device("core", "sky130_fd_pr__nfet_01v8", gate="vbn", drain="vo", source="vss", body="vss"),
+    "m5": Device("core", "sky130_fd_pr__pfet_01v8", gate="vsh", drain="in", source="vdd", body="vdd"),
+    "tg_n": Device("oe", "sky130_fd_pr__nfet_01v8", gate="oe_buf", drain="out", source="vo", body="vss"),
+    "tg_p": Device("oe", "sky130_fd_pr__pfet_01v8", gate="oe_bar", drain="out", source="vo", body="vdd"),
 }
 
 DEVICE_PARAMETERS = ("id", "gm", "gds", "gmbs", "vgs", "vds", "vbs", "cgg", "cgs", "cgd", "cgb",
                      "cgso", "cgdo", "cgbo", "capbd", "capbs")
+VOLTAGES = ("vgs", "vds", "vbs")
 
+# ngspice gives a reversed finger's current, conductances and intrinsic capacitances as it conducts,
+# but its overlap and junction capacitances and its voltages by terminal, so those are turned round
+TERMINAL_SWAPS = {"cgso": "cgdo", "cgdo": "cgso", "capbd": "capbs", "capbs": "capbd"}
+
+# routing estimates between the leaves
 CAPACITORS = {
     "cw_in": "xafe.cw_in",
     "cw_vo": "xafe.cw_vo",
-    "cw_out": "xafe.xoe.cw_out",
-    "cd1": "xafe.xcore.cd1",
-    "cn1": "xafe.xcore.cn1",
-    "cp1": "xafe.xcore.cp1",
-    "rf_in": "xafe.xcore.xrf.xc0.c0",
-    "rf_vo": "xafe.xcore.xrf.xc1.c0",
 }
 
-DIODES = {
-    "follower_well": "xafe.xcore.xdpw.dsky130_fd_pr__model__parasitic__diode_pw2dn",
+# Each is the sum of the cell's capacitors on the net, whatever the other end, so in the core
+# they are the extracted wiring, and zero on its schematic.
+WIRING = {
+    "cw_out": ("oe", "out"),
+    "cd1": ("core", "d1"),
+    "cn1": ("core", "n1"),
+    "cp1": ("core", "p1"),
 }
+
+# Rf, the core's res_high_po from IN to FB, and its two ends
+FEEDBACK_RESISTOR = ("core", "in", "fb")
+RESISTOR_ENDS = {"rf_in": "in", "rf_vo": "fb"}
 
 # bias lines and the core's devices whose gates sit on them
 LINES = {
@@ -85,17 +122,139 @@ def node_vector(name):
     return f"v({NODES[name]})"
 
 
-def device_vector(name, parameter):
-    return f"@m.{DEVICES[name]}[{parameter}]"
+# Devices and capacitors in the netlist
+
+@dataclass(frozen=True)
+class Finger:
+    instance: str
+    model: str
+    reversed: bool = False
+
+    def vector(self, parameter):
+        if self.reversed:
+            parameter = TERMINAL_SWAPS.get(parameter, parameter)
+        return MOS_PROBE.format(instance=self.instance, model=self.model, parameter=parameter)
 
 
-def ready_probes():
-    """The READY deck's print lines, one for the nodes, one a device and one for the passives."""
+@dataclass
+class Circuit:
+    """Each device's fingers and the capacitors' probes, as the simulated netlist holds them."""
+
+    fingers: dict
+    wiring: dict
+    resistor_ends: dict
+
+
+MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+
+
+def element_nodes(element):
+    return element.fields[:2] if element.name.startswith("c") else element.fields[:-1]
+
+
+def cell_of(subcircuits, key):
+    """The cell's instance path and subcircuit, which must be flat and hold only calls and capacitors."""
+    path, name = CELLS[key]
+    if name not in subcircuits:
+        raise SimulationError(f"the netlist holds no {name}")
+    cell = subcircuits[name]
+    for element in cell.elements:
+        if element.name[0] not in "xc":
+            raise SimulationError(f"{name}: {element.name} is neither a subcircuit nor a capacitor")
+        if element.name.startswith("x") and element.fields[-1] in subcircuits:
+            raise SimulationError(f"{name}: {element.name} calls {element.fields[-1]}, and only flat cells are read")
+    return path, cell
+
+
+def find_fingers(subcircuits):
+    fingers = {name: [] for name in DEVICES}
+    for key in CELLS:
+        path, cell = cell_of(subcircuits, key)
+        devices = {name: device for name, device in DEVICES.items() if device.cell == key}
+        for element in cell.elements:
+            model = element.fields[-1]
+            if not element.name.startswith("x") or not MOS_MODEL.fullmatch(model):
+                continue
+            nodes = element_nodes(element)
+            if len(nodes) != 4:
+                raise SimulationError(f"{cell.name}: {element.name} has {len(nodes)} terminals")
+            if any(element.parameters.get(name, "1") != "1" for name in ("m", "mult")):
+                raise SimulationError(f"{cell.name}: {element.name} has a multiplier")
+
+            # An instance that shares model, gate and a channel net with a device must be one of its
+            # fingers, so a finger wired or read wrongly stops the run rather than going missing.
+            drain, gate, source, body = nodes
+            sides = {drain, source}
+            candidates = [name for name, device in devices.items() if device.model == model and device.gate == gate
+                          and sides & {device.drain, device.source}]
+            matches = [name for name in candidates
+                       if sides == {devices[name].drain, devices[name].source} and body == devices[name].body]
+            if candidates and len(matches) != 1:
+                raise SimulationError(f"{cell.name}: {element.name} ({' '.join(nodes)} {model}) is ambiguous, "
+                                      f"near {', '.join(candidates)} and matching {len(matches)}")
+            if matches:
+                name = matches[0]
+                fingers[name].append(Finger(f"{path}.{element.name}", model, drain != devices[name].drain))
+
+    empty = [name for name, found in fingers.items() if not found]
+    if empty:
+        raise SimulationError(f"no instances found for {', '.join(empty)}")
+    return fingers
+
+
+def wiring_probes(subcircuits):
+    probes = {}
+    for name, (key, net) in WIRING.items():
+        path, cell = cell_of(subcircuits, key)
+        if net not in cell.ports and not any(net in element_nodes(element) for element in cell.elements):
+            raise SimulationError(f"{cell.name} has no net {net}")
+        probes[name] = [CAPACITOR_PROBE.format(element=f"{path}.{element.name}") for element in cell.elements
+                        if element.name.startswith("c") and net in element.fields[:2]
+                        and element.fields[0] != element.fields[1]]
+    return probes
+
+
+def resistor_template(model):
+    for pattern, template in RESISTOR_END_PROBES.items():
+        if re.fullmatch(pattern, model):
+            return template
+    return None
+
+
+def resistor_end_probes(subcircuits):
+    key, one, other = FEEDBACK_RESISTOR
+    path, cell = cell_of(subcircuits, key)
+    found = [element for element in cell.elements
+             if element.name.startswith("x") and resistor_template(element.fields[-1])
+             and len(element.fields) == 4 and set(element.fields[:2]) == {one, other}]
+    if len(found) != 1:
+        raise SimulationError(f"{cell.name}: {len(found)} res_high_po between {one} and {other}, not one")
+    element = found[0]
+    template = resistor_template(element.fields[-1])
+    return {name: template.format(instance=f"{path}.{element.name}", end=element.fields.index(net))
+            for name, net in RESISTOR_ENDS.items()}
+
+
+def locate(subcircuits):
+    return Circuit(find_fingers(subcircuits), wiring_probes(subcircuits), resistor_end_probes(subcircuits))
+
+
+def read_circuit(path):
+    path = Path(path)
+    return locate(read_subcircuits(path.read_text(), path.name))
+
+
+# Probes and the values they read
+
+def ready_probes(circuit):
+    """The READY deck's print lines, one for the nodes, one a finger and one for the passives."""
     lines = ["print " + " ".join(node_vector(name) for name in NODES)]
-    for name in DEVICES:
-        lines.append("print " + " ".join(device_vector(name, parameter) for parameter in DEVICE_PARAMETERS))
-    passives = [f"@c.{path}[capacitance]" for path in CAPACITORS.values()]
-    passives += [f"@d.{path}[cd]" for path in DIODES.values()]
+    for fingers in circuit.fingers.values():
+        for finger in fingers:
+            lines.append("print " + " ".join(finger.vector(parameter) for parameter in DEVICE_PARAMETERS))
+    passives = [CAPACITOR_PROBE.format(element=path) for path in CAPACITORS.values()]
+    passives += [vector for vectors in circuit.wiring.values() for vector in vectors]
+    passives += list(circuit.resistor_ends.values())
     lines.append("print " + " ".join(passives))
     return lines
 
@@ -105,10 +264,11 @@ def wake_probes():
 
 
 class OperatingPoint:
-    """The READY deck's printed values, looked up by the names above."""
+    """The READY deck's printed values, looked up by the names above and summed over fingers."""
 
-    def __init__(self, values):
+    def __init__(self, values, circuit):
         self.values = values
+        self.circuit = circuit
 
     def lookup(self, vector):
         if vector not in self.values:
@@ -119,13 +279,24 @@ class OperatingPoint:
         return self.lookup(node_vector(name))
 
     def device(self, name, parameter):
-        return self.lookup(device_vector(name, parameter))
+        fingers = self.circuit.fingers[name]
+        if parameter not in VOLTAGES:
+            return sum(self.lookup(finger.vector(parameter)) for finger in fingers)
+
+        # voltages from one finger, seen from the device's own source
+        finger = fingers[0]
+        value = self.lookup(finger.vector(parameter))
+        if not finger.reversed:
+            return value
+        vds = self.lookup(finger.vector("vds"))
+        return -vds if parameter == "vds" else value - vds
 
     def capacitor(self, name):
-        return self.lookup(f"@c.{CAPACITORS[name]}[capacitance]")
-
-    def diode(self, name):
-        return self.lookup(f"@d.{DIODES[name]}[cd]")
+        if name in CAPACITORS:
+            return self.lookup(CAPACITOR_PROBE.format(element=CAPACITORS[name]))
+        if name in WIRING:
+            return sum(self.lookup(vector) for vector in self.circuit.wiring[name])
+        return self.lookup(self.circuit.resistor_ends[name])
 
     def gate_capacitance(self, name, terminal):
         """Gate to source, drain or body: the model's intrinsic term, which it gives negated, and the overlap."""
@@ -202,11 +373,12 @@ def simulate(env):
     vdd = float(env["SIGNOFF_VDD"])
     runner = Runner(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     sequencer = read_sequencer()
+    circuit = read_circuit(env["SIGNOFF_NETLIST"])
 
     # READY operating point and the transistors' transimpedance
-    ready = runner.run("ready.sp", probes=ready_probes())
+    ready = runner.run("ready.sp", probes=ready_probes(circuit))
     require(ready, ["zt35_dbohm"], "ready.sp")
-    op = OperatingPoint(ready)
+    op = OperatingPoint(ready, circuit)
 
     # block runs at the READY levels
     levels = block_levels(op)
@@ -303,7 +475,9 @@ def front_end_from(op, input_network, parts, lines, hold):
         c_gs3=op.gate_capacitance("m3", "s") + op.gate_capacitance("m3", "b"),
         gm4=device("m4", "gm"),
         gds4=device("m4", "gds"),
-        c_vo=(device("m3", "capbd") + device("m4", "capbd") + op.diode("follower_well") + op.capacitor("cw_vo")
+        # The follower's p-well diode to its deep n-well is left out: Magic does not extract it, and the
+        # schematic no longer draws it, so the transistor runs do not see it either.
+        c_vo=(device("m3", "capbd") + device("m4", "capbd") + op.capacitor("cw_vo")
               + device("tg_n", "capbs") + device("tg_p", "capbs") + device("tg_n", "cgso") + device("tg_p", "cgso")
               + op.capacitor("rf_vo")),
         gm5=device("m5", "gm"),

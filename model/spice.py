@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -74,6 +75,83 @@ def read_table(path):
             raise SimulationError(f"{path.name}, line {number}: {error}") from None
     columns = list(zip(*rows))
     return {name: list(column) for name, column in zip(header, columns)}
+
+
+@dataclass
+class Element:
+    """One element line of a subcircuit, lower case: its name, the fields up to its parameters, and those."""
+
+    name: str
+    fields: list
+    parameters: dict
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    elements: list = field(default_factory=list)
+
+
+PARAMETER_START = re.compile(r"\s\w+\s*=")
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
+
+
+def logical_lines(text, source):
+    """Lines with their continuations joined, without comments or blank lines, numbered as in the file."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise SimulationError(f"{source}, line {number}: continuation without a line to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
+            continue
+        lines.append((number, stripped))
+    return lines
+
+
+def read_element(line, number, source):
+    start = PARAMETER_START.search(line)
+    head = line[:start.start()] if start else line
+    tail = line[start.start():] if start else ""
+    fields = head.lower().split()
+    parameters = {name.lower(): value for name, value in PARAMETER.findall(tail)}
+
+    # a subcircuit call needs a node and its subcircuit, a capacitor two nodes and a value or model
+    kind = fields[0][0]
+    subcircuit_short = kind == "x" and len(fields) < 3
+    capacitor_short = kind == "c" and not (len(fields) == 4 or (len(fields) == 3 and parameters))
+    if subcircuit_short or capacitor_short:
+        raise SimulationError(f"{source}, line {number}: unreadable element {line!r}")
+    return Element(fields[0], fields[1:], parameters)
+
+
+def read_subcircuits(text, source):
+    """Every subcircuit of a netlist by its lower-case name."""
+    subcircuits = {}
+    current = None
+    for number, line in logical_lines(text, source):
+        fields = line.lower().split()
+        if fields[0] == ".subckt":
+            if current is not None:
+                raise SimulationError(f"{source}, line {number}: .subckt inside {current.name}")
+            if len(fields) < 2:
+                raise SimulationError(f"{source}, line {number}: .subckt without a name")
+            ports = PARAMETER_START.split(" " + " ".join(fields[2:]), 1)[0].split()
+            current = Subcircuit(fields[1], ports)
+        elif fields[0] == ".ends":
+            if current is None:
+                raise SimulationError(f"{source}, line {number}: .ends outside a subcircuit")
+            subcircuits[current.name] = current
+            current = None
+        elif current is not None and not fields[0].startswith("."):
+            current.elements.append(read_element(line, number, source))
+    if current is not None:
+        raise SimulationError(f"{source}: {current.name} has no .ends")
+    return subcircuits
 
 
 def extract_kit_cells(run_dir):

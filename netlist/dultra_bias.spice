@@ -54,10 +54,10 @@ XMG9 NCEN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 
 * hence the low-voltage cascode.
 XMP1 PBR NCON PX1 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=6 ad={drain_area(28, 6)} as={source_area(28, 6)} pd={drain_perim(28, 6)} ps={source_perim(28, 6)}
 XMP2 PX1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=35 l=1 nf=7 ad={drain_area(35, 7)} as={source_area(35, 7)} pd={drain_perim(35, 7)} ps={source_perim(35, 7)}
-XMP3 PBR PBR VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad={drain_area(80, 16)} as={source_area(80, 16)} pd={drain_perim(80, 16)} ps={source_perim(80, 16)}
+XMP3 PBR PBR VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad={drain_area(80, 4)} as={source_area(80, 4)} pd={drain_perim(80, 4)} ps={source_perim(80, 4)}
 * boost leg, ten times the diode and its current
 XMP4 PBR PRED PBB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad={drain_area(20, 4)} as={source_area(20, 4)} pd={drain_perim(20, 4)} ps={source_perim(20, 4)}
-XMP5 PBB PBR VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=160 ad={drain_area(800, 160)} as={source_area(800, 160)} pd={drain_perim(800, 160)} ps={source_perim(800, 160)}
+XMP5 PBB PBR VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=40 ad={drain_area(800, 40)} as={source_area(800, 40)} pd={drain_perim(800, 40)} ps={source_perim(800, 40)}
 XMP6 PBR NCPRE PX2 VSS sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad={drain_area(280, 56)} as={source_area(280, 56)} pd={drain_perim(280, 56)} ps={source_perim(280, 56)}
 XMP7 PX2 NG VSS VSS sky130_fd_pr__nfet_01v8 w=350 l=1 nf=70 ad={drain_area(350, 70)} as={source_area(350, 70)} pd={drain_perim(350, 70)} ps={source_perim(350, 70)}
 * filter: 12 kOhm with 10 pF and the 7 pF of gate of the load and the bleed, about 200 ns
@@ -71,13 +71,13 @@ XMP10 PBR ON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1
 XMP11 VBP ON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}
 
 * VBN line: 50 uA from PBR into a diode at the sink's density (1/36 of XM4)
-XMN1 NBR PBR VDD VDD sky130_fd_pr__pfet_01v8 w=57 l=0.5 nf=12 ad={drain_area(57, 12)} as={source_area(57, 12)} pd={drain_perim(57, 12)} ps={source_perim(57, 12)}
-XMN2 NBR NBR VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.35 nf=10 ad={drain_area(50, 10)} as={source_area(50, 10)} pd={drain_perim(50, 10)} ps={source_perim(50, 10)}
+XMN1 NBR PBR VDD VDD sky130_fd_pr__pfet_01v8 w=57 l=0.5 nf=3 ad={drain_area(57, 3)} as={source_area(57, 3)} pd={drain_perim(57, 3)} ps={source_perim(57, 3)}
+XMN2 NBR NBR VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.35 nf=2 ad={drain_area(50, 2)} as={source_area(50, 2)} pd={drain_perim(50, 2)} ps={source_perim(50, 2)}
 * boost leg; its switches sit at the drains, so they do not change the leg's current
 XMN3 NBR PREDB NBB VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad={drain_area(20, 4)} as={source_area(20, 4)} pd={drain_perim(20, 4)} ps={source_perim(20, 4)}
-XMN4 NBB PBR VDD VDD sky130_fd_pr__pfet_01v8 w=570 l=0.5 nf=114 ad={drain_area(570, 114)} as={source_area(570, 114)} pd={drain_perim(570, 114)} ps={source_perim(570, 114)}
+XMN4 NBB PBR VDD VDD sky130_fd_pr__pfet_01v8 w=570 l=0.5 nf=30 ad={drain_area(570, 30)} as={source_area(570, 30)} pd={drain_perim(570, 30)} ps={source_perim(570, 30)}
 XMN5 NBR PRED NBD VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad={drain_area(20, 4)} as={source_area(20, 4)} pd={drain_perim(20, 4)} ps={source_perim(20, 4)}
-XMN6 NBD NBR VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=0.35 nf=100 ad={drain_area(500, 100)} as={source_area(500, 100)} pd={drain_perim(500, 100)} ps={source_perim(500, 100)}
+XMN6 NBD NBR VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=0.35 nf=25 ad={drain_area(500, 25)} as={source_area(500, 25)} pd={drain_perim(500, 25)} ps={source_perim(500, 25)}
 * filter: 14 kOhm with 10 pF and the sink's 4 pF of gate, about 200 ns
 XRN NBR VBN VSS sky130_fd_pr__res_high_po w=1.41 l=59.9
 XCN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -90,7 +90,7 @@ XMN10 VBN ONB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 
 * 100 uA into a replica of XMC at its density, over 0.2 V in XRA, so M1's drain sits at 0.2 V.
 * XCA holds the line against D1's swing, which reaches it through XMC's gate-drain capacitance
 * and otherwise costs 4 dB of THD; 100 uA still charges it in about 20 ns.
-XMA1 VCN PBR VDD VDD sky130_fd_pr__pfet_01v8 w=114 l=0.5 nf=23 ad={drain_area(114, 23)} as={source_area(114, 23)} pd={drain_perim(114, 23)} ps={source_perim(114, 23)}
+XMA1 VCN PBR VDD VDD sky130_fd_pr__pfet_01v8 w=114 l=0.5 nf=6 ad={drain_area(114, 6)} as={source_area(114, 6)} pd={drain_perim(114, 6)} ps={source_perim(114, 6)}
 XMA2 VCN VCN NA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 XRA NA VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.45
 XCA VCN VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -112,7 +112,7 @@ XMA7 VCP ON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)
 * of VDD and of the resistor corner, and a ratio of mirrors and resistors sets every term, so
 * no small difference of large currents is amplified.
 XMS1 G G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=3 ad={drain_area(15, 3)} as={source_area(15, 3)} pd={drain_perim(15, 3)} ps={source_perim(15, 3)}
-XMS2 G PBR VDD VDD sky130_fd_pr__pfet_01v8 w=114 l=0.5 nf=23 ad={drain_area(114, 23)} as={source_area(114, 23)} pd={drain_perim(114, 23)} ps={source_perim(114, 23)}
+XMS2 G PBR VDD VDD sky130_fd_pr__pfet_01v8 w=114 l=0.5 nf=6 ad={drain_area(114, 6)} as={source_area(114, 6)} pd={drain_perim(114, 6)} ps={source_perim(114, 6)}
 * pair with its mirror; the tail and its pre-charge boost from NG, switched at the foot
 * wide and short, so the tail keeps its room at the boosted current
 XMS3 SHM Q ST VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad={drain_area(40, 8)} as={source_area(40, 8)} pd={drain_perim(40, 8)} ps={source_perim(40, 8)}

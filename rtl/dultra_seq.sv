@@ -10,7 +10,7 @@
 
 module dultra_seq #(
   parameter int PRE_CYCLES = 6,
-  parameter int SETTLE_CYCLES = 5,
+  parameter int SETTLE_CYCLES = 6,
   parameter int READY_CYCLES = 2
 ) (
   input  wire  clk,

@@ -5,7 +5,7 @@
 
 module dultra_seq_tb;
   parameter int PRE_CYCLES = 6;
-  parameter int SETTLE_CYCLES = 5;
+  parameter int SETTLE_CYCLES = 6;
   parameter int READY_CYCLES = 2;
   parameter int RANDOM_CYCLES = 5000;
 

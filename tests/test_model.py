@@ -707,19 +707,190 @@ def test_usable_range_stops_where_the_gain_first_leaves_6_db():
     assert backwards[bench.usable_range(backwards, gain[::-1])].tolist() == [0.1, 0.0, -0.1, -0.2]
 
 
-# Probes and extraction
+# Devices and capacitors found in the netlist
 
-def test_ready_probes_print_every_node_device_parameter_and_passive():
-    lines = bench.ready_probes()
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def fingers_netlist(change=None):
+    text = (CASES / "fingers.spice").read_text()
+    if change:
+        old, new = change
+        assert old in text
+        text = text.replace(old, new)
+    return spice.read_subcircuits(text, "fingers.spice")
+
+
+def schematic_netlist():
+    text = "".join((ROOT / "netlist" / f"{cell}.spice").read_text() for cell in ("dultra_core", "dultra_oe"))
+    return spice.read_subcircuits(text, "schematic")
+
+
+def test_fingers_group_into_one_device_whichever_way_round():
+    circuit = bench.locate(fingers_netlist())
+    assert [(finger.instance, finger.reversed) for finger in circuit.fingers["m1"]] == [
+        ("xafe.xcore.x0", False), ("xafe.xcore.x1", True), ("xafe.xcore.x2", False)]
+    assert [finger.instance for finger in circuit.fingers["mb"]] == ["xafe.xcore.x4"]
+    assert circuit.fingers["mb"][0].reversed and not circuit.fingers["m2"][0].reversed
+    assert circuit.fingers["m3"][0].reversed and circuit.fingers["m2c"][0].reversed
+    assert {name: len(fingers) for name, fingers in circuit.fingers.items()} == {
+        "m1": 3, "mc": 1, "mb": 1, "m2": 1, "m2c": 1, "m3": 1, "m4": 1, "m5": 1, "tg_n": 1, "tg_p": 1}
+
+
+def test_schematic_gives_each_device_as_one_instance():
+    circuit = bench.locate(schematic_netlist())
+    for name, fingers in circuit.fingers.items():
+        assert len(fingers) == 1 and not fingers[0].reversed, name
+    assert circuit.fingers["m1"][0].vector("gm") == "@m.xafe.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]"
+    assert circuit.fingers["tg_p"][0].vector("gm") == "@m.xafe.xoe.xtg_p.msky130_fd_pr__pfet_01v8[gm]"
+    assert circuit.resistor_ends == {"rf_in": "@c.xafe.xcore.xrf.xc0.c0[capacitance]",
+                                     "rf_vo": "@c.xafe.xcore.xrf.xc1.c0[capacitance]"}
+
+
+def test_reversed_finger_reads_as_the_same_device():
+    # ngspice's values for one finger drawn both ways round, at the same bias
+    values = spice.read_values((CASES / "reversed_finger.log").read_text())
+    forward = bench.Circuit({"m1": [bench.Finger("xa", LVT)]}, {}, {})
+    backward = bench.Circuit({"m1": [bench.Finger("xb", LVT, reversed=True)]}, {}, {})
+    for parameter in bench.DEVICE_PARAMETERS:
+        assert bench.OperatingPoint(values, backward).device("m1", parameter) == approx(
+            bench.OperatingPoint(values, forward).device("m1", parameter), rel=1e-9), parameter
+    assert bench.OperatingPoint(values, backward).device("m1", "vgs") == approx(0.69943584572, rel=1e-9)
+    assert bench.OperatingPoint(values, backward).device("m1", "capbd") == approx(1.3838182036e-15, rel=1e-9)
+
+
+def test_operating_point_sums_the_fingers():
+    fingers = [bench.Finger("xa", LVT), bench.Finger("xb", LVT, reversed=True), bench.Finger("xc", LVT)]
+    circuit = bench.Circuit({"m1": fingers}, {}, {})
+    values = {}
+    for scale, finger in zip((1, 2, 4), fingers):
+        path = f"@m.{finger.instance}.m{LVT}"
+        values.update({f"{path}[gm]": scale * 1e-3, f"{path}[capbd]": scale * 1e-15,
+                       f"{path}[capbs]": scale * 8e-15, f"{path}[cgdo]": scale * 64e-15})
+    op = bench.OperatingPoint(values, circuit)
+    assert op.device("m1", "gm") == approx(7e-3)
+    assert op.device("m1", "capbd") == approx(21e-15)
+    assert op.device("m1", "capbs") == approx(42e-15)
+    with pytest.raises(spice.SimulationError):
+        op.device("m1", "cgso")
+
+
+def test_voltages_come_from_the_first_finger_seen_from_its_source():
+    circuit = bench.Circuit({"m1": [bench.Finger("xb", LVT, reversed=True), bench.Finger("xa", LVT)]}, {}, {})
+    path = f"@m.xb.m{LVT}"
+    op = bench.OperatingPoint({f"{path}[vgs]": 0.4, f"{path}[vds]": -0.3, f"{path}[vbs]": -0.4}, circuit)
+    assert op.device("m1", "vgs") == approx(0.7)
+    assert op.device("m1", "vds") == approx(0.3)
+    assert op.device("m1", "vbs") == approx(-0.1)
+
+
+def test_wiring_sums_every_capacitor_on_the_net():
+    circuit = bench.locate(fingers_netlist())
+    names = {name: [vector.split(".")[-1].split("[")[0] for vector in vectors]
+             for name, vectors in circuit.wiring.items()}
+    assert names == {"cw_out": ["cw_out"], "cd1": ["cw1", "cw2", "cw3"], "cn1": ["cw2", "cw5"],
+                     "cp1": ["cw3", "cw4"]}
+    values = {f"@c.xafe.xcore.cw{index}[capacitance]": 2.0**index * 1e-15 for index in range(6)}
+    op = bench.OperatingPoint(values, circuit)
+    assert op.capacitor("cd1") == approx(14e-15)
+    assert op.capacitor("cn1") == approx(36e-15)
+    assert op.capacitor("cp1") == approx(24e-15)
+
+
+def test_schematic_core_has_no_wiring():
+    op = bench.OperatingPoint({}, bench.locate(schematic_netlist()))
+    assert op.capacitor("cd1") == 0.0 and op.capacitor("cn1") == 0.0 and op.capacitor("cp1") == 0.0
+
+
+def test_feedback_resistor_ends_follow_its_terminals():
+    values = {"@c.xafe.xcore.x12.x0.xc0.c0[capacitance]": 1e-15, "@c.xafe.xcore.x12.x0.xc1.c0[capacitance]": 2e-15}
+    op = bench.OperatingPoint(values, bench.locate(fingers_netlist()))
+    assert op.capacitor("rf_in") == 2e-15 and op.capacitor("rf_vo") == 1e-15
+    turned = bench.locate(fingers_netlist(("X12 FB IN VSS", "X12 IN FB VSS")))
+    op = bench.OperatingPoint(values, turned)
+    assert op.capacitor("rf_in") == 1e-15 and op.capacitor("rf_vo") == 2e-15
+
+
+@pytest.mark.parametrize("change", [
+    ("X12 FB IN VSS sky130_fd_pr__res_high_po_1p41 l=4.4", ""),
+    ("X12 FB IN VSS sky130_fd_pr__res_high_po_1p41 l=4.4",
+     "X12 FB IN VSS sky130_fd_pr__res_high_po_1p41 l=4.4\nX13 IN FB VSS sky130_fd_pr__res_high_po w=1.41 l=4.4"),
+])
+def test_feedback_resistor_missing_or_doubled_fails(change):
+    with pytest.raises(spice.SimulationError):
+        bench.locate(fingers_netlist(change))
+
+
+@pytest.mark.parametrize("change", [
+    ("X9 IN VSH VDD VDD sky130_fd_pr__pfet_01v8", "X9 IN VSH VDD VDD sky130_fd_pr__pfet_01v8_hvt"),
+    ("Xtg_p OUT oe_bar VO VDD", "Xtg_p OUT oe_buf VO VDD"),
+])
+def test_missing_device_fails(change):
+    with pytest.raises(spice.SimulationError):
+        bench.locate(fingers_netlist(change))
+
+
+@pytest.mark.parametrize("change", [
+    # a load finger from D1, a follower finger on the wrong body, a doubled finger
+    ("X5 p1 VBP VDD VDD", "X5 d1 VBP VDD VDD"),
+    ("X7 VO d1 VDD VO", "X7 VO d1 VDD VSS"),
+    ("X8 VO VBN VSS VSS sky130_fd_pr__nfet_01v8", "X8 VO VBN VSS VSS sky130_fd_pr__nfet_01v8 m=2"),
+])
+def test_ambiguous_finger_fails(change):
+    with pytest.raises(spice.SimulationError):
+        bench.locate(fingers_netlist(change))
+
+
+@pytest.mark.parametrize("change", [
+    ("X0 n1 IN VSS VSS", "X0 n1 IN VSS"),
+    ("X3 d1 VCN n1 VSS sky130_fd_pr__nfet_01v8_lvt ad=1.45", "X3 ad=1.45"),
+    ("Cw2 d1 n1 4.3e-14", "Cw2 d1 4.3e-14"),
+    (".ends dultra_oe", ""),
+    ("Cw5 IN n1 1.2e-14", "Rw5 IN n1 12"),
+    ("X11 IN FB sky130_fd_pr__cap_mim_m3_1", "X11 IN FB dultra_oe"),
+])
+def test_garbled_netlist_fails(change):
+    with pytest.raises(spice.SimulationError):
+        bench.locate(fingers_netlist(change))
+
+
+def test_continuation_before_any_line_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.read_subcircuits("+ w=5\n.subckt a b\n.ends\n", "t.spice")
+
+
+def test_missing_cell_fails():
+    subcircuits = fingers_netlist()
+    del subcircuits["dultra_oe"]
+    with pytest.raises(spice.SimulationError):
+        bench.locate(subcircuits)
+
+
+# Probes
+
+def single_circuit():
+    """One finger for each device, named after it, and one capacitor for each wiring entry."""
+    fingers = {name: [bench.Finger(f"x{name}", device.model)] for name, device in bench.DEVICES.items()}
+    wiring = {name: [f"@c.{name}[capacitance]"] for name in bench.WIRING}
+    ends = {name: f"@c.{name}[capacitance]" for name in bench.RESISTOR_ENDS}
+    return bench.Circuit(fingers, wiring, ends)
+
+
+def test_ready_probes_print_every_node_finger_parameter_and_passive():
+    circuit = bench.locate(fingers_netlist())
+    lines = bench.ready_probes(circuit)
     assert all(line.startswith("print ") for line in lines)
     text = " ".join(lines)
     for name in bench.NODES:
         assert bench.node_vector(name) in text
-    for name in bench.DEVICES:
-        for parameter in bench.DEVICE_PARAMETERS:
-            assert bench.device_vector(name, parameter) in text
+    for fingers in circuit.fingers.values():
+        for finger in fingers:
+            for parameter in bench.DEVICE_PARAMETERS:
+                assert finger.vector(parameter) in text
     for path in bench.CAPACITORS.values():
         assert f"@c.{path}[capacitance]" in text
+    for vector in [*circuit.resistor_ends.values(), *circuit.wiring["cd1"]]:
+        assert vector in text
 
 
 def test_wake_probes_write_every_column():
@@ -746,36 +917,39 @@ def test_model_decks_hold_the_probe_marker():
         assert spice.PROBE_MARKER in (spice.DECKS / deck).read_text().splitlines()
 
 
+def device_vector(name, parameter):
+    return single_circuit().fingers[name][0].vector(parameter)
+
+
 def test_operating_point_fails_on_a_missing_probe():
-    op = bench.OperatingPoint({bench.device_vector("m1", "gm"): 0.03})
+    op = bench.OperatingPoint({device_vector("m1", "gm"): 0.03}, single_circuit())
     assert op.device("m1", "gm") == 0.03
     with pytest.raises(spice.SimulationError):
         op.device("m1", "gds")
 
 
 def test_gate_capacitance_negates_the_intrinsic_term():
-    op = bench.OperatingPoint({bench.device_vector("m1", "cgs"): -2e-13, bench.device_vector("m1", "cgso"): 5e-14})
+    op = bench.OperatingPoint({device_vector("m1", "cgs"): -2e-13, device_vector("m1", "cgso"): 5e-14},
+                              single_circuit())
     assert op.gate_capacitance("m1", "s") == approx(2.5e-13)
 
 
 def synthetic_op(values):
-    """Every probe at zero except the given ones, keyed as (device, parameter), node or passive name."""
+    """Every probe at zero except the given ones, keyed as (device, parameter), node or capacitor name."""
+    circuit = single_circuit()
     probes = {bench.node_vector(name): 0.0 for name in bench.NODES}
-    for name in bench.DEVICES:
-        for parameter in bench.DEVICE_PARAMETERS:
-            probes[bench.device_vector(name, parameter)] = 0.0
-    probes.update({f"@c.{path}[capacitance]": 0.0 for path in bench.CAPACITORS.values()})
-    probes.update({f"@d.{path}[cd]": 0.0 for path in bench.DIODES.values()})
+    for line in bench.ready_probes(circuit):
+        probes.update({vector: 0.0 for vector in line.split()[1:]})
     for key, value in values.items():
         if isinstance(key, tuple):
-            probes[bench.device_vector(*key)] = value
+            probes[device_vector(*key)] = value
         elif key in bench.NODES:
             probes[bench.node_vector(key)] = value
         elif key in bench.CAPACITORS:
             probes[f"@c.{bench.CAPACITORS[key]}[capacitance]"] = value
         else:
-            probes[f"@d.{bench.DIODES[key]}[cd]"] = value
-    return bench.OperatingPoint(probes)
+            probes[f"@c.{key}[capacitance]"] = value
+    return bench.OperatingPoint(probes, circuit)
 
 
 def test_block_levels_add_the_gate_loads_on_each_line():
@@ -825,7 +999,7 @@ def test_front_end_takes_the_follower_output_and_input_capacitances():
     unit = 1e-15
     op = synthetic_op({
         ("m1", "gm"): 30e-3, ("m3", "gm"): 31e-3, ("tg_n", "gds"): 0.02, ("tg_p", "gds"): 0.03,
-        ("m3", "capbd"): 1 * unit, ("m4", "capbd"): 2 * unit, "follower_well": 4 * unit, "cw_vo": 8 * unit,
+        ("m3", "capbd"): 1 * unit, ("m4", "capbd"): 2 * unit, "cw_vo": 8 * unit,
         ("tg_n", "capbs"): 16 * unit, ("tg_p", "capbs"): 32 * unit, ("tg_n", "cgso"): 64 * unit,
         ("tg_p", "cgso"): 128 * unit, "rf_vo": 256 * unit,
         ("m5", "capbd"): 512 * unit, "cw_in": 1024 * unit, "rf_in": 2048 * unit,
@@ -841,7 +1015,7 @@ def test_front_end_takes_the_follower_output_and_input_capacitances():
     freq = np.logspace(4, 9, 11)
     front_end = bench.front_end_from(op, network, parts, (freq, {line: np.ones(11) for line in bench.LINES}),
                                      (freq, np.ones(11)))
-    assert front_end.c_vo == approx(511 * unit)
+    assert front_end.c_vo == approx(507 * unit)
     assert front_end.c_in == approx(3584 * unit)
     assert front_end.c_out == approx(3.2e-12 + 126976 * unit)
     assert front_end.c_gs1 == approx(8 * unit)

@@ -87,13 +87,14 @@ Two commands do everything on a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages, synthesises the sequencer into a netlist of kit cells, runs every bench once at the typical corner and prints the figures |
-| `make check` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make` | Installs the Python packages, synthesises the sequencer into a netlist of kit cells, draws the core, runs every bench once at the typical corner and prints the figures |
+| `make check` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`: the macro's specification (`signoff/dultra.toml`) and the drawn core alone with its DRC and LVS (`signoff/dultra_core.toml`) |
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which runs the benches at every
 corner and judges each figure against the specification), ngspice, Yosys with `read_slang`, Icarus Verilog,
-OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, and the SKY130 kit in `$PDK_ROOT`. Python 3 takes
-numpy, scipy and pytest from `requirements.txt`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
+OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout (which `signoff` runs for
+DRC, LVS and extraction), and the SKY130 kit in `$PDK_ROOT`. Python 3 takes numpy, scipy, pytest and the
+klayout module from `requirements.txt`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints.
 
@@ -109,12 +110,13 @@ corner's supply (the project's rows slow_ramp_level and slow_ramp_gain).
 | Path | Contents |
 |---|---|
 | `netlist/` | One hand-written SPICE subcircuit a block: `dultra_sel`, `dultra_hold`, `dultra_core`, `dultra_bias`, `dultra_oe`, the front end `dultra_afe` and the macro `dultra` |
+| `layout/` | `dultra_core.py`, which draws the core amplifier from the kit's layers with klayout.db |
 | `rtl/` | The sequencer `dultra_seq.sv` |
 | `benches/` | ngspice decks, one a bench, with the shared CMUT and driver models in `benches/lib/` and the Python measurements in `benches/post/` |
 | `model/` | The behavioural model in Python, which takes its parameters from block runs at the same corner and runs a duty-cycled pulse-echo train |
 | `tb/` | The sequencer's Icarus testbench and its reference model |
 | `flow/` | The sequencer's run through the stock OpenROAD flow |
-| `scripts/` | Synthesis, the gate-netlist converter, the flow report and the crossings report |
-| `signoff/` | The sign-off configuration, the locked limits, the open items and the crossing corners |
-| `doc/` | How the macro works, the design review table, the design notes and the crossing-corner results |
+| `scripts/` | Synthesis, the gate-netlist converter, the flow report, the crossings report and the layout picture |
+| `signoff/` | The two sign-off configurations, their locked limits, the open items and the crossing corners |
+| `doc/` | How the macro works, the design review table, the design notes, the crossing-corner results and the core's layout picture (made by `scripts/layout_png.py`) |
 | `tests/` | Unit tests of the measurements and scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

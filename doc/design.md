@@ -83,6 +83,56 @@ capacitor charges with IN during pre-charge and nothing moves when its switch op
 element, grounded until its switch closes, shares its charge with IN, which the loop then recovers
 during pre-charge.
 
+## Layout
+
+`layout/dultra_core.py` draws the core from the kit's layers with klayout.db, and `make layout` writes
+`build/gds/dultra_core.gds`. It is about 150 um by 97 um (14,400 um2), most of it the bleed and load row
+and the sink. The picture is `doc/dultra_core_layout.png`, made by `scripts/layout_png.py`.
+
+![dultra_core layout](dultra_core_layout.png)
+
+Every transistor is a row of fingers. The source and drain columns carry a metal1 strap each, and metal2
+rails run along the row over the diffusion, one band per net, with vias from each strap to its own band
+only. The gates of a row are joined by a poly bar above the diffusion, with a metal2 line over it. Substrate
+and n-well taps run along both long sides of each large row. Nets between rows run on vertical metal3
+trunks, which drop vias only onto rails of their own net, and on a few horizontal metal4 straps. The
+ports are labelled on metal3 or metal4 in the top cell, and D1, N1 and P1 carry labels so that the benches
+can probe them on the extracted netlist.
+
+| Device | Fingers | Finger | Placed |
+|---|---|---|---|
+| XM1 | 60 | 5 um, L 0.25 | bottom right, below the input cascode |
+| XMC | 20 | 10 um, L 0.15 | above XM1 |
+| XMB and XM2 | 76 and 40 | 20 um, L 0.5 | one row, drain columns interleaved evenly |
+| XM2C | 20 | 20 um, L 0.25 | beside the load row |
+| XM3 | 30 | 20 um, L 0.15 | in its deep n-well, left |
+| XM4 | 90 | 20 um, L 0.35 | bottom left |
+| XM5 | 15 | 5 um, L 0.5 | above XM2C |
+| Rf | 1 | 1.41 um x 4.4 um | right, above Cf |
+| Cf | 1 | 30 um x 30 um MIM | bottom right |
+
+The kit's transistor models are binned by finger width, with a bin edge at 7 um. A mirror therefore only
+holds its ratio when both sides have fingers in the same bin, so each core device that mirrors a bias
+line has fingers in the bin of its reference in `dultra_bias`. XMB and XM2 have the 20 um fingers of XMP3,
+XMC the 10 um finger of its replica XMA2, XM1 the 5 um fingers of the level-shift replica XMS1, and XM5
+the 5 um fingers of XMS11. XM4's 20 um fingers share the top bin with XMN2's 25 um ones. The level scheme rests on the last two pairs
+and on Rf being one unit of the resistor string in the bias block, drawn at the same width and length.
+The bleed and the load share one row and one gate bar, so a gradient along the row moves both alike and
+the load keeps its 0.7 mA.
+
+The follower's isolated p-well sits in a deep n-well with an n-well ring on VDD, and two rows of p-well
+taps tie it to VO. Magic does not extract the p-well to deep n-well junction (about 360 um2 on VO), so no
+netlist holds it any longer. By the kit's diode model it is about 0.1 pF at VO's bias, against the 1.8 pF of Cf and the 3.2 pF
+TGC load that VO drives.
+
+The extraction is capacitance only, 2.3 pF of wiring in all. D1 carries 0.19 pF of it and N1 0.48 pF
+(half of that to VDD, from N1's long rail over the bleed row), which moves the transimpedance at 35 MHz by
+only 0.01 dB at tt against the schematic, because N1 is the low-impedance source of the cascode. The
+wiring that matters most, about 80 fF from FB to IN, adds to Cf. Gate resistance is not extracted. For
+M1 it is about 5 Ohm (60 fingers of 5 um, contacted at one end), which adds roughly a sixth to M1's own
+voltage noise. DRC is clean in KLayout and in Magic, and LVS matches in netgen, as
+`signoff run signoff/dultra_core.toml` checks.
+
 ## Operating points
 
 From the operating point of the ac bench on the schematic at each corner (front end as when READY, no
@@ -103,4 +153,6 @@ tone), run outside CI on the netlists of revision fbfc333 with an `op` added to 
 | Front-end supply current (mA) | 4.3 | 4.2 | 4.3 | 4.5 |
 
 The room of XM2C and of the sink is at DC. With 0.4 Vpp at OUT, D1 swings about 0.23 V either way and VO
-0.2 V, and the thd bench prints the least room of both during the tone.
+0.2 V, and the thd bench prints the least VSD of XM2C and the least VDS of the sink during the tone. It
+reads them from the labelled nets P1, D1 and VO, because the extracted core's fingers can't be probed by
+name.

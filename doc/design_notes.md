@@ -56,6 +56,29 @@ moved it by 1 dB at most. The kit's diode has a series resistance near zero, whi
 so we take most of the excess to be numerical. The row is met, but the 2 dB we aim for at the crossings is
 not shown there, and the layout's own extraction of the well must be checked again.
 
+## Core layout
+
+**The first drawing took 14 % off M1's current.** The drawn core had 20 um fingers where the schematic had
+5 um ones, and the bias block's references kept theirs at 5 um. The kit's models are binned by finger
+width with an edge at 7 um, so the mirrors changed ratio: at tt M1 fell from 1.98 to 1.71 mA, the load from
+0.61 to 0.52 mA, and the sink rose from 1.67 to 1.79 mA (core bench on the schematic). Each bias reference
+now has fingers in the bin of the core devices it feeds (XMP3 and its PBR family at about 20 um, XMN2 and
+XMN6 at 20 to 25 um, XMA2 at one 10 um finger), and the core's XM1 and XM5 keep the 5 um fingers of
+their replicas XMS1 and XMS11.
+
+**A metal4 strap shorted D1 to P1.** The first routing pass let a strap drop vias onto any rail of its
+net below it, so a strap over XM2C's P1 rail stacked a via and a metal3 pad into the D1 trunk beside it.
+LVS found D1 on three PMOS drains. Straps now land only on metal3 trunks, and the drawing script checks
+the spacing of every routed shape against the other nets before it writes the GDS.
+
+**Magic wanted the gate contacts further from p+ diffusion.** The poly contacts of a PMOS gate bar sat
+0.2 um from the diffusion, and Magic's full rules ask 0.235 um next to p+ (licon.9 with psdm.5a), which
+KLayout's deck does not check. The bar's contacts now sit 0.25 um above the diffusion in every row.
+
+**The follower's well junction left the netlists.** Magic extracts no p-well to deep n-well diode, so
+LVS failed on the schematic's XDPW. The diode was taken out of the schematic. It is about 0.1 pF on VO,
+which no run now holds.
+
 ## Bias
 
 **The PMOS threshold left no room for a plain cascode.** pfet_01v8 has a VT of about 0.9 to 1.0 V at
@@ -117,7 +140,15 @@ after OE.
 **Six settling cycles broke the start-up run at ss_cold.** We tried a sixth cycle for margin on the 1 us supply
 ramp at ss_hot, where the start-up row is met by only 1.4 ns. The wake-up bench gained its 25 ns, but the
 start-up deck at ss_cold then stopped with "timestep too small" at 485 ns on the clock source's branch,
-during the ramp. The sequencer went back to five cycles; the thin start-up margin at ss_hot stays.
+during the ramp. The sequencer went back to five cycles, and the thin start-up margin at ss_hot stayed until
+the core was drawn (below).
+
+**The extracted core lost the start-up margin at ss_hot.** On the extracted core READY came 7.5 ns before the
+output had settled on the 1 us supply ramp at ss_hot, where the schematic left 11.7 ns. The wiring on IN,
+N1 and D1 (0.16, 0.48 and 0.19 pF) slows the loop's last millivolts. With the follower's well diode out of
+the netlists, the start-up deck at ss_cold now runs with a sixth settling cycle, so the sequencer settles
+for six cycles. On the extracted core that gives 18.4 ns of margin at ss_hot and 20.6 ns at ss_cold on the
+ramp (single runs of the start-up bench).
 
 ## Channel selector
 
