@@ -208,8 +208,9 @@ made on the current circuit. Figures are from schematic runs of `signoff sim` on
    * - V9
      - READY came only 20 ns after the output settled, on tails of 100 to 200 ns.
      - minor
-     - Pre-charge is six cycles and settling five. The lines now settle before OE, and the 18 to 21 ns of
-       margin is set by the settling window, which cannot close until one tone period after OE.
+     - Pre-charge is six cycles and settling five (six since the core was drawn, for the start-up margin
+       on the extracted core). The lines now settle before OE, and the margin is set by the settling
+       window, which cannot close until one tone period after OE.
      - ready_after_settle at every corner and in 10 mismatch samples; run
    * - V10
      - The 40 MHz clock keeps running while echoes arrive, and 0.1 fF from the clock to IN makes a 30 nA

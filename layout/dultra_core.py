@@ -293,7 +293,8 @@ def draw():
     d.rect("nwell", -0.5, 60.5, 111.5, 93.0)
 
     # feedback network
-    mim(d, 118, 2, CF_SIZE, "IN", "FB")
+    # Cf hangs from y 32, so its plates meet the Rf ties whatever its size
+    mim(d, 118, 32 - CF_SIZE, CF_SIZE, "IN", "FB")
     rf_x = 120.08
     poly_resistor(d, rf_x, 40, RF_LENGTH, ("FB", "IN"))
     rf_in = rf_x + RF_LENGTH + 1.04
@@ -341,7 +342,8 @@ def draw():
     # horizontal straps on met4
     d.trunk("VSS", 0, -1.6, 92, -0.4, layer="met4")
     d.trunk("D1", 67, 11.5, 78.7, 12.5, layer="met4")
-    d.trunk("IN", 72.5, 13, 118.5, 14.2, layer="met4")
+    d.trunk("IN", 72.5, 13, 107.0, 14.2, layer="met4")
+    d.trunk("IN", 106.0, 36, rf_in + 0.6, 37, layer="met4")
     d.trunk("IN", rf_in - 0.6, 31, rf_in + 0.6, 34.7, layer="met4")
     d.trunk("ONB", 74.065, 17, 112.2, 17.8, layer="met4")
     d.trunk("VO", 18, 24, 83.7, 25, layer="met4")
@@ -353,7 +355,7 @@ def draw():
 
     # ports, and the inner nets that benches probe
     for net, layer, x, y in (("VDD", "met4", 5, 94.75), ("VSS", "met4", 5, -1.0), ("IN", "met4", 100, 13.6),
-                             ("FB", "met3", 120, 17), ("VO", "met3", 18.6, 26), ("VBP", "met3", 50.6, 92),
+                             ("FB", "met3", 120, 31), ("VO", "met3", 18.6, 26), ("VBP", "met3", 50.6, 92),
                              ("VBN", "met3", 31.1, 26), ("VCP", "met3", 103.1, 92), ("VCN", "met3", 69.6, 25),
                              ("VSH", "met3", 104.9, 93), ("ON", "met3", 110.365, 40)):
         half = 0.15

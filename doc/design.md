@@ -67,7 +67,7 @@ small dip of the reference when pre-charge starts does not reset the sequencer.
 EN high starts the reference and the clock gate. Once bias_ok is up and two synchroniser cycles have
 passed, the sequencer turns the bias on with the selected element's switch closed and starts pre-charge
 (6 cycles). The loop charges IN and the element through Rf while the lines are boosted. It then waits
-5 cycles for the loop and the filters to settle, closes the output gate, and raises READY 2 cycles
+6 cycles for the loop and the filters to settle, closes the output gate, and raises READY 2 cycles
 later. The wake-up bench reads READY about 405 ns after EN at every corner, 18 to 21 ns after the output
 has settled to 20 mV and 0.5 dB. That margin is set by the settling window, because the output cannot
 count as settled until one tone period after OE.

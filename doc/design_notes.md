@@ -66,6 +66,11 @@ now has fingers in the bin of the core devices it feeds (XMP3 and its PBR family
 XMN6 at 20 to 25 um, XMA2 at one 10 um finger), and the core's XM1 and XM5 keep the 5 um fingers of
 their replicas XMS1 and XMS11.
 
+**Wide fingers on the follower and the input cascode cost 4 dB of THD at ff_hot.** With the follower XM3
+in 20 um fingers and XMC in 10 um ones, THD at ff_hot fell from -45.1 to -40.7 dBc (schematic, second
+harmonic), about 2 dB from each. Both went back to 5 um fingers, and XMC's replica XMA2 with them. The
+follower now takes two rows of 60 fingers in its deep n-well.
+
 **A metal4 strap shorted D1 to P1.** The first routing pass let a strap drop vias onto any rail of its
 net below it, so a strap over XM2C's P1 rail stacked a via and a metal3 pad into the D1 trunk beside it.
 LVS found D1 on three PMOS drains. Straps now land only on metal3 trunks, and the drawing script checks
