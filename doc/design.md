@@ -68,7 +68,7 @@ EN high starts the reference and the clock gate. Once bias_ok is up and two sync
 passed, the sequencer turns the bias on with the selected element's switch closed and starts pre-charge
 (6 cycles). The loop charges IN and the element through Rf while the lines are boosted. It then waits
 6 cycles for the loop and the filters to settle, closes the output gate, and raises READY 2 cycles
-later. The wake-up bench reads READY about 405 ns after EN at every corner, 18 to 21 ns after the output
+later. The wake-up bench reads READY about 410 ns after EN at every corner, 20 to 21 ns after the output
 has settled to 20 mV and 0.5 dB. That margin is set by the settling window, because the output cannot
 count as settled until one tone period after OE.
 
@@ -136,7 +136,8 @@ voltage noise. DRC is clean in KLayout and in Magic, and LVS matches in netgen, 
 ## Operating points
 
 From the operating point of the ac bench on the schematic at each corner (front end as when READY, no
-tone), run outside CI on the netlists of revision fbfc333 with an `op` added to the deck.
+tone), run outside CI on the netlists of revision fbfc333 with an `op` added to the deck. These figures predate the drawn
+core, whose finger widths (see Layout) move the mirror currents by a few percent.
 
 | Node or device | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
