@@ -32,7 +32,7 @@ At DC no signal current flows, so VO would sit at IN, which is M1's VGS (0.62 to
 PMOS (XM5) sources a shift current Ish into IN that flows through Rf, so VO = VGS1 - Ish Rf. The bias block
 makes Ish with a small V-I converter. XMS1 is M1 at a twentieth of its width and current, so its gate G
 sits at M1's VGS. An amplifier (the pair XMS3, XMS4 with its mirror) drives the gate SHR of XMS11 until
-the top Q of a resistor string (seven units of Rf) equals G, so XMS11 carries VG / 7 Rf, 72.5 uA at tt (core bench, schematic).
+the top Q of a resistor string (seven units of Rf) equals G, so XMS11 carries VG / 7 Rf, 72.5 uA at tt (operating point of the whole front end on the schematic, before the core was drawn).
 XM5 is three times XMS11 with its drain at the same level, and the string's lower four units stand for
 VX, so Ish Rf = VG - VX and VO lands on VX = 4/7 VG. The output level is a ratio of resistors times a
 replica VGS. It does not depend on VDD or on the resistor corner, and no term is a small difference of
