@@ -51,9 +51,9 @@ set zt_final = "$&zt"
 alter Vdd dc = $vdd_ready
 op
 let vo = v(vo)
-let room = v(vdd) - v(xafe.xcore.p1)
+let load_vsd = v(vdd) - v(xafe.xcore.p1)
 set vo_ready = "$&vo"
-set room = "$&room"
+set load_vsd = "$&load_vsd"
 ac lin 1 35meg 35meg
 let zt = db(v(out))
 
@@ -61,7 +61,7 @@ let level_err = abs($vo_ready - $vo_final)*1e3
 let gain_err = abs(zt - $zt_final)
 echo "vo_final_v = $vo_final"
 echo "vo_at_ok_v = $vo_ready"
-echo "load_vsd_at_ok_v = $room"
+echo "load_vsd_at_ok_v = $load_vsd"
 echo "level_err_mv = $&level_err"
 echo "gain_err_db = $&gain_err"
 .endc

@@ -16,11 +16,11 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "capm": (89, 44),
-    "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
+    "met3.label": (70, 5), "met4.label": (71, 5),
     "met3.pin": (70, 16), "met4.pin": (71, 16),
 }
 
-# cut sizes, spacings and the enclosure each needs on the metal below and above
+# cut size and spacing
 CUTS = {
     "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17),
     "via2": (0.20, 0.20), "via3": (0.20, 0.20),
@@ -220,10 +220,11 @@ def poly_resistor(d, x, y, length, ends):
     d.rect("rpm", x1 - 0.2, y - 0.2, x2 + 0.2, y + w + 0.2)
     d.rect("psdm", x1 - 0.2, y - 0.2, x2 + 0.2, y + w + 0.2)
     d.rect("npc", x1 - 0.095, y - 0.095, x2 + 0.095, y + w + 0.095)
-    for net, (h1, h2), slot in zip(ends, ((x1, x), (x + length, x2)), (x1 + 0.08, x + length)):
+    # each head's li reaches 0.08 um over the body
+    heads = ((x1, x, x1 + 0.08, x1, x + 0.08), (x + length, x2, x + length, x + length - 0.08, x2))
+    for net, (h1, h2, slot, li1, li2) in zip(ends, heads):
         for sy in (y + 0.255, y + w - 0.445):
             d.rect("licon", slot, sy, slot + 2.0, sy + 0.19)
-        li1, li2 = (h1, h2 + 0.08) if h2 == x else (h1 - 0.08, h2)
         d.rect("li", li1, y, li2, y + w)
         d.cuts("mcon", h1 + 0.08, y + 0.08, h2 - 0.08, y + w - 0.08)
         box = d.rect("met1", h1 + 0.05, y + 0.05, h2 - 0.05, y + w - 0.05, net)

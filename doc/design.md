@@ -102,10 +102,10 @@ can probe them on the extracted netlist.
 | Device | Fingers | Finger | Placed |
 |---|---|---|---|
 | XM1 | 60 | 5 um, L 0.25 | bottom right, below the input cascode |
-| XMC | 20 | 10 um, L 0.15 | above XM1 |
+| XMC | 40 | 5 um, L 0.15 | two rows above XM1 |
 | XMB and XM2 | 76 and 40 | 20 um, L 0.5 | one row, drain columns interleaved evenly |
 | XM2C | 20 | 20 um, L 0.25 | beside the load row |
-| XM3 | 30 | 20 um, L 0.15 | in its deep n-well, left |
+| XM3 | 120 | 5 um, L 0.15 | two rows in its deep n-well, left |
 | XM4 | 90 | 20 um, L 0.35 | bottom left |
 | XM5 | 15 | 5 um, L 0.5 | above XM2C |
 | Rf | 1 | 1.41 um x 4.4 um | right, above Cf |
@@ -114,7 +114,7 @@ can probe them on the extracted netlist.
 The kit's transistor models are binned by finger width, with a bin edge at 7 um. A mirror therefore only
 holds its ratio when both sides have fingers in the same bin, so each core device that mirrors a bias
 line has fingers in the bin of its reference in `dultra_bias`. XMB and XM2 have the 20 um fingers of XMP3,
-XMC the 10 um finger of its replica XMA2, XM1 the 5 um fingers of the level-shift replica XMS1, and XM5
+XMC the 5 um fingers of its replica XMA2, XM1 the 5 um fingers of the level-shift replica XMS1, and XM5
 the 5 um fingers of XMS11. XM4's 20 um fingers share the top bin with XMN2's 25 um ones. The level scheme rests on the last two pairs
 and on Rf being one unit of the resistor string in the bias block, drawn at the same width and length.
 The bleed and the load share one row and one gate bar, so a gradient along the row moves both alike and

@@ -63,8 +63,8 @@ not shown there, and the layout's own extraction of the well must be checked aga
 width with an edge at 7 um, so the mirrors changed ratio: at tt M1 fell from 1.98 to 1.71 mA, the load from
 0.61 to 0.52 mA, and the sink rose from 1.67 to 1.79 mA (core bench on the schematic). Each bias reference
 now has fingers in the bin of the core devices it feeds (XMP3 and its PBR family at about 20 um, XMN2 and
-XMN6 at 20 to 25 um, XMA2 at one 10 um finger), and the core's XM1 and XM5 keep the 5 um fingers of
-their replicas XMS1 and XMS11.
+XMN6 at 20 to 25 um), and the core's XM1, XMC and XM5 keep the 5 um fingers of their replicas XMS1,
+XMA2 and XMS11.
 
 **Wide fingers on the follower and the input cascode cost 4 dB of THD at ff_hot.** With the follower XM3
 in 20 um fingers and XMC in 10 um ones, THD at ff_hot fell from -45.1 to -40.7 dBc (schematic, second
@@ -75,6 +75,12 @@ follower now takes two rows of 60 fingers in its deep n-well.
 net below it, so a strap over XM2C's P1 rail stacked a via and a metal3 pad into the D1 trunk beside it.
 LVS found D1 on three PMOS drains. Straps now land only on metal3 trunks, and the drawing script checks
 the spacing of every routed shape against the other nets before it writes the GDS.
+
+**Both layout faults first broke a tie instead of the device.** The first Rf fault left the IN trunk at
+the full-length resistor's head, so the short resistor was open at IN, and the first Cf fault shrank the
+plate away from the FB and IN ties to Rf, which crashed the stability deck in the clean-clone CI run of
+632a6d9. The IN trunk now follows Rf's head and Cf hangs from the ties, so each fault changes only its
+device (58.2 dBOhm at ss_cold for the short Rf, 19.9 to 22.6 degrees for the small Cf).
 
 **Magic wanted the gate contacts further from p+ diffusion.** The poly contacts of a PMOS gate bar sat
 0.2 um from the diffusion, and Magic's full rules ask 0.235 um next to p+ (licon.9 with psdm.5a), which
