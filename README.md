@@ -39,7 +39,7 @@ CLK, EN, SEL ── dultra_seq ── bias_on, pre, sel_a, sel_b, oe, READY
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision 9870f82, which runs
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 886204a, which runs
 `signoff run signoff/dultra.toml` for the macro and `signoff run signoff/dultra_core.toml` for the drawn
 core alone. Wherever a bench holds the core, the core is the netlist that Magic extracts from its layout,
 capacitance only. The other blocks (selector, hold capacitor, bias, output gate and the sequencer's kit
@@ -47,8 +47,8 @@ cells) are not drawn yet and run as schematic netlists with junction areas and e
 signoff's `spec/values.csv` labels such runs "schematic" because of them. The model rows come from the
 Python model, whose parameters are read from the same extracted runs. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C, low passives), ss_hot (1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low
-passives). The whole CI run took 1369 s on 8 cores. The macro's spec check took 1156 s and its faults
-check 183 s, the drawn core's configuration under half a minute, and the longest single run was the
+passives). The whole CI run took 1415 s on 8 cores. The macro's spec check took 1191 s and its faults
+check 195 s, the drawn core's configuration under half a minute, and the longest single run was the
 start-up deck at ss_cold (494 s).
 
 The macro is not signed off. `signoff/dultra.toml` ends in SIGNOFF OPEN: 25 of its 26 rows are met and
