@@ -18,6 +18,9 @@ all: packages seq layout
 
 include mk/seq.mk
 include mk/crossings.mk
+include mk/records.mk
+include mk/datasheet.mk
+include mk/review.mk
 
 packages: build/python-packages.stamp
 

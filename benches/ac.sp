@@ -34,5 +34,6 @@ let f3db_mhz = f3db/1e6
 echo "zt35_dbohm = $&zt35"
 echo "zt_peak_dbohm = $&zt_peak"
 echo "f3db_mhz = $&f3db_mhz"
+wrdata zt.txt zt
 .endc
 .end

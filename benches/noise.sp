@@ -36,5 +36,6 @@ let density_35_pa = inoise_spectrum[350]*1e12
 let in_rms_ua = total*1e6
 echo "in_rms_ua = $&in_rms_ua"
 echo "in_density_35_pa = $&density_35_pa"
+wrdata noise.txt inoise_spectrum
 .endc
 .end

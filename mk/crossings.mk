@@ -14,7 +14,7 @@ crossings: seq
 
 # signoff sim exits 1 for a missed row as well as for a run that gave no value, so
 # the log must also hold the bench's figure line and no unmeasured row.
-$(CROSSINGS_BUILD)/%.log: $(SEQ_BUILD)/dultra_seq.spice $(wildcard netlist/*.spice benches/*.sp benches/lib/*.spice benches/post/*.py) $(SIGNOFF_CONFIG) $(CROSSINGS_CONFIG)
+$(CROSSINGS_BUILD)/%.log: $(LAYOUT) $(SEQ_BUILD)/dultra_seq.spice $(wildcard netlist/*.spice benches/*.sp benches/lib/*.spice benches/post/*.py) $(SIGNOFF_CONFIG) $(CROSSINGS_CONFIG)
 	@mkdir -p $(dir $@)
 	@echo "signoff sim $(*F) --corner $(*D)"
 	@status=0; \

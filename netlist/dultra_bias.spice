@@ -151,10 +151,13 @@ XRX3 rx_2 rx_3 VSS sky130_fd_pr__res_high_po w=1.41 l={rf_unit_length}
 XRX4 rx_3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l={rf_unit_length}
 
 * bias_ok, live whenever EN is high
-* OK = Q2 and not Q1. Q2 falls when a diode at the load's density cannot carry its share of
-* IBIAS. Q1 rises when a load replica (XMK4) over a replica of D1's peak (the follower XMK5
-* and 0.1 V in XRK) no longer leaves the sink XMK6 its room. OK rises near 1.42 V at tt and
-* 1.52 V at ss_cold, with about 50 mV of hysteresis from XMK10/XMK11 and XMK15/XMK16.
+* OK = Q2 and Q3 and not Q1. Q2 falls when a diode at the load's density cannot carry its share
+* of IBIAS. Q1 rises when a load replica (XMK4) over a replica of D1's peak (the follower XMK5
+* and 0.1 V in XRK) no longer leaves the sink XMK6 its room. Q3 falls when a replica of the
+* series switch, its gate on VDD like the switch's, no longer sinks its test current within the
+* drop across XRK2, which happens once the switch's Ron is above about 10 to 12 Ohm. Q3 sets
+* where OK rises: 1.45 V at tt, 1.55 V at ss_cold, 1.45 V at ss_hot and 1.34 V at ff_hot. OK
+* falls where Q1 rises, 60 to 135 mV lower, with the hysteresis of XMK10/XMK11 and XMK15/XMK16.
 XMK1 PK NCEN KX1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}
 XMK2 KX1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad={drain_area(5, 1)} as={source_area(5, 1)} pd={drain_perim(5, 1)} ps={source_perim(5, 1)}
 XMK3 PK PK VDD VDD sky130_fd_pr__pfet_01v8 w=5.7 l=0.5 nf=1 ad={drain_area(5.7, 1)} as={source_area(5.7, 1)} pd={drain_perim(5.7, 1)} ps={source_perim(5.7, 1)}
@@ -179,9 +182,32 @@ XMK16 KX3 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad={drain_area(0.42
 * holds Q2 low when PK has no current to pull it up
 XMK17 Q2 PK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={drain_area(0.42, 1)} as={source_area(0.42, 1)} pd={drain_perim(0.42, 1)} ps={source_perim(0.42, 1)}
 
-* OK logic
-XMK18 Q2B Q2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+* switch replica: one 7 um finger of the series switch over one 5 um finger of M1 for IN
+* XMK30 runs below M1's density, so KIN sits some 30 mV under IN. While OK is low, XMK31 adds
+* 15 uA to the 5 uA test current, which makes up for that and moves Q3's own fall below Q1's.
+XMK28 KSW PK VDD VDD sky130_fd_pr__pfet_01v8 w=2.85 l=0.5 nf=1 ad={drain_area(2.85, 1)} as={source_area(2.85, 1)} pd={drain_perim(2.85, 1)} ps={source_perim(2.85, 1)}
+XMK29 KSW VDD KIN VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad={drain_area(7, 1)} as={source_area(7, 1)} pd={drain_perim(7, 1)} ps={source_perim(7, 1)}
+XMK30 KIN KIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 nf=1 ad={drain_area(5, 1)} as={source_area(5, 1)} pd={drain_perim(5, 1)} ps={source_perim(5, 1)}
+XMK31 KX6 PK VDD VDD sky130_fd_pr__pfet_01v8 w=8.55 l=0.5 nf=1 ad={drain_area(8.55, 1)} as={source_area(8.55, 1)} pd={drain_perim(8.55, 1)} ps={source_perim(8.55, 1)}
+XMK32 KSW OKI KX6 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+* reference: 5 uA over about 15 kOhm, 60 to 80 mV over the corners. The replica is judged at
+* this small drop, where its current follows the switch's Ron, rather than in saturation, where
+* drain-induced barrier lowering differs between ss and ff by some 40 mV of VDD.
+XMK33 KREF PK VDD VDD sky130_fd_pr__pfet_01v8 w=2.85 l=0.5 nf=1 ad={drain_area(2.85, 1)} as={source_area(2.85, 1)} pd={drain_perim(2.85, 1)} ps={source_perim(2.85, 1)}
+XRK2 KREF KIN VSS sky130_fd_pr__res_high_po w=1.41 l=53
+* comparator: lvt pair, since both inputs sit at IN's level; 2 uA tail
+XMK34 KD KREF KT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
+XMK35 Q3 KSW KT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
+XMK36 KD KD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+XMK37 Q3 KD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+XMK38 KT NCEN KX7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+XMK39 KX7 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+
+* OK logic; Q2B is the NAND of Q2 and Q3
+XMK18 Q2B Q2 KX8 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+XMK40 KX8 Q3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
 XMK19 Q2B Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
+XMK41 Q2B Q3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
 XMK20 OKI Q1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
 XMK21 OKI Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
 XMK22 KX4 Q1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}

@@ -1,0 +1,13 @@
+include = "signoff/dultra.toml"
+
+[[bench]]
+name = "psrr"
+deck = "benches/psrr.sp"
+
+[[bench]]
+name = "recovery"
+deck = "benches/recovery.sp"
+
+[[bench]]
+name = "cin"
+deck = "benches/cin.sp"

@@ -58,9 +58,21 @@ is a mirror from there:
 
 The filters keep the mirrors' noise out of the band. During pre-charge each filter resistor is bypassed
 and a ten-times boost leg drives VBP and VBN, and the V-I converter's tail is boosted twenty times into a
-diode load (XMS19) sized so that the boosted pair leaves SHR near its operating point. bias_ok holds the
-sequencer in reset until VDD and the reference current are up, and falls only after about 20 ns, so the
-small dip of the reference when pre-charge starts does not reset the sequencer.
+diode load (XMS19) sized so that the boosted pair leaves SHR near its operating point.
+
+bias_ok holds the sequencer in reset until VDD is high enough for the whole front end, so EN may be high
+while the supply ramps. It rises only when three replicas agree. A diode at the load's density must carry
+its share of IBIAS, a load replica over a replica of D1's peak must leave the sink its room, and a 7 um
+finger of the series switch, its gate on VDD and its source on a replica of IN, must pass 5 uA with less
+than 60 to 80 mV across it. The last test is the one that sets the trip. On a slow supply ramp READY
+rises where bias_ok does, and the series switch's Ron is what the gain error follows there (about
+0.02 dB per Ohm), so bias_ok waits until Ron is near 10 Ohm. Its trips are 1.45 V at tt, 1.55 V at
+ss_cold, 1.45 V at ss_hot and 1.34 V at ff_hot, and it falls 60 to 135 mV lower, where the sink's
+replica loses its room. Over 20 mismatch samples of the ramp bench at ss_cold (run outside CI, with the
+extracted core) the trip spans 1.523 to 1.569 V with a sigma of 13 mV, so 1.62 V lies about five sigma
+above it, and the gain error where READY rises spans 0.07 to 0.29 dB. The detector draws about 13 uA more than before with EN high and nothing while
+EN is low. bias_ok falls only after about 20 ns, so the small dip of the reference when pre-charge
+starts does not reset the sequencer.
 
 ## Wake-up
 

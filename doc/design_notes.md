@@ -136,6 +136,13 @@ release errors that the wake-up bench printed were read at this false release. b
 after about 20 ns (a weak pull-down and 0.3 pF), and the wake-up bench reads the release as the last fall
 of PRE before READY.
 
+**On a slow supply ramp READY rose while the series switch was still resistive.** READY rises where bias_ok
+does, and the gain there was 1.17 dB short at ff_hot (bias_ok at 1.25 V) and 0.52 dB at ss_cold. The error
+follows the switch's Ron, about 0.02 dB per Ohm, at every corner: with the selector's gates held at the
+corner's supply the error at ss_cold stays under 0.03 dB from 1.40 V up. bias_ok now also waits for a
+replica finger of the switch, its gate on VDD and its source on a replica of IN, to pass 5 uA within a
+60 to 80 mV drop. The trips moved to 1.34 to 1.55 V and the error to 0.13 to 0.25 dB.
+
 ## Wake-up
 
 **READY one cycle after OE came before the output settled.** The settling time is read at the end of a
@@ -218,6 +225,11 @@ capacitances. Each line's error is read when OE rises and traced back along its 
 
 **The first earliest-echo figure depended on the clock phase.** It now takes the worst over the phases at
 which a transmit can end.
+
+**Coupling capacitors of the drawn core were counted as grounded.** The extracted capacitors between D1
+and N1 or P1, and between N1 and P1, went to ground at both ends, which put the model 0.11 to 0.16 dB off
+the extracted transistors at 35 MHz. The cascoded stage is now solved on its nodes with such capacitors
+floating, and the core's own IN and VO wiring is counted, which brings the error to 0.007 to 0.019 dB.
 
 ## Benches
 
