@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand
 from the kit's models and Liberty files. A second review of the plan added the case S1. The first cut was
 then read as at a design review (cases C1 to C5), its revision by one reader (V1 to V5), and the revised
-core, from the specification and the design document alone, by one more (V6 to V10). Each row gives the
+core, from the specification and the design document alone, by one more (V6 to V10), and the bias_ok
+detector's switch replica, from the same two documents, by another (D1 to D3). Each row gives the
 failing case, its severity, the fix and the run that covers it. A run marked *not yet run* has not been
 made on the current circuit. Figures are from schematic runs of `signoff sim` on the revised circuit.
 
@@ -100,19 +101,20 @@ made on the current circuit. Figures are from schematic runs of `signoff sim` on
      - A fault that leaves Cf out may miss the 45 degree row narrowly.
      - minor
      - Each planted fault is checked to fail its row with margin where it aims.
-     - signoff faults check with the two circuit faults (a 0.29 pF Cf reads 19.6 to 24.7 degrees against
-       45, the boost leg left off fails ready_after_settle); run. The layout and logic faults are not
-       planted yet
+     - signoff faults check, run, every fault caught: Cf drawn at the first cut's size fails stability
+       (19.9 to 22.6 degrees against 45), the boost leg left off fails ready_after_settle, Rf drawn one
+       square short fails core_zt35 (58.2 dBOhm at ss_cold), and the pre-charge count compared one cycle
+       early fails the logic bench. That last fault does not reach the wake-up rows (READY 18.9 ns after
+       settling at ss_cold with it, run once outside CI)
    * - S1
      - With a 100 us supply ramp at ss_cold, bias_ok tripping at 1.30 V lets READY rise while the load has
        0.03 V against its 0.2 V VDSAT.
      - serious
-     - bias_ok takes its VDD threshold from a replica of the core's headroom, below 1.62 V at every corner
-       (1.25 to 1.51 V). The revised core's output level is free of VDD (see C2), so the level is right
-       wherever bias_ok rises.
+     - bias_ok takes its VDD threshold from replicas of the core's headroom and of the series switch,
+       below 1.62 V at every corner (1.34 to 1.55 V). The revised core's output level is free of VDD (see
+       C2), so the level is right wherever bias_ok rises.
      - startup bench (1 us ramp) at every corner, run, met; ramp bench (VDD swept slowly, the front end
-       read where bias_ok rises) at every corner: slow_ramp_level met (0.1 to 2.6 mV), slow_ramp_gain met
-       at tt, ss_cold and ss_hot and missed at ff_hot (1.15 dB, open, see V4)
+       read where bias_ok rises) at every corner, run, slow_ramp_level and slow_ramp_gain met (see V4)
    * - C1
      - The shift current was the difference of two mirror currents, multiplied by 12 into Rf, so 5 mV of
        replica offset moved VO by 39 mV and THD failed in 3 of 6 samples at ss_hot.
@@ -172,11 +174,12 @@ made on the current circuit. Figures are from schematic runs of `signoff sim` on
    * - V4
      - Way 2 could not close the slow-ramp rows.
      - serious
-     - Way 1 leaves VO free of VDD, and slow_ramp_level is met at every corner. slow_ramp_gain is missed at
-       ff_hot (1.15 dB where bias_ok rises at 1.25 V): the series switch's gate sees VDD, and its
-       overdrive above IN is then too small. With the selector's gates at 1.8 V the gain at 1.35 V equals
-       its final value (exploration run). Open, in signoff/pending.
-     - ramp bench at every corner; run, missed at ff_hot
+     - Way 1 leaves VO free of VDD, and slow_ramp_level is met at every corner. The gain where bias_ok
+       rose was short by up to 1.17 dB, because the series switch's gate sees VDD and its Ron was still
+       high there. bias_ok now also waits for a replica of the switch (design notes, Bias), and the gain
+       error is 0.13 to 0.25 dB.
+     - ramp bench at every corner, run, met; 20 mismatch samples at ss_cold outside CI, run (trip 1.523
+       to 1.569 V, gain error at most 0.29 dB)
    * - V5
      - Way 2's comparator could trip on supply ripple.
      - serious
@@ -219,3 +222,28 @@ made on the current circuit. Figures are from schematic runs of `signoff sim` on
      - None yet. The sequencer needs the clock to sample SEL while READY is high; stopping it needs an
        asynchronous SEL detector. The layout must keep clock lines off IN.
      - not run; open for the layout
+   * - D1
+     - The switch replica is judged only as bias_ok rises. If VDD at the pin then falls below the trip,
+       through the front end's 5.5 mA step into a source of about 12 Ohm or a sag while awake, bias_ok
+       stays up down to the sink replica's fall 60 to 135 mV lower, and READY can rise or stay high with
+       the series switch's Ron at 35 Ohm or more (0.6 dB or more of gain).
+     - serious
+     - None in this revision. The case needs the pin below the trip, that is below the specification's
+       1.62 V at ss_cold, with a source impedance that the specification does not give. The fix would keep
+       the switch test live with its own small hysteresis and let the sequencer hold OE and READY on it
+       after the settling count, which changes the sequencer. Open, in signoff/pending.
+     - not run: a slow ramp through a source impedance, with sags after READY
+   * - D2
+     - The 60 mV of hysteresis is not budgeted against the 5.5 mA step at pre-charge. Above about 11 Ohm of
+       supply source impedance bias_ok falls, the reset removes the load, VDD recovers and bias_ok rises
+       again, every 75 to 100 ns while the ramp stays in that band.
+     - minor
+     - None in this revision, for the reason of D1. It ends once a rising ramp leaves the band, and at
+       1.62 V at ss_cold it needs more than 24 Ohm.
+     - not run
+   * - D3
+     - The design document gave XMS11's current without Rf's value, so 72.5 uA seemed to disagree with
+       VG / 7 Rf, and gave the VBP and VBN filters as 200 ns without the gates that make them so.
+     - minor
+     - The document now gives Rf at tt (1.29 kOhm, so 73 uA) and the gate capacitance of each filter.
+     - operating-point run at the four corners (make review-runs); run

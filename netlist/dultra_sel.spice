@@ -9,9 +9,9 @@
 .func source_perim(w, nf) {(floor(nf/2) + 1)*(2*w/nf + 0.58)}
 
 * element A switches
-* 2240 um in 7 um fingers keeps Ron under 5 Ohm at 1.62 V with IN at its own level, up to
+* 2352 um in 7 um fingers keeps Ron under 5 Ohm at 1.62 V with IN at its own level, up to
 * 0.72 V at fs and 0 C, where the body effect leaves the switch little overdrive
-Xser_a IN gser_a ELEM_A VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2240 nf=320 ad={drain_area(2240, 320)} as={source_area(2240, 320)} pd={drain_perim(2240, 320)} ps={source_perim(2240, 320)}
+Xser_a IN gser_a ELEM_A VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2352 nf=336 ad={drain_area(2352, 336)} as={source_area(2352, 336)} pd={drain_perim(2352, 336)} ps={source_perim(2352, 336)}
 * about 20 Ohm grounds the 45 pF element in a few ns
 Xshu_a ELEM_A gshu_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=12 ad={drain_area(84, 12)} as={source_area(84, 12)} pd={drain_perim(84, 12)} ps={source_perim(84, 12)}
 
@@ -48,7 +48,7 @@ Xhdrv_a_p2 gshu_a hdrv_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad={drain_ar
 Xhdrv_a_n2 gshu_a hdrv_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
 
 * element B, sized as element A
-Xser_b IN gser_b ELEM_B VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2240 nf=320 ad={drain_area(2240, 320)} as={source_area(2240, 320)} pd={drain_perim(2240, 320)} ps={source_perim(2240, 320)}
+Xser_b IN gser_b ELEM_B VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2352 nf=336 ad={drain_area(2352, 336)} as={source_area(2352, 336)} pd={drain_perim(2352, 336)} ps={source_perim(2352, 336)}
 Xshu_b ELEM_B gshu_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=12 ad={drain_area(84, 12)} as={source_area(84, 12)} pd={drain_perim(84, 12)} ps={source_perim(84, 12)}
 
 * element B select inverter

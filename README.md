@@ -104,13 +104,21 @@ Two commands do everything on a fresh machine, from the repository's root:
 The project needs these tools on the PATH: `signoff` (the sign-off command, which runs the benches at every
 corner and judges each figure against the specification), ngspice, Yosys with `read_slang`, Icarus Verilog,
 OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout (which `signoff` runs for
-DRC, LVS and extraction), and the SKY130 kit in `$PDK_ROOT`. Python 3 takes numpy, scipy, pytest and the
-klayout module from `requirements.txt`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
+DRC, LVS and extraction), and the SKY130 kit in `$PDK_ROOT`. Python 3 takes numpy, scipy, matplotlib, pytest and
+the klayout module from `requirements.txt`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints.
 
-`make crossings` runs each block's shortest benches once at the six crossing corners (slow and cold, fast
-and hot at low supply, passives against transistors), outside CI, and writes `doc/crossings.md`.
+Longer runs are make targets outside CI, each recording its results in `doc/`:
+
+| Command | What it does |
+|---|---|
+| `make crossings` | Each block's shortest benches once at the six crossing corners (slow and cold, fast and hot at low supply, passives against transistors), written to `doc/crossings.md` |
+| `make records` | The model's long records at the four corners: THD against output amplitude and frequency, and a long pulse-echo train with an echo at every depth, written to `doc/long_records.md` |
+| `make fault-echo` | The model's earliest echo on the tree and on a copy with the boost-off fault, added to `doc/long_records.md` |
+| `make review-runs` | The operating point at the four corners and a change of SEL while READY is high, cited by `doc/design.md` and the review table |
+| `make datasheet-benches` | Supply rejection, recovery from an echo ten times too large, and the input admittance, at tt |
+| `make datasheet RUN_NAME="..."` | `doc/datasheet.md` and its plots from a sign-off run folder, the datasheet benches and the model's records |
 
 A supply that ramps in 100 us or more is checked by the ramp bench: it sweeps VDD slowly with the front end
 held as when READY, and reads the output level and the gain where bias_ok rises against their values at the
@@ -127,7 +135,7 @@ corner's supply (the project's rows slow_ramp_level and slow_ramp_gain).
 | `model/` | The behavioural model in Python, which takes its parameters from block runs at the same corner and runs a duty-cycled pulse-echo train |
 | `tb/` | The sequencer's Icarus testbench and its reference model |
 | `flow/` | The sequencer's run through the stock OpenROAD flow |
-| `scripts/` | Synthesis, the gate-netlist converter, the flow report, the crossings report and the layout picture |
-| `signoff/` | The two sign-off configurations, their locked limits, the open items and the crossing corners |
-| `doc/` | How the macro works, the design review table, the design notes, the crossing-corner results and the core's layout picture (made by `scripts/layout_png.py`) |
+| `scripts/` | Synthesis, the gate-netlist converter, the flow report, the crossings and records reports, the datasheet generator and the layout picture |
+| `signoff/` | The two sign-off configurations, their locked limits and the open items; in subfolders, the configurations of the runs outside CI (crossing corners, datasheet benches, long records, review runs) |
+| `doc/` | The datasheet with its plots, how the macro works, the design review table, the design notes, the crossing-corner results, the model's long records and the core's layout picture (made by `scripts/layout_png.py`) |
 | `tests/` | Unit tests of the measurements and scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -32,7 +32,7 @@ At DC no signal current flows, so VO would sit at IN, which is M1's VGS (0.62 to
 PMOS (XM5) sources a shift current Ish into IN that flows through Rf, so VO = VGS1 - Ish Rf. The bias block
 makes Ish with a small V-I converter. XMS1 is M1 at a twentieth of its width and current, so its gate G
 sits at M1's VGS. An amplifier (the pair XMS3, XMS4 with its mirror) drives the gate SHR of XMS11 until
-the top Q of a resistor string (seven units of Rf) equals G, so XMS11 carries VG / 7 Rf, 72.5 uA at tt (operating point of the whole front end on the schematic, before the core was drawn).
+the top Q of a resistor string (seven units of Rf) equals G, so XMS11 carries VG / 7 Rf, 72.5 uA at tt with Rf at 1.29 kOhm (operating point of the whole front end on the schematic, before the core was drawn).
 XM5 is three times XMS11 with its drain at the same level, and the string's lower four units stand for
 VX, so Ish Rf = VG - VX and VO lands on VX = 4/7 VG. The output level is a ratio of resistors times a
 replica VGS. It does not depend on VDD or on the resistor corner, and no term is a small difference of
@@ -50,8 +50,8 @@ is a mirror from there:
 
 | Line | Drives | Made by | Filter |
 |---|---|---|---|
-| VBP | load XM2 and bleed XMB | 70 uA into a PMOS diode at their density | 12 kOhm, 10 pF, about 200 ns |
-| VBN | sink XM4 | 50 uA into an NMOS diode at its density | 14 kOhm, 10 pF, about 200 ns |
+| VBP | load XM2 and bleed XMB | 70 uA into a PMOS diode at their density | 12 kOhm, 10 pF and 7 pF of gate, about 200 ns |
+| VBN | sink XM4 | 50 uA into an NMOS diode at its density | 14 kOhm, 10 pF and 4 pF of gate, about 200 ns |
 | VCP | load cascode XM2C | 50 uA into a PMOS diode with a sixth of XM2C's W/L per current | none |
 | VCN | input cascode XMC | 100 uA into a replica of XMC over 0.2 V in a resistor | 2 pF to VSS |
 | VSH | level shift XM5 | the V-I converter above | 20 kOhm, 5 pF, 100 ns |

@@ -185,6 +185,10 @@ plot and lost. The deck now carries it across as an ngspice variable.
 **A switch sized at ss_cold missed 5 Ohm at fs and 0 C.** IN sits at 0.72 V there with the revised core,
 the highest of any corner, and 1596 um read 5.85 Ohm. The switch is now 2240 um.
 
+**The drawn core's fingers moved the worst switch past 5 Ohm again.** With the core's input device in the
+model bin of its 5 um fingers, IN sits at 0.723 V at fs and 0 C, and 2240 um read 5.01 Ohm in the crossing
+run. 2352 um (336 fingers of 7 um) reads 4.77 Ohm there.
+
 ## Output gate
 
 **A 140 um NMOS in the transmission gate missed 25 Ohm.** It read 32 to 34 Ohm at VO = 0.65 V at ss, and its
