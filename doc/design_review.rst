@@ -7,7 +7,8 @@ then read as at a design review (cases C1 to C5), its revision by one reader (V1
 core, from the specification and the design document alone, by one more (V6 to V10), and the bias_ok
 detector's switch replica, from the same two documents, by another (D1 to D3). Each row gives the
 failing case, its severity, the fix and the run that covers it. A run marked *not yet run* has not been
-made on the current circuit. Figures are from schematic runs of `signoff sim` on the revised circuit.
+made on the current circuit. Rows written before the core was drawn give figures from schematic runs of
+`signoff sim`, and the rows changed since give figures with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +44,7 @@ made on the current circuit. Figures are from schematic runs of `signoff sim` on
      - serious
      - The shift current comes from a replica of M1, so VO = 4/7 VGS1: 0.36 V at ff_hot, 0.39 V at tt
        and ss_hot, 0.41 V at ss_cold.
-     - thd bench (load_room_v, sink_room_v) at every corner and in the crossing runs at ff with high
+     - thd bench (cascode_vsd_min_v, sink_vds_min_v) at every corner and in the crossing runs at ff with high
        passives and at ff, 1.62 V, 85 C (make crossings); run, met
    * - R5
      - D1 carried 0.38 to 0.5 pF rather than 0.24 pF, so the margin at ff_hot fell to about 40 degrees.
@@ -85,13 +86,15 @@ made on the current circuit. Figures are from schematic runs of `signoff sim` on
      - minor
      - Break-before-make at gate level in the selector, and SEL through two flops driving one registered state.
      - logic bench SEL sweep, run, met; sleep-entry transient of the selector alone at every corner, run
-       once outside CI (least gap 0.51 ns at ff_hot); on the whole macro not yet run
+       once outside CI (least gap 0.51 ns at ff_hot); a SEL change on the whole macro at the four corners
+       (selchange bench, make review-runs), run, the lower series gate under 5 mV throughout; sleep entry
+       on the whole macro not yet run
    * - R12
      - The gain budget left out the resistor's temperature coefficient and never ran the low-passive cold case.
      - minor
      - ss_cold takes low passives, and Rf is set from the typical ac run.
      - ac bench (zt35) at every corner and its 20 mismatch samples, run, met; the crossing run at ff,
-       1.98 V, 0 C not yet run
+       1.98 V, 0 C with low passives (ff_cold in doc/crossings.md), run, 60.49 dBOhm, met
    * - R13
      - A narrower series switch missed 5 Ohm at ss, 85 C, 1.62 V with its source at IN's level.
      - minor
@@ -129,7 +132,7 @@ made on the current circuit. Figures are from schematic runs of `signoff sim` on
      - serious
      - Way 1: both sides of D1 cascoded and a bleed under the input cascode, so the loop gain at 35 MHz is
        about 10 instead of 2.3 and VO is free of VDD (design notes, Core amplifier).
-     - thd at every corner (-43.7 to -47.0 dBc) and at the six crossings; startup at every corner;
+     - thd at every corner (-43.6 to -50.7 dBc with the extracted core) and at the six crossings; startup at every corner;
        slow_ramp_level at every corner; run, met
    * - C3
      - With both series switches open the loop crossed near 600 MHz with 40 degrees at ss_cold, and the
@@ -191,7 +194,8 @@ made on the current circuit. Figures are from schematic runs of `signoff sim` on
      - serious
      - A SEL change already drops READY and OE and runs pre-charge and release again; the design
        document now says so. The hold capacitor keeps the loop's margin while both switches are open.
-     - stability_open row; logic bench SEL cases; a transistor run of a SEL change not yet run
+     - stability_open row; logic bench SEL cases; the selchange bench at the four corners outside CI
+       (make review-runs), run: READY back 20.7 to 21.7 ns after the output settles on the new element
    * - V7
      - The level-shift loop, a Miller-compensated pair around XMS11, had no dominant pole and 26 to 35
        degrees of margin.

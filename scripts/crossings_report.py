@@ -131,7 +131,13 @@ def collect(config, corners, logs):
     return [defined[corner] for corner in corners], names, judged, cells, netlists.pop()
 
 
-def render(config, corners, names, specs, cells, netlist, revision, date):
+def drawn_cells(config):
+    """Cells that the configuration gives a layout, so that every bench holding them runs them extracted."""
+    return sorted({cell["name"] for table in load_config(config) for cell in table.get("cell", [])
+                   if "layout" in cell})
+
+
+def render(config, corners, names, specs, cells, netlist, revision, date, drawn=()):
     lines = [
         "# Crossing corners",
         "",
@@ -163,7 +169,9 @@ def render(config, corners, names, specs, cells, netlist, revision, date):
 
     lines += ["", "## Results", "",
               f"Every figure comes from one `signoff sim` run at revision {revision} on {date}, on the "
-              f"{netlist} netlists with no mismatch. Each cell gives the figure and the sign-off's verdict.",
+              f"{netlist} netlists with no mismatch. Each cell gives the figure and the sign-off's verdict."
+              + (f" Wherever a bench holds {', '.join(drawn)}, that cell is the netlist extracted from its "
+                 f"layout, and the sign-off names the run by its other blocks, which are schematic." if drawn else ""),
               "",
               "| Corner | " + " | ".join(names) + " |",
               "|---|" + "---|" * len(names)]
@@ -202,13 +210,14 @@ def main(arguments=None):
         if not arguments.revision.strip():
             raise ReportError("no revision was given")
         table = collect(arguments.config, corners, arguments.logs)
+        drawn = drawn_cells(arguments.config)
     except ReportError as error:
         print(f"crossings_report: {error}", file=sys.stderr)
         return 1
 
     finished = max(log.stat().st_mtime for log in arguments.logs)
     date = datetime.fromtimestamp(finished, timezone.utc).date().isoformat()
-    arguments.out.write_text(render(arguments.config, *table, arguments.revision, date))
+    arguments.out.write_text(render(arguments.config, *table, arguments.revision, date, drawn))
     return 0
 
 

@@ -152,3 +152,22 @@ def test_empty_revision_fails(run):
     status, out = report(run, revision="")
     assert status != 0
     assert not out.exists()
+
+
+def test_drawn_cell_named(run, tmp_path):
+    drawn = tmp_path / "drawn.toml"
+    drawn.write_text((ROOT / CONFIG).read_text() + '\n[[cell]]\nname = "dultra_core"\nlayout = "x.gds"\n'
+                     '\n[[cell]]\nname = "dultra_sel"\n')
+    out = tmp_path / "drawn.md"
+    status = crossings_report.main(["--config", str(drawn), "--corners", "hot cold", "--revision", "abc1234",
+                                    "--out", str(out)] + [str(run / log) for log in LOGS])
+    assert status == 0
+    text = out.read_text()
+    assert "Wherever a bench holds dultra_core, that cell is the netlist extracted" in text
+    assert "dultra_sel" not in text
+
+
+def test_no_drawn_cell_no_sentence(run):
+    status, out = report(run)
+    assert status == 0
+    assert "extracted" not in out.read_text()

@@ -31,24 +31,24 @@ The rows judged are these, with the limits that the sign-off printed.
 
 ## Results
 
-Every figure comes from one `signoff sim` run at revision fbfc333-dirty on 2026-12-23, on the schematic netlists with no mismatch. Each cell gives the figure and the sign-off's verdict.
+Every figure comes from one `signoff sim` run at revision fc3a23c (netlists, benches and configurations as committed) on 2026-12-23, on the schematic netlists with no mismatch. Each cell gives the figure and the sign-off's verdict. Wherever a bench holds dultra_core, that cell is the netlist extracted from its layout, and the sign-off names the run by its other blocks, which are schematic.
 
 | Corner | stability_open | zt35 | bw | noise | noise_stretch | stability | thd | ron | wakeup | ready_after_settle | wakeup_stretch |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_hipass | 66.3751 met | 62.1251 met | 60.4038 met | 0.121786 met | 0.121786 met | 57.0081 met | -47.5834 met | 0.560096 met | 384.128 met | 20.8161 met | 384.128 missed |
-| ff_hot_lowv | 71.9239 met | 60.8235 met | 111.997 met | 0.131659 met | 0.131659 met | 56.8465 met | -40.7768 met | 1.19784 met | 383.977 met | 20.9388 met | 383.977 missed |
-| ff_cold | 71.2652 met | 60.4798 met | 115.404 met | 0.10902 met | 0.10902 met | 56.027 met | -45.4315 met | 0.33605 met | 383.686 met | 21.299 met | 383.686 missed |
-| sf_cold | 72.7005 met | 60.4622 met | 119.244 met | 0.11045 met | 0.11045 met | 56.5326 met | -44.7857 met | 1.14132 met | 384.379 met | 20.7825 met | 384.379 missed |
-| fs_cold | 71.5316 met | 60.4105 met | 108.464 met | 0.112837 met | 0.112837 met | 66.1136 met | -43.3552 met | 4.7514 met | 384.357 met | 20.8248 met | 384.357 missed |
-| ss_cold_hipass | 66.6603 met | 61.8369 met | 63.7496 met | 0.10555 met | 0.10555 met | 65.7456 met | -49.2973 met | 3.66972 met | 404.821 met | 0.560835 met | 404.821 missed |
+| ff_hot_hipass | 64.8804 met | 62.0613 met | 58.9356 met | 0.123701 met | 0.123701 met | 57.8057 met | -49.6854 met | 0.532664 met | 409.128 met | 20.8161 met | 409.128 missed |
+| ff_hot_lowv | 70.4876 met | 60.843 met | 106.919 met | 0.134079 met | 0.134079 met | 56.9508 met | -44.5402 met | 1.13543 met | 409.423 met | 20.4924 met | 409.423 missed |
+| ff_cold | 70.4307 met | 60.488 met | 111.224 met | 0.11107 met | 0.11107 met | 56.3392 met | -47.0897 met | 0.319555 met | 409.133 met | 20.8518 met | 409.133 missed |
+| sf_cold | 71.2238 met | 60.4849 met | 115.084 met | 0.11236 met | 0.11236 met | 56.1338 met | -48.1768 met | 1.07143 met | 409.825 met | 20.2948 met | 409.825 missed |
+| fs_cold | 70.372 met | 60.4215 met | 103.229 met | 0.11604 met | 0.11604 met | 65.6047 met | -46.6895 met | 4.7718 met | 409.803 met | 20.4255 met | 409.803 missed |
+| ss_cold_hipass | 64.7734 met | 61.7876 met | 62.1671 met | 0.107927 met | 0.107927 met | 65.0564 met | -47.6479 met | 3.58846 met | 424.91 met | 5.47155 met | 424.91 missed |
 
 ## Missed cases
 
 These cases were missed:
 
-- wakeup_stretch, a stretch row, at ff_hot_hipass: 384.128 ns (at most 200)
-- wakeup_stretch, a stretch row, at ff_hot_lowv: 383.977 ns (at most 200)
-- wakeup_stretch, a stretch row, at ff_cold: 383.686 ns (at most 200)
-- wakeup_stretch, a stretch row, at sf_cold: 384.379 ns (at most 200)
-- wakeup_stretch, a stretch row, at fs_cold: 384.357 ns (at most 200)
-- wakeup_stretch, a stretch row, at ss_cold_hipass: 404.821 ns (at most 200)
+- wakeup_stretch, a stretch row, at ff_hot_hipass: 409.128 ns (at most 200)
+- wakeup_stretch, a stretch row, at ff_hot_lowv: 409.423 ns (at most 200)
+- wakeup_stretch, a stretch row, at ff_cold: 409.133 ns (at most 200)
+- wakeup_stretch, a stretch row, at sf_cold: 409.825 ns (at most 200)
+- wakeup_stretch, a stretch row, at fs_cold: 409.803 ns (at most 200)
+- wakeup_stretch, a stretch row, at ss_cold_hipass: 424.91 ns (at most 200)

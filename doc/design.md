@@ -95,6 +95,12 @@ capacitor charges with IN during pre-charge and nothing moves when its switch op
 element, grounded until its switch closes, shares its charge with IN, which the loop then recovers
 during pre-charge.
 
+The selchange bench (`make review-runs`, run outside CI on revision fc3a23c with the extracted core)
+raises SEL at 800 ns, while READY is high, with a 35 MHz tone on element B alone. At the four corners
+READY falls 55 to 56 ns after the SEL edge, the two series gates are never high together (the lower of
+the two stays under 5 mV), and READY rises again 430 ns after the edge, 20.7 to 21.7 ns after the
+output has settled on the new element. The change costs the same time as a wake-up from EN.
+
 ## Layout
 
 `layout/dultra_core.py` draws the core from the kit's layers with klayout.db, and `make layout` writes
@@ -147,22 +153,23 @@ voltage noise. DRC is clean in KLayout and in Magic, and LVS matches in netgen, 
 
 ## Operating points
 
-From the operating point of the ac bench on the schematic at each corner (front end as when READY, no
-tone), run outside CI on the netlists of revision fbfc333 with an `op` added to the deck. These figures predate the drawn
-core, whose finger widths (see Layout) move the mirror currents by a few percent.
+From the op bench (`make review-runs`, front end as when READY, no tone) at each corner, run outside CI on
+the netlists of revision 05adfec (the series switch, widened since, carries no current at DC). The bench probes the core's devices by name, so it runs the schematic
+core. At DC that is the same circuit as the extracted one, which adds only capacitance.
 
 | Node or device | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | VO (V) | 0.386 | 0.409 | 0.389 | 0.362 |
-| IN (V) | 0.666 | 0.705 | 0.672 | 0.622 |
-| D1 (V) | 0.938 | 1.031 | 0.965 | 0.819 |
-| N1, M1's drain (V) | 0.258 | 0.221 | 0.292 | 0.250 |
-| P1, the load's drain (V) | 1.641 | 1.471 | 1.447 | 1.801 |
+| IN (V) | 0.667 | 0.705 | 0.673 | 0.622 |
+| D1 (V) | 0.938 | 1.032 | 0.965 | 0.819 |
+| N1, M1's drain (V) | 0.258 | 0.222 | 0.293 | 0.250 |
+| P1, the load's drain (V) | 1.646 | 1.476 | 1.454 | 1.803 |
 | VSH (V) | 0.641 | 0.375 | 0.545 | 0.925 |
-| M1 current (mA) and gm (mS) | 2.0, 29.7 | 2.0, 30.1 | 2.0, 26.2 | 2.1, 27.5 |
+| M1 current (mA) and gm (mS) | 2.0, 29.8 | 2.0, 30.3 | 2.0, 26.3 | 2.1, 27.6 |
+| Follower current (mA) | 1.50 | 1.40 | 1.54 | 1.58 |
 | Room above VDSAT: M1, XMC (V) | 0.15, 0.61 | 0.12, 0.74 | 0.16, 0.58 | 0.13, 0.48 |
-| Room above VDSAT: XM2, XM2C (V) | 0.04, 0.58 | 0.04, 0.32 | 0.04, 0.35 | 0.05, 0.85 |
-| Room above VDSAT: sink XM4 (V) | 0.32 | 0.35 | 0.31 | 0.28 |
+| Room above VDSAT: XM2, XM2C (V) | 0.04, 0.59 | 0.03, 0.33 | 0.04, 0.35 | 0.05, 0.86 |
+| Room above VDSAT: sink XM4 (V) | 0.32 | 0.35 | 0.31 | 0.29 |
 | Front-end supply current (mA) | 4.3 | 4.2 | 4.3 | 4.5 |
 
 The room of XM2C and of the sink is at DC. With 0.4 Vpp at OUT, D1 swings about 0.23 V either way and VO
