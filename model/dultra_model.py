@@ -108,8 +108,8 @@ def coupling_admittance(coupling, s, gm):
 class Cascode:
     """A common-gate device between a low-impedance source node and D1.
 
-    With y_source the rest of the source node's admittance and g = gm + gmbs + gds, a current
-    into the source node reaches D1 as g / (y_source + g), and D1 sees gds y_source / (y_source + g).
+    Its drain current is gm (v_gate - v_source) + gds (v_drain - v_source) - gmbs v_source, with the
+    gate on a bias line that follows the drain through the line coupling.
     """
     gm: float
     gmbs: float
@@ -117,22 +117,21 @@ class Cascode:
     coupling: "LineCoupling | None" = None
 
     def conductance(self):
+        """Seen from the source node, with the drain and the gate held."""
         return self.gm + self.gmbs + self.gds
-
-    def current_gain(self, y_source):
-        return self.conductance() / (y_source + self.conductance())
-
-    def gate_transconductance(self, y_source):
-        """Drain current per volt on the gate; the source node follows the gate and absorbs the rest."""
-        return self.gm * y_source / (y_source + self.conductance())
 
     def feedthrough(self, s):
         """Current into the held source per volt on the drain: gds, and gm on the gate's share."""
         return self.gds + (0 if self.coupling is None else self.gm * self.coupling.gate_share(s))
 
-    def drain_admittance(self, s, y_source):
-        own = self.gds * y_source / (y_source + self.conductance())
-        return own + coupling_admittance(self.coupling, s, self.gate_transconductance(y_source))
+    def drain_load(self, s):
+        """Current out of the drain per volt on it, with the source held."""
+        return self.gds + coupling_admittance(self.coupling, s, self.gm)
+
+
+# the stage's nodes, solved with IN driven; IN and these are the nodes a coupling capacitor may join
+STAGE_NODES = ("n1", "p1", "d1", "vo")
+SIGNAL_NODES = ("in", *STAGE_NODES)
 
 
 @dataclass
@@ -183,18 +182,25 @@ class FrontEnd:
     load_coupling: "LineCoupling | None" = None
     sink_coupling: "LineCoupling | None" = None
     shift_coupling: "LineCoupling | None" = None
+    # capacitors between two signal nodes, by node pair; the grounded ones are in the c_ terms
+    couplings: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        for pair, capacitance in self.couplings.items():
+            if len(pair) != 2 or pair[0] == pair[1] or not set(pair) <= set(SIGNAL_NODES):
+                raise ValueError(f"coupling {pair!r} does not join two signal nodes")
+            if not np.isfinite(capacitance) or capacitance < 0:
+                raise ValueError(f"coupling {pair!r} of {capacitance!r} F")
 
     def feedback(self, s):
         return self.rf / (1 + s * self.rf * self.cf)
 
-    def follower_gain(self, s):
+    def vo_admittance(self, s):
+        """VO apart from the follower: the sink, the output gate, and Rf with Cf to ground."""
         y_out = self.g_out + s * self.c_out
         y_gate = 1 / (self.r_oe + 1 / y_out)
-        y_vo = (self.gds3 + self.gds4 + s * self.c_vo + y_gate + 1 / self.feedback(s)
+        return (self.gds3 + self.gds4 + s * self.c_vo + y_gate + 1 / self.feedback(s)
                 + coupling_admittance(self.sink_coupling, s, self.gm4))
-        return (self.gm3 + s * self.c_gs3) / (self.gm3 + s * self.c_gs3 + y_vo)
-
-    # cascoded stage
 
     def n1_admittance(self, s):
         """N1 without the cascode: M1, the bleed, the junctions and M1's gate-drain capacitance."""
@@ -204,30 +210,90 @@ class FrontEnd:
     def p1_admittance(self, s):
         return self.gds2 + s * self.c_p1 + coupling_admittance(self.load_coupling, s, self.gm2)
 
-    def transconductance(self, s):
-        """Current drawn from D1 per volt at IN: M1's current, less what N1 keeps."""
-        return (self.gm1 - s * self.c_gd1) * self.input_cascode.current_gain(self.n1_admittance(s))
+    # cascoded stage, solved on its nodes
+
+    def stage_matrix(self, s):
+        """Node admittances of N1, P1, D1 and VO, each row the currents leaving its node."""
+        s = np.asarray(s, dtype=complex)
+        n1, p1, d1, vo = range(len(STAGE_NODES))
+        mc, m2c = self.input_cascode, self.load_cascode
+        matrix = np.zeros(s.shape + (4, 4), dtype=complex)
+        matrix[..., n1, n1] = self.n1_admittance(s) + mc.conductance()
+        matrix[..., n1, d1] = -mc.feedthrough(s)
+        matrix[..., p1, p1] = self.p1_admittance(s) + m2c.conductance()
+        matrix[..., p1, d1] = -m2c.feedthrough(s)
+        matrix[..., d1, n1] = -mc.conductance()
+        matrix[..., d1, p1] = -m2c.conductance()
+        matrix[..., d1, d1] = mc.drain_load(s) + m2c.drain_load(s) + s * (self.c_d1 + self.c_gs3)
+        matrix[..., d1, vo] = -s * self.c_gs3
+        matrix[..., vo, d1] = -(self.gm3 + s * self.c_gs3)
+        matrix[..., vo, vo] = self.gm3 + s * self.c_gs3 + self.vo_admittance(s)
+        for pair, capacitance in self.couplings.items():
+            ends = [STAGE_NODES.index(node) for node in pair if node != "in"]
+            for end in ends:
+                matrix[..., end, end] += s * capacitance
+            if len(ends) == 2:
+                matrix[..., ends[0], ends[1]] -= s * capacitance
+                matrix[..., ends[1], ends[0]] -= s * capacitance
+        return matrix
+
+    def input_drive(self, s):
+        """Currents into N1, P1, D1 and VO per volt on IN: M1 and every capacitor from IN."""
+        s = np.asarray(s, dtype=complex)
+        drive = np.zeros(s.shape + (4,), dtype=complex)
+        drive[..., STAGE_NODES.index("n1")] = -(self.gm1 - s * self.c_gd1)
+        for pair, capacitance in self.couplings.items():
+            if "in" in pair:
+                other = pair[1] if pair[0] == "in" else pair[0]
+                drive[..., STAGE_NODES.index(other)] += s * capacitance
+        return drive
+
+    def solve(self, s, currents):
+        return np.linalg.solve(self.stage_matrix(s), currents[..., None])[..., 0]
+
+    def node_gains(self, s):
+        """V_N1, V_P1, V_D1 and V_VO per volt on IN, as a dict of the stage's nodes."""
+        voltages = self.solve(s, self.input_drive(s))
+        return {node: voltages[..., index] for index, node in enumerate(STAGE_NODES)}
 
     def d1_admittance(self, s):
-        follower = self.follower_gain(s)
-        return (self.input_cascode.drain_admittance(s, self.n1_admittance(s))
-                + self.load_cascode.drain_admittance(s, self.p1_admittance(s))
-                + s * self.c_d1 + s * self.c_gs3 * (1 - follower))
+        """D1 with IN held, every node of the stage around it."""
+        s = np.asarray(s, dtype=complex)
+        current = np.zeros(s.shape + (4,), dtype=complex)
+        current[..., STAGE_NODES.index("d1")] = 1.0
+        return 1 / self.solve(s, current)[..., STAGE_NODES.index("d1")]
 
     def stage_gain(self, s):
         """V_D1 / V_IN."""
-        return -self.transconductance(s) / self.d1_admittance(s)
+        return self.node_gains(s)["d1"]
 
     def n1_gain(self, s):
-        """V_N1 / V_IN, from N1's node equation with D1 at the stage's gain."""
-        y_n1 = self.n1_admittance(s)
-        cascode = self.input_cascode
-        drive = cascode.feedthrough(s) * self.stage_gain(s) - (self.gm1 - s * self.c_gd1)
-        return drive / (y_n1 + cascode.conductance())
+        return self.node_gains(s)["n1"]
+
+    def transconductance(self, s):
+        """Current drawn from a held D1 per volt at IN."""
+        return -self.stage_gain(s) * self.d1_admittance(s)
 
     def open_loop_gain(self, s):
         """A(s), positive at low frequency: VO = -A V_IN."""
-        return -self.stage_gain(s) * self.follower_gain(s)
+        return -self.node_gains(s)["vo"]
+
+    def line_transconductances(self, s):
+        """Current drawn from a held D1 per volt on VBP, VCN and VCP."""
+        s = np.asarray(s, dtype=complex)
+        n1, p1, d1 = (STAGE_NODES.index(node) for node in ("n1", "p1", "d1"))
+        mc, m2c = self.input_cascode, self.load_cascode
+        injections = {"vbp": {n1: -self.gm_bleed, p1: -self.gm2},
+                      "vcn": {d1: -mc.gm, n1: mc.gm},
+                      "vcp": {d1: -m2c.gm, p1: m2c.gm}}
+        y_d1 = self.d1_admittance(s)
+        result = {}
+        for line, injection in injections.items():
+            current = np.zeros(s.shape + (4,), dtype=complex)
+            for node, value in injection.items():
+                current[..., node] = value
+            result[line] = -self.solve(s, current)[..., d1] * y_d1
+        return result
 
     # input and loop
 
@@ -235,8 +301,13 @@ class FrontEnd:
         return 1 / (self.r_on + 1 / (self.element.admittance(s) + s * self.c_sel_element))
 
     def input_admittance(self, s):
-        """Everything from IN to ground, with M1's gate-drain capacitance against N1's swing."""
-        miller = s * self.c_gd1 * (1 - self.n1_gain(s))
+        """Everything from IN to ground, with each capacitor from IN against its far node's swing."""
+        gains = self.node_gains(s)
+        miller = s * self.c_gd1 * (1 - gains["n1"])
+        for pair, capacitance in self.couplings.items():
+            if "in" in pair:
+                other = pair[1] if pair[0] == "in" else pair[0]
+                miller = miller + s * capacitance * (1 - gains[other])
         shift = coupling_admittance(self.shift_coupling, s, self.gm5)
         hold = 0 if self.hold is None else self.hold.admittance(s)
         return (self.source_admittance(s) + s * (self.c_sel_in + self.c_gs1 + self.c_in) + self.g_in
@@ -266,16 +337,47 @@ class FrontEnd:
         z_in_node = -z_f * gain / (1 + gain + z_f * self.input_admittance(s))
         return z_in_node * self.element_share(s) * self.output_share(s)
 
-    def line_transconductances(self, s):
-        """Current drawn from D1 per volt on VBP, VCN and VCP."""
-        y_n1, y_p1 = self.n1_admittance(s), self.p1_admittance(s)
-        bleed = self.gm_bleed * self.input_cascode.current_gain(y_n1)
-        load = self.gm2 * self.load_cascode.current_gain(y_p1)
-        return {
-            "vbp": bleed + load,
-            "vcn": self.input_cascode.gate_transconductance(y_n1),
-            "vcp": self.load_cascode.gate_transconductance(y_p1),
-        }
+    # the whole loop, for the distortion
+
+    def loop_matrix(self, s):
+        """Node admittances of IN, the stage's nodes and OUT, with Rf, Cf and the output gate floating."""
+        s = complex(s)
+        size = len(LOOP_NODES)
+        index = {node: LOOP_NODES.index(node) for node in LOOP_NODES}
+        matrix = np.zeros((size, size), dtype=complex)
+        stage = [index[node] for node in STAGE_NODES]
+        matrix[np.ix_(stage, stage)] = self.stage_matrix(s)
+        matrix[stage, index["in"]] = -self.input_drive(s)
+
+        # VO's feedback and output gate, which vo_admittance holds as grounded
+        y_gate = 1 / (self.r_oe + 1 / (self.g_out + s * self.c_out))
+        y_feedback = 1 / self.feedback(s)
+        vo, out, node_in = index["vo"], index["out"], index["in"]
+        matrix[vo, vo] += 1 / self.r_oe - y_gate
+        matrix[vo, out] = -1 / self.r_oe
+        matrix[vo, node_in] -= y_feedback
+        matrix[out, out] = 1 / self.r_oe + self.g_out + s * self.c_out
+        matrix[out, vo] = -1 / self.r_oe
+
+        # IN: its own admittance, with M1's gate-drain, the couplings from IN and the feedback
+        shift = coupling_admittance(self.shift_coupling, s, self.gm5)
+        hold = 0 if self.hold is None else self.hold.admittance(s)
+        matrix[node_in, node_in] = (self.source_admittance(s) + s * (self.c_sel_in + self.c_gs1 + self.c_in)
+                                    + self.g_in + shift + hold + s * self.c_gd1 + y_feedback)
+        matrix[node_in, index["n1"]] -= s * self.c_gd1
+        matrix[node_in, vo] -= y_feedback
+        for pair, capacitance in self.couplings.items():
+            if "in" in pair:
+                other = index[pair[1] if pair[0] == "in" else pair[0]]
+                matrix[node_in, node_in] += s * capacitance
+                matrix[node_in, other] -= s * capacitance
+        return matrix
+
+    def element_drive(self, s):
+        """Currents into the loop's nodes per ampere of echo current in the element."""
+        drive = np.zeros(len(LOOP_NODES), dtype=complex)
+        drive[LOOP_NODES.index("in")] = self.element_share(complex(s))
+        return drive
 
 
 # Noise
@@ -318,22 +420,99 @@ def input_noise(front_end, sources):
 
 # Distortion
 
-def third_harmonic_dbc(front_end, coefficients, frequency, amplitude):
-    """HD3 of the closed loop at an output amplitude (V peak), from the stage's current polynomial.
+# the whole loop's nodes, IN and OUT around the stage's
+LOOP_NODES = ("in", *STAGE_NODES, "out")
 
-    The stage is taken as a memoryless transconductor, i = g1 v + g2 v^2 + g3 v^3, into the linear
-    load of D1, so the open loop's terms at the fundamental are a_k = -A(s) g_k / g1. The loop
-    reduces them as b3/b1^3 = (a3 (1 + T) + 2 a2^2 beta) / (a1^3 (1 + T)^2). Only M1's curvature
-    enters, because D1's junctions and the follower are taken as linear.
+
+class OutsideFit(ValueError):
+    """The swing leaves the range a nonlinearity was fitted on."""
+
+
+@dataclass
+class Nonlinearity:
+    """A static current into node, a polynomial in one or two control voltages.
+
+    Each control is a weighted sum of loop nodes, such as {"d1": 1, "vo": -1} for the follower's
+    VGS. coefficients[i, j] multiplies x^i y^j (coefficients[i] x^i for one control). Only the
+    terms of degree two and up are kept, because the loop's matrix already holds the linear ones.
+    span gives each control's fitted range about its operating point.
     """
-    g1, g2, g3 = coefficients
+    name: str
+    node: str
+    controls: tuple
+    coefficients: np.ndarray
+    span: tuple
+
+    def __post_init__(self):
+        coefficients = np.array(self.coefficients, dtype=float)
+        if self.node not in LOOP_NODES:
+            raise ValueError(f"{self.name}: no loop node {self.node!r}")
+        if len(self.controls) not in (1, 2) or coefficients.ndim != len(self.controls):
+            raise ValueError(f"{self.name}: {len(self.controls)} controls for a {coefficients.ndim}-D polynomial")
+        if len(self.span) != len(self.controls):
+            raise ValueError(f"{self.name}: one span for each control is needed")
+        for control in self.controls:
+            if not control or not set(control) <= set(LOOP_NODES):
+                raise ValueError(f"{self.name}: control {control!r} is not on the loop's nodes")
+        if not np.all(np.isfinite(coefficients)):
+            raise ValueError(f"{self.name}: coefficients are not finite")
+        degree = np.indices(coefficients.shape).sum(axis=0)
+        self.coefficients = np.where(degree >= 2, coefficients, 0.0)
+
+    def current(self, waveforms):
+        values = [sum(weight * waveforms[node] for node, weight in control.items()) for control in self.controls]
+        for value, (low, high), number in zip(values, self.span, range(len(values))):
+            if value.min() < low - 1e-12 or value.max() > high + 1e-12:
+                raise OutsideFit(f"{self.name}: control {number} swings {value.min():.4g} to {value.max():.4g} V, "
+                                 f"outside its fitted {low:.4g} to {high:.4g} V")
+        if len(values) == 1:
+            return np.polynomial.polynomial.polyval(values[0], self.coefficients)
+        return np.polynomial.polynomial.polyval2d(values[0], values[1], self.coefficients)
+
+
+def harmonic_balance(front_end, nonlinearities, frequency, vpp_out, harmonics=3, samples=64,
+                     tolerance=1e-12, iterations=200):
+    """Node phasors at f, 2f and 3f for an echo tone giving vpp_out at OUT in the linear loop.
+
+    The static nonlinearities' currents are evaluated on one period of the waveforms and fed back
+    through the linear loop at each harmonic until the phasors stop moving. The DC shift is left
+    out, since the loop's DC gain of several hundred holds the levels.
+    """
     s = 2j * np.pi * frequency
-    gain = front_end.open_loop_gain(s)
-    a1, a2, a3 = -gain, -gain * g2 / g1, -gain * g3 / g1
-    beta = front_end.feedback_fraction(s)
-    loop = -a1 * beta
-    ratio = (a3 * (1 + loop) + 2 * a2**2 * beta) / (a1**3 * (1 + loop) ** 2)
-    return float(20 * np.log10(np.abs(ratio) * amplitude**2 / 4))
+    matrices = [front_end.loop_matrix(k * s) for k in range(1, harmonics + 1)]
+    drive = front_end.element_drive(s)
+    linear = np.linalg.solve(matrices[0], drive)
+    out = LOOP_NODES.index("out")
+    drive = drive * (vpp_out / 2 / np.abs(linear[out]))
+    phasors = np.zeros((harmonics, len(LOOP_NODES)), dtype=complex)
+    phasors[0] = np.linalg.solve(matrices[0], drive)
+
+    order = np.arange(1, harmonics + 1)
+    rotation = np.exp(2j * np.pi * np.outer(np.arange(samples), order) / samples)
+    for _ in range(iterations):
+        waveforms = np.real(rotation @ phasors)
+        waves = {node: waveforms[:, index] for index, node in enumerate(LOOP_NODES)}
+        injected = np.zeros((samples, len(LOOP_NODES)))
+        for nonlinearity in nonlinearities:
+            injected[:, LOOP_NODES.index(nonlinearity.node)] += nonlinearity.current(waves)
+        currents = 2 / samples * (np.conj(rotation).T @ injected)
+        currents[0] += drive
+        updated = np.array([np.linalg.solve(matrix, current) for matrix, current in zip(matrices, currents)])
+        if not np.all(np.isfinite(updated)):
+            raise ValueError("harmonic balance diverged")
+        change = np.max(np.abs(updated - phasors))
+        phasors = updated
+        if change <= tolerance * np.abs(phasors[0, out]):
+            return {node: phasors[:, index] for index, node in enumerate(LOOP_NODES)}
+    raise ValueError(f"harmonic balance did not converge in {iterations} iterations")
+
+
+def distortion_at_out_dbc(front_end, nonlinearities, frequency, vpp_out):
+    """HD2, HD3 and their root-sum at OUT, in dBc, for vpp_out peak to peak there."""
+    out = harmonic_balance(front_end, nonlinearities, frequency, vpp_out)["out"]
+    hd2, hd3 = (np.abs(out[k]) / np.abs(out[0]) for k in (1, 2))
+    db = lambda ratio: float(20 * np.log10(ratio))
+    return {"hd2": db(hd2), "hd3": db(hd3), "thd": db(np.hypot(hd2, hd3))}
 
 
 # Wake-up

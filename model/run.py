@@ -3,7 +3,7 @@
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -13,14 +13,40 @@ from .spice import ROOT, Runner, SimulationError, read_subcircuits, read_table, 
 
 BAND = (17.5e6, 52.5e6)
 CENTRE = 35e6
-THD_AMPLITUDE = 0.2
+# the distortion figures are referred to the thd bench's tone, 0.4 Vpp at OUT and 35 MHz
+THD_VPP_OUT = 0.4
 SETTLE_GUARD = 1e-9
+# the follower's fit: degree, VGS and VO windows about READY (V), and how far VO may miss its target
+FOLLOWER_DEGREE = 5
+FOLLOWER_WINDOW = ((-0.09, 0.07), (-0.3, 0.45))
+# the part of that window the held points must reach at every corner
+FOLLOWER_LEAST = ((-0.05, 0.04), (-0.25, 0.3))
+D1_DEGREE = 4
+D1_WINDOW = 0.35
+HELD_TOLERANCE = 2e-3
+# M1's fitted window on IN (V)
+STAGE_WINDOW = 20e-3
+# the fitted slopes must land this close to the READY point's small-signal values
+SLOPE_TOLERANCE = 0.1
 EN_TIME = 20e-9
 # the wake deck's clock edges fall at 5 ns + k 25 ns
 CLOCK_PHASE = 5e-9
 
 
-# Probes into the front end, as the READY and wake decks instantiate it (Xafe)
+# Probe templates
+
+NODE_PROBE = "v({node})"
+MOS_PROBE = "@m.{instance}.m{model}[{parameter}]"
+CAPACITOR_PROBE = "@c.{element}[capacitance]"
+
+# substrate capacitance at end r0 or r1; the fixed-width resistors wrap the scalable one as x0
+RESISTOR_END_PROBES = {
+    r"sky130_fd_pr__res_high_po": "@c.{instance}.xc{end}.c0[capacitance]",
+    r"sky130_fd_pr__res_high_po_\d+p\d+": "@c.{instance}.x0.xc{end}.c0[capacitance]",
+}
+
+
+# Nodes and elements of the front end, as the READY and wake decks instantiate it (Xafe)
 
 NODES = {
     "in": "xafe.in",
@@ -42,15 +68,38 @@ CELLS = {
     "oe": ("xafe.xoe", "dultra_oe"),
 }
 
-MOS_PROBE = "@m.{instance}.m{model}[{parameter}]"
-CAPACITOR_PROBE = "@c.{element}[capacitance]"
-
-# substrate capacitance at end r0 or r1; the fixed-width resistors wrap the scalable one as x0
-RESISTOR_END_PROBES = {
-    r"sky130_fd_pr__res_high_po": "@c.{instance}.xc{end}.c0[capacitance]",
-    r"sky130_fd_pr__res_high_po_\d+p\d+": "@c.{instance}.x0.xc{end}.c0[capacitance]",
+# routing estimates between the leaves
+CAPACITORS = {
+    "cw_in": "xafe.cw_in",
+    "cw_vo": "xafe.cw_vo",
 }
 
+# the output gate's own wiring on OUT, whatever the other end
+WIRING = {"cw_out": ("oe", "out")}
+
+# The core's extracted wiring. A capacitor from one of these nets to any other net (a supply, a
+# bias line, the enable) is grounded at the model's node; one between two of them is a coupling.
+# FB is VO in the front end.
+CORE_SIGNALS = {"in": "in", "fb": "vo", "vo": "vo", "n1": "n1", "d1": "d1", "p1": "p1"}
+
+# IN to FB is Rf and Cf's own wiring, which the input deck measures with them
+FEEDBACK_NETS = frozenset({"in", "fb"})
+
+# Rf, the core's res_high_po from IN to FB, and its two ends
+FEEDBACK_RESISTOR = ("core", "in", "fb")
+RESISTOR_ENDS = {"rf_in": "in", "rf_vo": "fb"}
+
+# bias lines and the core's devices whose gates sit on them
+LINES = {
+    "vbp": ("m2", "mb"),
+    "vbn": ("m4",),
+    "vcp": ("m2c",),
+    "vcn": ("mc",),
+    "vsh": ("m5",),
+}
+
+
+# Devices the model reads
 
 @dataclass(frozen=True)
 class Device:
@@ -85,33 +134,40 @@ VOLTAGES = ("vgs", "vds", "vbs")
 # but its overlap and junction capacitances and its voltages by terminal, so those are turned round
 TERMINAL_SWAPS = {"cgso": "cgdo", "cgdo": "cgso", "capbd": "capbs", "capbs": "capbd"}
 
-# routing estimates between the leaves
-CAPACITORS = {
-    "cw_in": "xafe.cw_in",
-    "cw_vo": "xafe.cw_vo",
-}
 
-# Each is the sum of the cell's capacitors on the net, whatever the other end, so in the core
-# they are the extracted wiring, and zero on its schematic.
-WIRING = {
-    "cw_out": ("oe", "out"),
-    "cd1": ("core", "d1"),
-    "cn1": ("core", "n1"),
-    "cp1": ("core", "p1"),
-}
+# What the decks print and write
 
-# Rf, the core's res_high_po from IN to FB, and its two ends
-FEEDBACK_RESISTOR = ("core", "in", "fb")
-RESISTOR_ENDS = {"rf_in": "in", "rf_vo": "fb"}
+# the block decks' parameters: READY levels, the core's gate loads on each line, the wake deck's times
+LEVEL_PARAMETER = "v_{node}"
+GATE_LOAD_PARAMETER = "c_gate_{line}"
+WAKE_TIMES = ("t_en", "t_on", "t_release", "t_oe", "t_stop")
 
-# bias lines and the core's devices whose gates sit on them
-LINES = {
-    "vbp": ("m2", "mb"),
-    "vbn": ("m4",),
-    "vcp": ("m2c",),
-    "vcn": ("mc",),
-    "vsh": ("m5",),
+READY_FIGURE = "zt35_dbohm"
+# input.sp prints each of these as NAME_real and NAME_imag
+INPUT_PORTS = {"through": "sel_through", "from_in": "sel_from_in", "through_element": "sel_through_el",
+               "from_element": "sel_from_el", "feedback": "feedback"}
+FORCED_LOG = "forced.log"
+# forced.log's lines: kind, line, offset, value
+FORCED_KINDS = ("gain", "level")
+TABLES = {
+    "ready_ac": "ready_ac.txt",
+    "hold": "hold.txt",
+    "lines": "lines.txt",
+    "transfer": "transfer.txt",
+    "wake": "wake.txt",
+    "follower": "follower.txt",
 }
+NOISE_TABLE = "noise_{name}.txt"
+NOISE_COLUMNS = {"amplifier": "amplifier_v", "input": "input_i", **{line: "line_v" for line in LINES}}
+FREQUENCY = "frequency"
+TIME = "time"
+TRANSISTOR_ZT = "zt"
+HOLD_ADMITTANCE = "hold"
+TRANSFER_COLUMNS = {"offset": "v-sweep", "current": "current", "level": "vo"}
+
+# follower.sp's core and the columns of follower.txt
+FOLLOWER_NODES = {"in": "large_in", "vo": "large_vo", "d1": "xlarge_core.d1"}
+FOLLOWER_CURRENT = "current"
 
 # wake.txt's columns
 WAKE_COLUMNS = {"pre": "pre", "ok": "bias_ok", "in": NODES["in"], "vo": NODES["vo"],
@@ -119,7 +175,7 @@ WAKE_COLUMNS = {"pre": "pre", "ok": "bias_ok", "in": NODES["in"], "vo": NODES["v
 
 
 def node_vector(name):
-    return f"v({NODES[name]})"
+    return NODE_PROBE.format(node=NODES[name])
 
 
 # Devices and capacitors in the netlist
@@ -138,11 +194,17 @@ class Finger:
 
 @dataclass
 class Circuit:
-    """Each device's fingers and the capacitors' probes, as the simulated netlist holds them."""
+    """Each device's fingers and the capacitors' probes, as the simulated netlist holds them.
+
+    core_wiring holds the core's grounded wiring by model node, couplings its capacitors between
+    two model nodes by the sorted pair.
+    """
 
     fingers: dict
     wiring: dict
     resistor_ends: dict
+    core_wiring: dict = field(default_factory=dict)
+    couplings: dict = field(default_factory=dict)
 
 
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
@@ -202,16 +264,43 @@ def find_fingers(subcircuits):
     return fingers
 
 
+def has_net(cell, net):
+    return net in cell.ports or any(net in element_nodes(element) for element in cell.elements)
+
+
 def wiring_probes(subcircuits):
     probes = {}
     for name, (key, net) in WIRING.items():
         path, cell = cell_of(subcircuits, key)
-        if net not in cell.ports and not any(net in element_nodes(element) for element in cell.elements):
+        if not has_net(cell, net):
             raise SimulationError(f"{cell.name} has no net {net}")
         probes[name] = [CAPACITOR_PROBE.format(element=f"{path}.{element.name}") for element in cell.elements
                         if element.name.startswith("c") and net in element.fields[:2]
                         and element.fields[0] != element.fields[1]]
     return probes
+
+
+def core_wiring_probes(subcircuits):
+    """The core's capacitors, grounded at one model node or coupling two, as probe lists."""
+    path, cell = cell_of(subcircuits, "core")
+    missing = [net for net in CORE_SIGNALS if not has_net(cell, net)]
+    if missing:
+        raise SimulationError(f"{cell.name} has no net {', '.join(missing)}")
+    grounded = {node: [] for node in sorted(set(CORE_SIGNALS.values()))}
+    couplings = {}
+    for element in cell.elements:
+        if not element.name.startswith("c"):
+            continue
+        ends = element.fields[:2]
+        probe = CAPACITOR_PROBE.format(element=f"{path}.{element.name}")
+        nodes = [CORE_SIGNALS[net] for net in ends if net in CORE_SIGNALS]
+        if set(ends) == FEEDBACK_NETS or len(nodes) == 0 or (len(nodes) == 2 and nodes[0] == nodes[1]):
+            continue
+        if len(nodes) == 1:
+            grounded[nodes[0]].append(probe)
+        else:
+            couplings.setdefault(tuple(sorted(nodes)), []).append(probe)
+    return grounded, couplings
 
 
 def resistor_template(model):
@@ -236,7 +325,9 @@ def resistor_end_probes(subcircuits):
 
 
 def locate(subcircuits):
-    return Circuit(find_fingers(subcircuits), wiring_probes(subcircuits), resistor_end_probes(subcircuits))
+    grounded, couplings = core_wiring_probes(subcircuits)
+    return Circuit(find_fingers(subcircuits), wiring_probes(subcircuits), resistor_end_probes(subcircuits),
+                   grounded, couplings)
 
 
 def read_circuit(path):
@@ -253,14 +344,21 @@ def ready_probes(circuit):
         for finger in fingers:
             lines.append("print " + " ".join(finger.vector(parameter) for parameter in DEVICE_PARAMETERS))
     passives = [CAPACITOR_PROBE.format(element=path) for path in CAPACITORS.values()]
-    passives += [vector for vectors in circuit.wiring.values() for vector in vectors]
+    for group in (circuit.wiring, circuit.core_wiring, circuit.couplings):
+        passives += [vector for vectors in group.values() for vector in vectors]
     passives += list(circuit.resistor_ends.values())
     lines.append("print " + " ".join(passives))
     return lines
 
 
+def follower_probes():
+    columns = " ".join(NODE_PROBE.format(node=node) for node in FOLLOWER_NODES.values())
+    return [f"wrdata {TABLES['follower']} {FOLLOWER_CURRENT} {columns}"]
+
+
 def wake_probes():
-    return ["wrdata wake.txt " + " ".join(f"v({node})" for node in WAKE_COLUMNS.values())]
+    columns = " ".join(NODE_PROBE.format(node=node) for node in WAKE_COLUMNS.values())
+    return [f"wrdata {TABLES['wake']} {columns}"]
 
 
 class OperatingPoint:
@@ -297,6 +395,12 @@ class OperatingPoint:
         if name in WIRING:
             return sum(self.lookup(vector) for vector in self.circuit.wiring[name])
         return self.lookup(self.circuit.resistor_ends[name])
+
+    def core_wiring(self, node):
+        return sum(self.lookup(vector) for vector in self.circuit.core_wiring.get(node, []))
+
+    def couplings(self):
+        return {pair: sum(self.lookup(vector) for vector in vectors) for pair, vectors in self.circuit.couplings.items()}
 
     def gate_capacitance(self, name, terminal):
         """Gate to source, drain or body: the model's intrinsic term, which it gives negated, and the overlap."""
@@ -361,10 +465,9 @@ class Runs:
 
 def block_levels(op):
     """The block decks' parameters: the READY levels and the core's gate loads on each line."""
-    levels = {"v_in": op.node("in"), "v_vo": op.node("vo")}
+    levels = {LEVEL_PARAMETER.format(node=node): op.node(node) for node in ("in", "vo", *LINES)}
     for line, gates in LINES.items():
-        levels[f"v_{line}"] = op.node(line)
-        levels[f"c_gate_{line}"] = sum(op.gate_load(name) for name in gates)
+        levels[GATE_LOAD_PARAMETER.format(line=line)] = sum(op.gate_load(name) for name in gates)
     return levels
 
 
@@ -377,29 +480,29 @@ def simulate(env):
 
     # READY operating point and the transistors' transimpedance
     ready = runner.run("ready.sp", probes=ready_probes(circuit))
-    require(ready, ["zt35_dbohm"], "ready.sp")
+    require(ready, [READY_FIGURE], "ready.sp")
     op = OperatingPoint(ready, circuit)
 
     # block runs at the READY levels
     levels = block_levels(op)
     input_network = runner.run("input.sp", levels)
-    ports = ("sel_through", "sel_from_in", "sel_through_el", "sel_from_el", "feedback")
-    require(input_network, [f"{name}_{part}" for name in ports for part in ("real", "imag")], "input.sp")
+    require(input_network, [f"{name}_{part}" for name in INPUT_PORTS.values() for part in ("real", "imag")],
+            "input.sp")
     runner.run("amplifier.sp", levels)
     runner.run("lines.sp", levels)
     runner.run("forced.sp", levels)
+    runner.run("follower.sp", levels, probes=follower_probes())
 
     # bias_ok's delay, then the wake-up with the sequencer's timing
-    runner.run("wake.sp", {"t_en": EN_TIME, "t_on": 1, "t_release": 2, "t_oe": 3, "t_stop": EN_TIME + 200e-9},
-               probes=wake_probes())
-    delay = ok_delay(read_table(run_dir / "wake.txt"), vdd, EN_TIME)
+    runner.run("wake.sp", dict(zip(WAKE_TIMES, (EN_TIME, 1, 2, 3, EN_TIME + 200e-9))), probes=wake_probes())
+    delay = ok_delay(read_table(run_dir / TABLES["wake"]), vdd, EN_TIME)
     timeline = sequencer.timeline(EN_TIME, delay, clock_phase=CLOCK_PHASE)
-    runner.run("wake.sp", {"t_en": EN_TIME, "t_on": timeline["on"], "t_release": timeline["release"],
-                           "t_oe": timeline["oe"], "t_stop": timeline["oe"] + 20e-9}, probes=wake_probes())
+    times = (EN_TIME, timeline["on"], timeline["release"], timeline["oe"], timeline["oe"] + 20e-9)
+    runner.run("wake.sp", dict(zip(WAKE_TIMES, times)), probes=wake_probes())
 
     return Runs(run_dir=run_dir, vdd=vdd, temperature=float(env["SIGNOFF_TEMP"]), op=op,
-                zt35_transistor=ready["zt35_dbohm"], input_network=input_network,
-                forced_log=(run_dir / "forced.log").read_text(), sequencer=sequencer, ok_delay=delay,
+                zt35_transistor=ready[READY_FIGURE], input_network=input_network,
+                forced_log=(run_dir / FORCED_LOG).read_text(), sequencer=sequencer, ok_delay=delay,
                 timeline=timeline)
 
 
@@ -423,7 +526,7 @@ def positive(value, name):
 
 
 def line_impedances(table):
-    freq = np.array(table["frequency"])
+    freq = np.array(table[FREQUENCY])
     return freq, {line: complex_column(table, line) for line in LINES}
 
 
@@ -434,11 +537,12 @@ def front_end_from(op, input_network, parts, lines, hold):
     bias lines' impedances, and hold the hold capacitor's admittance from IN, both against frequency.
     """
     omega = 2 * np.pi * CENTRE
-    through = complex_value(input_network, "sel_through")
-    from_in = complex_value(input_network, "sel_from_in")
-    through_element = -complex_value(input_network, "sel_through_el")
-    from_element = complex_value(input_network, "sel_from_el")
-    feedback = complex_value(input_network, "feedback")
+    port = lambda name: complex_value(input_network, INPUT_PORTS[name])
+    through = port("through")
+    from_in = port("from_in")
+    through_element = -port("through_element")
+    from_element = port("from_element")
+    feedback = port("feedback")
     freq, impedance = lines
     coupling = lambda device, line: dm.LineCoupling(op.gate_capacitance(device, "d"), freq, impedance[line])
     device = op.device
@@ -461,15 +565,15 @@ def front_end_from(op, input_network, parts, lines, hold):
         gm_bleed=device("mb", "gm"),
         gds_bleed=device("mb", "gds"),
         c_n1=(device("m1", "capbd") + device("mb", "capbd") + device("mc", "capbs")
-              + op.gate_capacitance("mc", "s") + op.capacitor("cn1")),
+              + op.gate_capacitance("mc", "s") + op.core_wiring("n1")),
         input_cascode=input_cascode,
         gm2=device("m2", "gm"),
         gds2=device("m2", "gds"),
         c_p1=(device("m2", "capbd") + device("m2c", "capbs") + op.gate_capacitance("m2c", "s")
-              + op.capacitor("cp1")),
+              + op.core_wiring("p1")),
         load_cascode=load_cascode,
         c_d1=(device("mc", "capbd") + device("m2c", "capbd") + op.gate_capacitance("m3", "d")
-              + op.capacitor("cd1")),
+              + op.core_wiring("d1")),
         gm3=positive(device("m3", "gm"), "gm of M3"),
         gds3=device("m3", "gds"),
         c_gs3=op.gate_capacitance("m3", "s") + op.gate_capacitance("m3", "b"),
@@ -479,10 +583,10 @@ def front_end_from(op, input_network, parts, lines, hold):
         # schematic no longer draws it, so the transistor runs do not see it either.
         c_vo=(device("m3", "capbd") + device("m4", "capbd") + op.capacitor("cw_vo")
               + device("tg_n", "capbs") + device("tg_p", "capbs") + device("tg_n", "cgso") + device("tg_p", "cgso")
-              + op.capacitor("rf_vo")),
+              + op.capacitor("rf_vo") + op.core_wiring("vo")),
         gm5=device("m5", "gm"),
         g_in=device("m5", "gds"),
-        c_in=device("m5", "capbd") + op.capacitor("cw_in") + op.capacitor("rf_in"),
+        c_in=device("m5", "capbd") + op.capacitor("cw_in") + op.capacitor("rf_in") + op.core_wiring("in"),
         r_oe=1 / (device("tg_n", "gds") + device("tg_p", "gds")),
         c_out=(parts["Cload"] + op.capacitor("cw_out") + device("tg_n", "capbd") + device("tg_p", "capbd")
                + device("tg_n", "cgdo") + device("tg_p", "cgdo")),
@@ -492,22 +596,23 @@ def front_end_from(op, input_network, parts, lines, hold):
         load_coupling=coupling("m2", "vbp"),
         sink_coupling=coupling("m4", "vbn"),
         shift_coupling=coupling("m5", "vsh"),
+        couplings=op.couplings(),
     )
 
 
 def noise_sources(run_dir, temperature):
-    names = ["amplifier", "input", *LINES]
-    tables = {name: read_table(run_dir / f"noise_{name}.txt") for name in names}
-    freq = np.array(tables["amplifier"]["frequency"])
+    tables = {name: read_table(run_dir / NOISE_TABLE.format(name=name)) for name in NOISE_COLUMNS}
+    freq = np.array(require(tables["amplifier"], [FREQUENCY], NOISE_TABLE.format(name="amplifier"))[FREQUENCY])
     for name, table in tables.items():
-        if len(table["frequency"]) != freq.size or not np.allclose(table["frequency"], freq):
-            raise SimulationError(f"noise_{name}.txt: frequencies differ from the amplifier's")
-    column = lambda name, vector: np.array(require(tables[name], [vector], f"noise_{name}.txt")[vector])
+        if FREQUENCY not in table or len(table[FREQUENCY]) != freq.size or not np.allclose(table[FREQUENCY], freq):
+            raise SimulationError(f"{NOISE_TABLE.format(name=name)}: frequencies differ from the amplifier's")
+    column = lambda name: np.array(require(tables[name], [NOISE_COLUMNS[name]],
+                                           NOISE_TABLE.format(name=name))[NOISE_COLUMNS[name]])
     return dm.NoiseSources(
         freq=freq,
-        amplifier_v=column("amplifier", "amplifier_v"),
-        input_i=column("input", "input_i"),
-        lines={line: column(line, "line_v") for line in LINES},
+        amplifier_v=column("amplifier"),
+        input_i=column("input"),
+        lines={line: column(line) for line in LINES},
         temperature_c=temperature,
     )
 
@@ -517,18 +622,18 @@ def read_sensitivities(log_text):
     table = {}
     for line in log_text.splitlines():
         fields = line.split()
-        if len(fields) == 4 and fields[0] in ("gain", "level"):
+        if len(fields) == 4 and fields[0] in FORCED_KINDS:
             kind, name = fields[0], fields[1]
             try:
                 offset, value = float(fields[2]), float(fields[3])
             except ValueError:
-                raise SimulationError(f"forced.log: unreadable line {line!r}") from None
+                raise SimulationError(f"{FORCED_LOG}: unreadable line {line!r}") from None
             table.setdefault(name, {}).setdefault(offset, {})[kind] = value
     result = {}
     for name in LINES:
         rows = table.get(name, {})
-        if len(rows) < 3 or any(set(row) != {"gain", "level"} for row in rows.values()) or 0.0 not in rows:
-            raise SimulationError(f"forced.log: incomplete sensitivity table for {name}")
+        if len(rows) < 3 or any(set(row) != set(FORCED_KINDS) for row in rows.values()) or 0.0 not in rows:
+            raise SimulationError(f"{FORCED_LOG}: incomplete sensitivity table for {name}")
         offsets = np.array(sorted(rows))
         result[name] = {
             "offsets": offsets,
@@ -556,7 +661,7 @@ def usable_range(offsets, gain, tolerance_db=6.0):
 
 def line_time_constants(table):
     """Each line's time constant, from the -3 dB point of its impedance."""
-    freq = np.array(table["frequency"])
+    freq = np.array(table[FREQUENCY])
     result = {}
     for line in LINES:
         magnitude = 20 * np.log10(np.abs(complex_column(table, line)))
@@ -577,31 +682,31 @@ def crossing(time, values, level, rising):
 
 
 def wake_column(table, name):
-    vector = f"v({WAKE_COLUMNS[name]})"
+    vector = NODE_PROBE.format(node=WAKE_COLUMNS[name])
     if vector not in table:
-        raise SimulationError(f"wake.txt: no column {vector}")
+        raise SimulationError(f"{TABLES['wake']}: no column {vector}")
     return np.array(table[vector])
 
 
 def ok_delay(table, vdd, en_time):
     """bias_ok's delay after EN, at half the supply."""
-    time = np.array(table["time"])
+    time = np.array(table[TIME])
     rising = crossing(time, wake_column(table, "ok"), vdd / 2, rising=True)
     rising = rising[rising > en_time]
     if rising.size == 0:
-        raise SimulationError("wake.txt: bias_ok never rises after EN")
+        raise SimulationError(f"{TABLES['wake']}: bias_ok never rises after EN")
     return float(rising[0] - en_time)
 
 
 def wake_errors(table, levels, vdd, oe_time):
     """The release time, IN and VO just after it, and each line when OE rises, all off their READY levels."""
-    time = np.array(table["time"])
+    time = np.array(table[TIME])
     falling = crossing(time, wake_column(table, "pre"), vdd / 2, rising=False)
     if falling.size != 1:
-        raise SimulationError(f"wake.txt: pre falls {falling.size} times, expected once")
+        raise SimulationError(f"{TABLES['wake']}: pre falls {falling.size} times, expected once")
     release = float(falling[0])
     if oe_time > time[-1] or release + SETTLE_GUARD > time[-1]:
-        raise SimulationError("wake.txt ends before the sampling time")
+        raise SimulationError(f"{TABLES['wake']} ends before the sampling time")
     value = lambda name, at: float(np.interp(at, time, wake_column(table, name))) - levels[name]
     result = {"release": release}
     for name in ("in", "vo"):
@@ -611,32 +716,109 @@ def wake_errors(table, levels, vdd, oe_time):
     return result
 
 
-def stage_current_polynomial(table, window=20e-3, level_tolerance=0.01):
+def stage_current_polynomial(table, window=STAGE_WINDOW, level_tolerance=0.01):
     """g1, g2 and g3 of M1's current against IN's offset, from a fifth-order fit over the window.
 
     The window is wide enough that the fit's curvature stands well above the solver's noise.
     Points where the servo lost VO by more than level_tolerance are left out, since the stage
     then leaves its operating region.
     """
-    for name in ("v-sweep", "current", "vo"):
+    source = TABLES["transfer"]
+    for name in TRANSFER_COLUMNS.values():
         if name not in table:
-            raise SimulationError(f"transfer.txt: no {name} column")
-    offset = np.array(table["v-sweep"])
-    current = np.array(table["current"])
-    level = np.array(table["vo"])
+            raise SimulationError(f"{source}: no {name} column")
+    offset, current, level = (np.array(table[TRANSFER_COLUMNS[name]]) for name in ("offset", "current", "level"))
     centre = int(np.argmin(np.abs(offset)))
     if abs(offset[centre]) > 1e-9:
-        raise SimulationError("transfer.txt: the sweep misses the operating point")
+        raise SimulationError(f"{source}: the sweep misses the operating point")
     keep = (np.abs(offset) <= window * (1 + 1e-9)) & (np.abs(level - level[centre]) <= level_tolerance)
     if keep.sum() < 9 or offset[keep].min() > -0.9 * window or offset[keep].max() < 0.9 * window:
-        raise SimulationError("transfer.txt: too few points held around the operating point")
+        raise SimulationError(f"{source}: too few points held around the operating point")
     fit = np.polynomial.polynomial.polyfit(offset[keep], current[keep] - current[centre], 5)
     return positive(fit[1], "the stage's transconductance"), fit[2], fit[3]
 
 
+def follower_columns(table):
+    source = TABLES["follower"]
+    names = {"current": FOLLOWER_CURRENT, **{name: NODE_PROBE.format(node=node) for name, node in FOLLOWER_NODES.items()}}
+    missing = [column for column in names.values() if column not in table]
+    if missing:
+        raise SimulationError(f"{source}: no column {', '.join(missing)}")
+    columns = {name: np.array(table[column], dtype=float) for name, column in names.items()}
+    if not all(np.all(np.isfinite(values)) for values in columns.values()):
+        raise SimulationError(f"{source}: a value is not a number")
+    return columns
+
+
+def held(columns, v_in):
+    """Points where IN's servo held VO on its target. IN moves by VO's error there, at unit gain."""
+    return np.abs(columns["in"] - v_in) <= HELD_TOLERANCE
+
+
+def covers(values, low, high):
+    return values.size >= 9 and values.min() <= low and values.max() >= high
+
+
+def check_slope(fitted, expected, name):
+    if not abs(fitted - expected) <= SLOPE_TOLERANCE * abs(expected):
+        raise SimulationError(f"{TABLES['follower']}: {name} fits as {fitted:.4g}, against {expected:.4g} at READY")
+
+
+def follower_nonlinearity(table, op, front_end):
+    """The follower and sink's net current into VO against VGS3 and VO, about READY.
+
+    follower.txt gives, at each held point, the current that VO drives into Rf and the test source.
+    """
+    columns = follower_columns(table)
+    vgs = (columns["d1"] - columns["vo"]) - (op.node("d1") - op.node("vo"))
+    vo = columns["vo"] - op.node("vo")
+    (vgs_low, vgs_high), (vo_low, vo_high) = FOLLOWER_WINDOW
+    keep = held(columns, op.node("in")) & (vgs >= vgs_low) & (vgs <= vgs_high) & (vo >= vo_low) & (vo <= vo_high)
+    (vgs_least, vgs_most), (vo_least, vo_most) = FOLLOWER_LEAST
+    if not (covers(vgs[keep], vgs_least, vgs_most) and covers(vo[keep], vo_least, vo_most)):
+        raise SimulationError(f"{TABLES['follower']}: the held points do not cover the follower's window")
+
+    terms = [(i, j) for i in range(FOLLOWER_DEGREE + 1) for j in range(FOLLOWER_DEGREE + 1 - i)]
+    basis = np.array([vgs[keep] ** i * vo[keep] ** j for i, j in terms]).T
+    solution = np.linalg.lstsq(basis, columns["current"][keep], rcond=None)[0]
+    coefficients = np.zeros((FOLLOWER_DEGREE + 1, FOLLOWER_DEGREE + 1))
+    for (i, j), value in zip(terms, solution):
+        coefficients[i, j] = value
+    check_slope(coefficients[1, 0], front_end.gm3, "the follower's gm")
+    check_slope(-coefficients[0, 1], front_end.gds3 + front_end.gds4, "VO's output conductance")
+    span = ((float(vgs[keep].min()), float(vgs[keep].max())), (float(vo[keep].min()), float(vo[keep].max())))
+    return dm.Nonlinearity("follower", "vo", ({"d1": 1, "vo": -1}, {"vo": 1}), coefficients, span)
+
+
+def d1_nonlinearity(table, op, front_end, stage):
+    """D1's static conductance against its swing, from where the stage balances it in follower.txt.
+
+    At each held point the stage's current at IN's offset flows in D1's own conductance, so that
+    conductance's curve is the stage's current read against D1.
+    """
+    columns = follower_columns(table)
+    offset = columns["in"] - op.node("in")
+    swing = columns["d1"] - op.node("d1")
+    keep = held(columns, op.node("in")) & (np.abs(swing) <= D1_WINDOW)
+    if not covers(swing[keep], -0.9 * D1_WINDOW, 0.9 * D1_WINDOW):
+        raise SimulationError(f"{TABLES['follower']}: the held points do not cover D1's window")
+    g1, g2, g3 = stage
+    gm = float(np.real(front_end.transconductance(2j * np.pi * 1e5)))
+    current = -gm * (offset + g2 / g1 * offset**2 + g3 / g1 * offset**3)
+    fit = np.polynomial.polynomial.polyfit(swing[keep], current[keep], D1_DEGREE)
+    check_slope(fit[1], float(np.real(front_end.d1_admittance(2j * np.pi * 1e5))), "D1's conductance")
+    return dm.Nonlinearity("d1", "d1", ({"d1": 1},), -fit, ((float(swing[keep].min()), float(swing[keep].max())),))
+
+
+def input_nonlinearity(stage, window=STAGE_WINDOW):
+    """M1's curvature, drawn from N1."""
+    g1, g2, g3 = stage
+    return dm.Nonlinearity("m1", "n1", ({"in": 1},), [0.0, -g1, -g2, -g3], ((-window, window),))
+
+
 def wake_lines(runs, taus):
     """Each line's error when OE rises, with the usable part of its gain table."""
-    table = read_table(runs.run_dir / "wake.txt")
+    table = read_table(runs.run_dir / TABLES["wake"])
     levels = {name: runs.op.node(name) for name in ("in", "vo", *LINES)}
     errors = wake_errors(table, levels, runs.vdd, runs.timeline["oe"])
     sensitivities = read_sensitivities(runs.forced_log)
@@ -653,6 +835,7 @@ class Model:
     front_end: dm.FrontEnd
     sources: dm.NoiseSources
     coefficients: tuple
+    nonlinearities: list
     taus: dict
     errors: dict
     lines: list
@@ -661,12 +844,15 @@ class Model:
 
 def extract(runs):
     parts = read_bench_parts()
-    line_table = read_table(runs.run_dir / "lines.txt")
-    hold_table = read_table(runs.run_dir / "hold.txt")
-    hold = (np.array(hold_table["frequency"]), complex_column(hold_table, "hold"))
+    line_table = read_table(runs.run_dir / TABLES["lines"])
+    hold_table = read_table(runs.run_dir / TABLES["hold"])
+    hold = (np.array(hold_table[FREQUENCY]), complex_column(hold_table, HOLD_ADMITTANCE))
     front_end = front_end_from(runs.op, runs.input_network, parts, line_impedances(line_table), hold)
 
-    coefficients = stage_current_polynomial(read_table(runs.run_dir / "transfer.txt"))
+    coefficients = stage_current_polynomial(read_table(runs.run_dir / TABLES["transfer"]))
+    swing = read_table(runs.run_dir / TABLES["follower"])
+    nonlinearities = [input_nonlinearity(coefficients), d1_nonlinearity(swing, runs.op, front_end, coefficients),
+                      follower_nonlinearity(swing, runs.op, front_end)]
 
     # lines and the loop after release
     # The loop's recovery after release kicks the lines through the gate-drain capacitances, so
@@ -687,7 +873,8 @@ def extract(runs):
         level_gain_db=shift["gain"][keep][order],
     )
     return Model(front_end=front_end, sources=noise_sources(runs.run_dir, runs.temperature),
-                 coefficients=coefficients, taus=taus, errors=errors, lines=lines, loop=loop)
+                 coefficients=coefficients, nonlinearities=nonlinearities, taus=taus, errors=errors, lines=lines,
+                 loop=loop)
 
 
 # Figures
@@ -711,15 +898,15 @@ def cascode_pole(cascode, source_admittance):
 
 def figures(runs, model):
     front_end, loop = model.front_end, model.loop
-    transistor_ac = read_table(runs.run_dir / "ready_ac.txt")
-    freq = np.array(transistor_ac["frequency"])
+    transistor_ac = read_table(runs.run_dir / TABLES["ready_ac"])
+    freq = np.array(transistor_ac[FREQUENCY])
     zt_model = 20 * np.log10(np.abs(front_end.transimpedance(freq)))
-    zt_transistor = 20 * np.log10(np.abs(complex_column(transistor_ac, "zt")))
+    zt_transistor = 20 * np.log10(np.abs(complex_column(transistor_ac, TRANSISTOR_ZT)))
     zt35_model = float(20 * np.log10(np.abs(front_end.transimpedance(CENTRE))))
 
     density = dm.input_noise(front_end, model.sources)
     in_rms = dm.integrate_band(model.sources.freq, density, *BAND)
-    hd3 = dm.third_harmonic_dbc(front_end, model.coefficients, CENTRE, THD_AMPLITUDE)
+    distortion = dm.distortion_at_out_dbc(front_end, model.nonlinearities, CENTRE, THD_VPP_OUT)
 
     earliest, records = dm.run_train(dm.PulseEchoTrain(), runs.sequencer, runs.ok_delay, model.lines, loop)
     settles = [record["settle"] for record in records]
@@ -745,7 +932,9 @@ def figures(runs, model):
         "in_rms_ua": in_rms * 1e6,
         "in35_pa_rthz": float(np.interp(CENTRE, model.sources.freq, density)) * 1e12,
         "vn35_nv_rthz": float(np.interp(CENTRE, model.sources.freq, model.sources.amplifier_v)) * 1e9,
-        "hd3_input_dbc": hd3,
+        "hd2_dbc": distortion["hd2"],
+        "hd3_dbc": distortion["hd3"],
+        "thd_model_dbc": distortion["thd"],
         "bias_ok_ns": runs.ok_delay * 1e9,
         "release_ns": (timeline["release"] - EN_TIME) * 1e9,
         "oe_ns": (timeline["oe"] - EN_TIME) * 1e9,
@@ -778,11 +967,15 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def main():
-    runs = simulate(environment())
-    values = figures(runs, extract(runs))
+def report(values):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+
+
+def main():
+    runs = simulate(environment())
+    model = extract(runs)
+    report(figures(runs, model))
     return 0
 
 

@@ -29,7 +29,7 @@ FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 WHERE = re.compile(r"(?P<corner>[\w.+-]+)(?: sample (?P<sample>\d+))?")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-THD_HEADER = ["corner", "frequency_mhz", "amplitude_vpp", "hd3_dbc"]
+THD_HEADER = ["corner", "frequency_mhz", "amplitude_vpp", "hd2_dbc", "hd3_dbc", "thd_dbc", "modelled"]
 ECHO_HEADER = ["corner", "arrival_ns", "depth_mm", "gain_error_db", "received"]
 
 PIN_USE = {
@@ -50,7 +50,8 @@ REACH = (
     ("Transimpedance at 35 MHz (dBOhm)", "zt35_dbohm", "model", "zt35_transistor_dbohm"),
     ("Upper -3 dB frequency (MHz)", "f3db_mhz", "ac", "f3db_mhz"),
     ("Noise density at 35 MHz (pA/rtHz)", "in35_pa_rthz", "noise", "in_density_35_pa"),
-    ("HD3 at 0.4 Vpp and 35 MHz (dBc)", "hd3_dbc", "thd", "thd_dbc"),
+    ("HD3 at 0.4 Vpp and 35 MHz (dBc)", "hd3_dbc", "thd", "hd3_dbc"),
+    ("THD at 0.4 Vpp and 35 MHz (dBc)", "thd_model_dbc", "thd", "thd_dbc"),
 )
 
 
@@ -346,7 +347,7 @@ def read_columns(path, names=None):
 
 def read_records(folder, corners):
     folder = Path(folder)
-    thd = read_csv(folder / "thd_sweep.csv", THD_HEADER, corners)
+    thd = read_thd(folder / "thd_total.csv", corners)
     echo = read_csv(folder / "echo_train.csv", ECHO_HEADER, corners)
     for row in echo:
         if row["received"] not in (0, 1):
@@ -355,6 +356,33 @@ def read_records(folder, corners):
     if not run:
         raise DatasheetError(f"{folder / 'run.txt'} names no run")
     return thd, echo, " ".join(run.split())
+
+
+def read_thd(path, corners):
+    """The model's distortion sweep; a point the model cannot reach has modelled 0 and no figures."""
+    lines = read_text(path).splitlines()
+    if not lines or next(csv.reader(lines[:1])) != THD_HEADER:
+        raise DatasheetError(f"{path} does not begin with {','.join(THD_HEADER)}")
+    rows = []
+    for line_number, fields in enumerate(csv.reader(lines[1:]), 2):
+        where = f"{path} line {line_number}"
+        if not fields:
+            continue
+        if len(fields) != len(THD_HEADER):
+            raise DatasheetError(f"{where}: {len(fields)} fields, not {len(THD_HEADER)}")
+        row = dict(zip(THD_HEADER, fields))
+        if row["corner"] not in corners:
+            raise DatasheetError(f"{where}: {row['corner']!r} is not a corner")
+        if row["modelled"] not in ("0", "1"):
+            raise DatasheetError(f"{where}: modelled is {row['modelled']!r}, not 0 or 1")
+        if row["modelled"] == "0":
+            if any(row[name] for name in ("hd2_dbc", "hd3_dbc", "thd_dbc")):
+                raise DatasheetError(f"{where}: a point the model did not reach carries figures")
+            continue
+        rows.append({"corner": row["corner"], **{name: number(row[name], where) for name in THD_HEADER[1:-1]}})
+    if not rows:
+        raise DatasheetError(f"{path} holds no modelled point")
+    return rows
 
 
 def read_csv(path, header, corners):
@@ -378,8 +406,8 @@ def read_csv(path, header, corners):
 
 
 def worst_thd(rows):
-    """The row of highest HD3, the first of equals in record order."""
-    return max(rows, key=lambda row: row["hd3_dbc"])
+    """The row of highest THD, the first of equals in record order."""
+    return max(rows, key=lambda row: row["thd_dbc"])
 
 
 def at_value(rows, key, value):
@@ -502,19 +530,19 @@ def plot_thd(pyplot, rows, corners, path_amplitude, path_frequency, records_run)
     at_centre = at_value(rows, "frequency_mhz", CENTRE_MHZ)
     at_swing = at_value(rows, "amplitude_vpp", THD_VPP)
     if not at_centre:
-        raise DatasheetError("thd_sweep.csv holds no row at 35 MHz")
+        raise DatasheetError("thd_total.csv holds no row at 35 MHz")
     if not at_swing:
-        raise DatasheetError("thd_sweep.csv holds no row at 0.4 Vpp")
+        raise DatasheetError("thd_total.csv holds no row at 0.4 Vpp")
     for path, chosen, key, label in ((path_amplitude, at_centre, "amplitude_vpp", "Output amplitude (Vpp)"),
                                      (path_frequency, at_swing, "frequency_mhz", "Frequency (MHz)")):
         figure, axes = pyplot.subplots(figsize=PLOT_SIZE)
         for corner in corners:
-            points = sorted((row[key], row["hd3_dbc"]) for row in chosen if row["corner"] == corner)
+            points = sorted((row[key], row["thd_dbc"]) for row in chosen if row["corner"] == corner)
             if points:
                 axes.plot(*zip(*points), marker="o", markersize=3, label=corner)
         axes.axhline(-40, color="0.5", linestyle=":", linewidth=1)
         axes.set_xlabel(label)
-        axes.set_ylabel("HD3 (dBc)")
+        axes.set_ylabel("THD (dBc)")
         axes.grid(True, alpha=0.3)
         axes.legend(loc="upper left")
         save(pyplot, figure, path, records_run, "model")
@@ -628,15 +656,17 @@ def distortion_lines(records):
     worst = worst_thd(thd)
     worst_swing = worst_thd(at_value(thd, "amplitude_vpp", THD_VPP))
     return lines + [
-        f"The third harmonic from the model, against output amplitude at 35 MHz and against frequency at "
-        f"0.4 Vpp (run: {records_run}). The highest HD3 at 0.4 Vpp is {fmt(worst_swing['hd3_dbc'])} dBc at "
+        f"THD from the model, against output amplitude at 35 MHz and against frequency at "
+        f"0.4 Vpp (run: {records_run}). The highest THD at 0.4 Vpp is {fmt(worst_swing['thd_dbc'])} dBc at "
         f"{worst_swing['corner']} and {fmt(worst_swing['frequency_mhz'])} MHz, and over the whole sweep "
-        f"{fmt(worst['hd3_dbc'])} dBc at {worst['corner']}, {fmt(worst['frequency_mhz'])} MHz and "
-        f"{fmt(worst['amplitude_vpp'])} Vpp. The transistor figure at 0.4 Vpp and 35 MHz is the thd row above.",
+        f"{fmt(worst['thd_dbc'])} dBc at {worst['corner']}, {fmt(worst['frequency_mhz'])} MHz and "
+        f"{fmt(worst['amplitude_vpp'])} Vpp. The model's fitted curves end near 0.55 Vpp, where the sink "
+        f"leaves saturation, so larger swings have no point. The model reads 0.6 to 2.6 dB below the "
+        f"transistors at 0.4 Vpp (see Model reach), and the transistor figure is the thd row above.",
         "",
-        *picture("datasheet/thd_amplitude.png", "HD3 against output amplitude", records_run, "model"),
+        *picture("datasheet/thd_amplitude.png", "THD against output amplitude", records_run, "model"),
         "",
-        *picture("datasheet/thd_frequency.png", "HD3 against frequency", records_run, "model"),
+        *picture("datasheet/thd_frequency.png", "THD against frequency", records_run, "model"),
     ]
 
 

@@ -78,9 +78,9 @@ def test_known_answer(case):
     pins = [line.split(" | ")[0][2:] for line in text.splitlines() if line.startswith("| ") and " | analog" in line]
     assert pins == ["ELEM_A", "ELEM_B", "IBIAS", "OUT"]
 
-    # the model's records: worst HD3 is at ff_hot, 52.5 MHz and the largest swing
-    assert "The highest HD3 at 0.4 Vpp is -52.24 dBc at ff_hot and 52.5 MHz" in text
-    assert "over the whole sweep -40.2 dBc at ff_hot, 52.5 MHz and 0.8 Vpp" in text
+    # the model's records: worst THD is at ff_hot and 52.5 MHz, and 0.8 Vpp lies outside the model's reach
+    assert "The highest THD at 0.4 Vpp is -45.27 dBc at ff_hot and 52.5 MHz" in text
+    assert "over the whole sweep -45.27 dBc at ff_hot, 52.5 MHz and 0.4 Vpp" in text
     assert "| tt | 6 | 4 | 390 ns (0.3003 mm) |" in text
     assert "| ff_hot | 6 | 4 | 387.5 ns (0.2984 mm) |" in text
 
@@ -90,7 +90,8 @@ def test_known_answer(case):
     assert "| Recovered | 37.1 ns |" in text
     assert "| 35 MHz | -210.3 pF | 11.8 Ohm |" in text
     assert "| tt | Upper -3 dB frequency (MHz) | 80.5 | 81.9 |" in text
-    assert "| ff_hot | HD3 at 0.4 Vpp and 35 MHz (dBc) | -45.1 | -43.6 |" in text
+    assert "| ff_hot | HD3 at 0.4 Vpp and 35 MHz (dBc) | -45.1 | -52.3 |" in text
+    assert "| ff_hot | THD at 0.4 Vpp and 35 MHz (dBc) | -43.9 | -43.6 |" in text
     assert "not printed" not in text
     assert text.count("test run of 1a2b3c4") >= 6
     assert "(run: test records of the model)" in text
@@ -122,11 +123,11 @@ def test_without_records_says_so(case):
 
 
 def test_worst_in_either_order():
-    rows = [{"corner": "tt", "frequency_mhz": 35.0, "amplitude_vpp": 0.4, "hd3_dbc": -55.0},
-            {"corner": "ff_hot", "frequency_mhz": 52.5, "amplitude_vpp": 0.4, "hd3_dbc": -41.5},
-            {"corner": "tt", "frequency_mhz": 17.5, "amplitude_vpp": 0.8, "hd3_dbc": -48.0}]
-    assert datasheet.worst_thd(rows)["hd3_dbc"] == -41.5
-    assert datasheet.worst_thd(list(reversed(rows)))["hd3_dbc"] == -41.5
+    rows = [{"corner": "tt", "frequency_mhz": 35.0, "amplitude_vpp": 0.4, "thd_dbc": -55.0},
+            {"corner": "ff_hot", "frequency_mhz": 52.5, "amplitude_vpp": 0.4, "thd_dbc": -41.5},
+            {"corner": "tt", "frequency_mhz": 17.5, "amplitude_vpp": 0.5, "thd_dbc": -48.0}]
+    assert datasheet.worst_thd(rows)["thd_dbc"] == -41.5
+    assert datasheet.worst_thd(list(reversed(rows)))["thd_dbc"] == -41.5
 
     echoes = [{"corner": "tt", "arrival_ns": 415.0, "received": 1},
               {"corner": "tt", "arrival_ns": 390.0, "received": 1},
@@ -139,7 +140,7 @@ def test_worst_in_either_order():
 def test_records_in_either_order(case):
     status, forward = generate(case)
     assert status == 0
-    for name in ("thd_sweep.csv", "echo_train.csv"):
+    for name in ("thd_total.csv", "echo_train.csv"):
         path = case / "runs" / "records" / name
         lines = path.read_text().splitlines()
         path.write_text("\n".join(lines[:1] + list(reversed(lines[1:]))) + "\n")
@@ -156,14 +157,16 @@ def test_reach_mode(case, capsys, monkeypatch):
     assert out[0] == "| Corner | Figure | Model | Transistors |"
     assert "| tt | Transimpedance at 35 MHz (dBOhm) | 61.54 | 61.44 |" in out
     assert "| ff_hot | Noise density at 35 MHz (pA/rtHz) | 21.5 | 22 |" in out
-    assert len(out) == 2 + 8
+    assert "| tt | THD at 0.4 Vpp and 35 MHz (dBc) | -50.2 | -50.7 |" in out
+    assert "| ff_hot | HD3 at 0.4 Vpp and 35 MHz (dBc) | -45.1 | -52.3 |" in out
+    assert len(out) == 2 + 10
 
 
 def test_model_figure_not_printed_is_said(case, capsys):
     edit(case / "runs/signoff/dultra/spec/model/ff_hot/command.log", "hd3_dbc = -45.1\n", "hd3_input_dbc = -45.1\n")
     status, text = generate(case)
     assert status == 0
-    assert "| ff_hot | HD3 at 0.4 Vpp and 35 MHz (dBc) | not printed | -43.6 |" in text
+    assert "| ff_hot | HD3 at 0.4 Vpp and 35 MHz (dBc) | not printed | -52.3 |" in text
     assert "These figures were not printed by their runs: model.hd3_dbc at ff_hot." in text
     assert "not printed: model.hd3_dbc at ff_hot" in capsys.readouterr().err
 
@@ -205,9 +208,12 @@ BROKEN = [
     ("runs/signoff/dultra/spec/model/tt/command.log", "f3db_mhz = 80.5\n", "f3db_mhz = 80.5\nf3db_mhz = 80.6\n",
      "printed f3db_mhz 2 times"),
     ("runs/signoff/dultra/spec/wakeup/tt/wakeup.txt", "time out ready en", "time out ready enable", "no column en"),
-    ("runs/records/thd_sweep.csv", "corner,frequency_mhz", "corner,freq_mhz", "does not begin with"),
-    ("runs/records/thd_sweep.csv", "tt,35,0.4,", "typical,35,0.4,", "is not a corner"),
-    ("runs/records/thd_sweep.csv", "tt,35,0.4,-60.000", "tt,35,0.4,nan", "is not finite"),
+    ("runs/records/thd_total.csv", "corner,frequency_mhz", "corner,freq_mhz", "does not begin with"),
+    ("runs/records/thd_total.csv", "tt,35,0.4,", "typical,35,0.4,", "is not a corner"),
+    ("runs/records/thd_total.csv", "tt,35,0.4,-54.000", "tt,35,0.4,nan", "is not finite"),
+    ("runs/records/thd_total.csv", "tt,35,0.4,-54.000,-60.000,-53.027,1", "tt,35,0.4,-54.000,-60.000,-53.027,2",
+     "not 0 or 1"),
+    ("runs/records/thd_total.csv", "tt,17.5,0.8,,,,0", "tt,17.5,0.8,-40.0,,,0", "carries figures"),
     ("runs/records/echo_train.csv", "tt,390.0,0.3003,-0.2,1", "tt,390.0,0.3003,-0.2,2", "not 0 or 1"),
     ("runs/records/echo_train.csv", "tt,390.0,0.3003,-0.2,1", "tt,390.0,0.3003,1", "fields"),
     ("runs/datasheet/recovery/spec/recovery/tt/post.log", "t_recover_ns = 37.1\n", "", "printed no t_recover_ns"),
@@ -234,7 +240,7 @@ MISSING = [
     ("runs/signoff/dultra/spec/noise/tt/noise.txt", "noise.txt"),
     ("runs/signoff/dultra/spec/model/ff_hot/command.log", "holds no run.log or command.log"),
     ("runs/signoff/dultra/spec/thd/tt/run.log", "holds no run.log or command.log"),
-    ("runs/records/thd_sweep.csv", "thd_sweep.csv"),
+    ("runs/records/thd_total.csv", "thd_total.csv"),
     ("runs/records/echo_train.csv", "echo_train.csv"),
     ("runs/records/run.txt", "run.txt"),
     ("runs/datasheet/cin/spec/cin/tt/run.log", "holds no run.log or command.log"),

@@ -126,38 +126,125 @@ def ideal_front_end(**changes):
 
 def test_cascode_known_answers():
     cascode = dm.Cascode(gm=10e-3, gmbs=1e-3, gds=1e-3)
-    # a source node of 2 mS against 12 mS of cascode
-    assert cascode.current_gain(2e-3) == approx(12 / 14, rel=1e-12)
-    assert cascode.gate_transconductance(2e-3) == approx(10e-3 * 2 / 14, rel=1e-12)
-    assert cascode.drain_admittance(0.0, 2e-3) == approx(1e-3 * 2e-3 / 14e-3, rel=1e-12)
+    assert cascode.conductance() == approx(12e-3, rel=1e-12)
+    assert cascode.feedthrough(0.0) == approx(1e-3, rel=1e-12)
+    assert cascode.drain_load(0.0) == approx(1e-3, rel=1e-12)
 
 
-def test_cascode_without_gm_is_two_conductances_in_series():
-    cascode = dm.Cascode(gm=0.0, gmbs=0.0, gds=2e-3)
-    assert cascode.drain_admittance(0.0, 2e-3) == approx(1e-3, rel=1e-12)
-    assert cascode.current_gain(2e-3) == approx(0.5, rel=1e-12)
-
-
-def test_cascode_gate_coupling_uses_its_gate_transconductance():
-    freq = np.logspace(4, 9, 51)
-    line = dm.LineCoupling(c_gd=0.1e-12, freq=freq, impedance=1 / (2j * np.pi * freq * 10e-12))
-    cascode = dm.Cascode(gm=10e-3, gmbs=1e-3, gds=1e-3, coupling=line)
-    s = 2j * np.pi * 35e6
-    own = 1e-3 * 2e-3 / 14e-3
-    expected = own + s * 0.1e-12 * 0.99 + 10e-3 * 2 / 14 * 0.01
-    assert cascode.drain_admittance(s, 2e-3) == approx(expected, rel=1e-6)
-
-
-def test_cascode_feedthrough_adds_the_gate_share():
+def test_cascode_gate_coupling_adds_gm_on_the_gate_share():
+    # a line of 10 pF seen through 0.1 pF: k = 0.01 at every frequency
     freq = np.logspace(4, 9, 51)
     line = dm.LineCoupling(c_gd=0.1e-12, freq=freq, impedance=1 / (2j * np.pi * freq * 10e-12))
     s = 2j * np.pi * 35e6
-    assert dm.Cascode(10e-3, 1e-3, 1e-3, coupling=line).feedthrough(s) == approx(1e-3 + 10e-3 * 0.01)
+    cascode = dm.Cascode(10e-3, 1e-3, 1e-3, coupling=line)
+    assert cascode.feedthrough(s) == approx(1e-3 + 10e-3 * 0.01)
+    assert cascode.drain_load(s) == approx(1e-3 + s * 0.1e-12 * 0.99 + 10e-3 * 0.01, rel=1e-6)
     assert dm.Cascode(10e-3, 1e-3, 1e-3).feedthrough(s) == approx(1e-3)
 
 
-def realistic_front_end():
-    return ideal_front_end(
+def single_cascode_front_end(cascode, gds1=2e-3, **changes):
+    """M1 and the input cascode alone on D1: the load side is cut off and the follower's gate is free."""
+    return ideal_front_end(gds1=gds1, input_cascode=cascode, gds2=1e-3, load_cascode=dm.Cascode(0.0, 0.0, 0.0),
+                           **changes)
+
+
+def test_d1_sees_a_cascode_without_gm_as_two_conductances_in_series():
+    front_end = single_cascode_front_end(dm.Cascode(gm=0.0, gmbs=0.0, gds=2e-3))
+    assert front_end.d1_admittance(2j * np.pi * 1.0) == approx(1e-3, rel=1e-9)
+
+
+def test_d1_sees_the_cascode_divide_its_source_conductance():
+    # a source node of 2 mS against 12 mS of cascode leaves gds 2/14 at D1, and M1's current 12/14
+    front_end = single_cascode_front_end(dm.Cascode(gm=10e-3, gmbs=1e-3, gds=1e-3), gm1=30e-3)
+    s = 2j * np.pi * 1.0
+    assert front_end.d1_admittance(s) == approx(1e-3 * 2 / 14, rel=1e-9)
+    assert front_end.transconductance(s) == approx(30e-3 * 12 / 14, rel=1e-9)
+
+
+# Capacitors between two signal nodes
+
+def test_drain_source_coupling_of_a_cascode_adds_to_its_gds():
+    # 50 fF from D1 to N1 is in parallel with the cascode's gds, so D1 sees (gds + sC) y / (y + g + sC)
+    s = 2j * np.pi * 35e6
+    cascode = dm.Cascode(gm=10e-3, gmbs=1e-3, gds=1e-3)
+    front_end = single_cascode_front_end(cascode, couplings={("d1", "n1"): 50e-15})
+    through = 1e-3 + s * 50e-15
+    assert front_end.d1_admittance(s) == approx(through * 2e-3 / (2e-3 + 11e-3 + through), rel=1e-9)
+    # counted as grounded at both ends, D1 would carry eight times the capacitance
+    grounded = single_cascode_front_end(cascode, c_d1=50e-15, c_n1=50e-15)
+    assert grounded.d1_admittance(s).imag > 7 * front_end.d1_admittance(s).imag
+
+
+def test_drain_source_coupling_of_an_ideal_cascode_drops_out():
+    # the current through 0.2 pF from D1 into a held N1 comes back up the cascode; the load
+    # leaves 0.5 mS at D1
+    s = 2j * np.pi * 35e6
+    bare = ideal_front_end(gm1=30e-3)
+    coupled = ideal_front_end(gm1=30e-3, couplings={("d1", "n1"): 0.2e-12})
+    grounded = ideal_front_end(gm1=30e-3, c_d1=0.2e-12)
+    assert bare.stage_gain(s) == approx(-60.0, rel=1e-9)
+    assert coupled.stage_gain(s) == approx(bare.stage_gain(s), rel=1e-9)
+    assert grounded.stage_gain(s) == approx(-30e-3 / (0.5e-3 + s * 0.2e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("pair", [("d1", "n1"), ("n1", "d1")])
+def test_a_coupling_reads_the_same_whichever_way_round(pair):
+    s = 2j * np.pi * 35e6
+    reference = realistic_front_end(couplings={("d1", "n1"): 40e-15})
+    front_end = realistic_front_end(couplings={pair: 40e-15})
+    assert front_end.open_loop_gain(s) == approx(reference.open_loop_gain(s), rel=1e-12)
+
+
+def test_in_to_n1_coupling_is_m1_gate_drain_capacitance():
+    s = 2j * np.pi * 35e6
+    coupled = realistic_front_end(couplings={("in", "n1"): 12e-15})
+    widened = realistic_front_end(c_gd1=0.08e-12 + 12e-15)
+    assert coupled.open_loop_gain(s) == approx(widened.open_loop_gain(s), rel=1e-9)
+    assert coupled.input_admittance(s) == approx(widened.input_admittance(s), rel=1e-9)
+
+
+def test_d1_to_vo_coupling_is_the_follower_gate_source_capacitance():
+    s = 2j * np.pi * 35e6
+    coupled = realistic_front_end(couplings={("d1", "vo"): 35e-15})
+    widened = realistic_front_end(c_gs3=0.3e-12 + 35e-15)
+    assert coupled.open_loop_gain(s) == approx(widened.open_loop_gain(s), rel=1e-9)
+    assert coupled.d1_admittance(s) == approx(widened.d1_admittance(s), rel=1e-9)
+
+
+def test_in_to_d1_coupling_feeds_forward_and_loads_in_by_the_stage_gain():
+    # ideal cascode and follower, 0.5 mS at D1: V_D1 = -(gm1 - sC) / (g + sC), and IN sees sC (1 - V_D1)
+    s = 2j * np.pi * 35e6
+    capacitance = 3e-15
+    bare = ideal_front_end(gm1=30e-3)
+    coupled = ideal_front_end(gm1=30e-3, couplings={("in", "d1"): capacitance})
+    gain = -(30e-3 - s * capacitance) / (0.5e-3 + s * capacitance)
+    assert coupled.stage_gain(s) == approx(gain, rel=1e-9)
+    assert coupled.input_admittance(s) - bare.input_admittance(s) == approx(s * capacitance * (1 - gain), rel=1e-9)
+
+
+def test_n1_to_p1_coupling_against_the_node_equations():
+    s = 2j * np.pi * 35e6
+    front_end = realistic_front_end(couplings={("n1", "p1"): 49e-15})
+    y = s * 49e-15
+    matrix, rhs = nodal_matrix(realistic_front_end(), s)
+    matrix[0, 0] += y
+    matrix[1, 1] += y
+    matrix[0, 1] -= y
+    matrix[1, 0] -= y
+    n1, p1, d1, vo = np.linalg.solve(matrix, rhs)
+    assert front_end.stage_gain(s) == approx(d1, rel=1e-9)
+    assert front_end.open_loop_gain(s) == approx(-vo, rel=1e-9)
+
+
+@pytest.mark.parametrize("couplings", [{("in", "in"): 1e-15}, {("d1", "vdd"): 1e-15}, {("d1",): 1e-15},
+                                       {("d1", "n1"): -1e-15}, {("d1", "n1"): float("nan")}])
+def test_a_coupling_off_the_signal_nodes_fails(couplings):
+    with pytest.raises(ValueError):
+        ideal_front_end(couplings=couplings)
+
+
+def realistic_front_end(**changes):
+    values = dict(
         gm1=30e-3, gds1=1.2e-3, c_gs1=0.3e-12, c_gd1=0.08e-12,
         gm_bleed=19e-3, gds_bleed=0.12e-3, c_n1=0.8e-12,
         input_cascode=dm.Cascode(gm=12.5e-3, gmbs=1.2e-3, gds=0.76e-3),
@@ -166,10 +253,12 @@ def realistic_front_end():
         c_d1=0.35e-12, gm3=31e-3, gds3=1.7e-3, c_gs3=0.3e-12, gm4=35e-3, gds4=0.55e-3, c_vo=0.6e-12,
         r_oe=20.0, g_out=1 / 310e3, cf=1.8e-12,
     )
+    values.update(changes)
+    return ideal_front_end(**values)
 
 
-def nodal_stage(front_end, s):
-    """V_N1, V_P1, V_D1 and V_VO for 1 V on IN, solved from the stage's node equations."""
+def nodal_matrix(front_end, s):
+    """The stage's node equations for 1 V on IN, as a matrix and its right-hand side."""
     fe = front_end
     y_gate = 1 / (fe.r_oe + 1 / (fe.g_out + s * fe.c_out))
     y_f = 1 / fe.rf + s * fe.cf
@@ -193,7 +282,12 @@ def nodal_stage(front_end, s):
     # loop is taken
     matrix[3, 2] = -(fe.gm3 + s * fe.c_gs3)
     matrix[3, 3] = fe.gm3 + s * fe.c_gs3 + fe.gds3 + fe.gds4 + s * fe.c_vo + y_gate + y_f
-    return np.linalg.solve(matrix, rhs)
+    return matrix, rhs
+
+
+def nodal_stage(front_end, s):
+    """V_N1, V_P1, V_D1 and V_VO for 1 V on IN."""
+    return np.linalg.solve(*nodal_matrix(front_end, s))
 
 
 @pytest.mark.parametrize("frequency", [1e5, 35e6, 300e6])
@@ -366,47 +460,95 @@ def test_noise_sources_fail_on_another_frequency_grid(tmp_path):
 
 # Distortion
 
-class FlatLoop:
-    def __init__(self, gain, beta):
-        self.gain, self.beta = gain, beta
+class ResistiveLoop:
+    """Every loop node on its own conductance g plus s c, with the echo current driven into OUT."""
 
-    def open_loop_gain(self, s):
-        return self.gain
+    def __init__(self, g=1e-3, c=0.0):
+        self.g, self.c = g, c
 
-    def feedback_fraction(self, s):
-        return self.beta
+    def loop_matrix(self, s):
+        return (self.g + s * self.c) * np.eye(len(dm.LOOP_NODES))
 
-
-def test_third_harmonic_of_a_cubic_stage():
-    loop = FlatLoop(40.0, 0.1)
-    # g3 / g1 = 50 per volt squared, so a3 = -2000 against a1 = -40
-    hd3 = dm.third_harmonic_dbc(loop, (30e-3, 0.0, 1.5), 35e6, 0.2)
-    expected = 2000.0 * 0.2**2 / (4 * 40.0**3 * (1 + 4.0))
-    assert hd3 == approx(20 * math.log10(expected), abs=1e-6)
+    def element_drive(self, s):
+        drive = np.zeros(len(dm.LOOP_NODES), dtype=complex)
+        drive[dm.LOOP_NODES.index("out")] = 1.0
+        return drive
 
 
-def test_third_harmonic_from_second_order_through_the_loop():
-    loop = FlatLoop(40.0, 0.1)
-    hd3 = dm.third_harmonic_dbc(loop, (30e-3, 0.225, 0.0), 35e6, 0.2)
-    expected = 2 * 300.0**2 * 0.1 * 0.2**2 / (4 * 40.0**3 * (1 + 4.0) ** 2)
-    assert hd3 == approx(20 * math.log10(expected), abs=1e-6)
+def out_polynomial(coefficients, span=0.1):
+    return dm.Nonlinearity("test", "out", ({"out": 1},), coefficients, ((-span, span),))
 
 
-def test_third_harmonic_sign_of_the_cubic_term_against_the_second_order_term():
-    # a2 = -300 and a3 = -2000 or +2000: (a3 (1 + T) + 2 a2^2 beta) is 8000 or 28000
-    loop = FlatLoop(40.0, 0.1)
-    partial = dm.third_harmonic_dbc(loop, (30e-3, 0.225, 1.5), 35e6, 0.2)
-    adding = dm.third_harmonic_dbc(loop, (30e-3, 0.225, -1.5), 35e6, 0.2)
-    scale = 0.2**2 / (4 * 40.0**3 * 25)
-    assert partial == approx(20 * math.log10(8000 * scale), abs=1e-6)
-    assert adding == approx(20 * math.log10(28000 * scale), abs=1e-6)
+def test_second_harmonic_of_a_square_term_into_a_conductance():
+    # 0.02 Vpp is 10 mV peak; 1 mA/V^2 gives c2 A^2 / 2 = 50 nA at 2f into 1 kOhm
+    distortion = dm.distortion_at_out_dbc(ResistiveLoop(), [out_polynomial([0, 0, 1e-3])], 35e6, 0.02)
+    assert distortion["hd2"] == approx(20 * math.log10(5e-3), rel=1e-4)
 
 
-def test_third_harmonic_grows_with_the_square_of_amplitude():
-    loop = FlatLoop(40.0, 0.1)
-    small = dm.third_harmonic_dbc(loop, (30e-3, 0.0, 1.5), 35e6, 0.1)
-    large = dm.third_harmonic_dbc(loop, (30e-3, 0.0, 1.5), 35e6, 0.2)
-    assert large - small == approx(20 * math.log10(4), abs=1e-9)
+def test_second_harmonic_sees_the_network_at_twice_the_frequency():
+    loop = ResistiveLoop(c=10e-12)
+    distortion = dm.distortion_at_out_dbc(loop, [out_polynomial([0, 0, 1e-3])], 35e6, 0.02)
+    y2 = abs(1e-3 + 2j * math.pi * 70e6 * 10e-12)
+    assert distortion["hd2"] == approx(20 * math.log10(1e-3 * 0.01 / 2 / y2), rel=1e-4)
+
+
+@pytest.mark.parametrize("c3, total", [(4e-3, 1.5e-12), (-4e-3, -0.5e-12)])
+def test_third_harmonic_adds_the_cube_to_the_square_through_the_second_harmonic(c3, total):
+    # at 1 mV peak, V3 G = c3 A^3 / 4 + c2 A V2 with V2 = c2 A^2 / (2 G) = 0.5 uV: 1e-12 and 0.5e-12 A.
+    # The next terms are a few parts in a thousand of these.
+    distortion = dm.distortion_at_out_dbc(ResistiveLoop(), [out_polynomial([0, 0, 1e-3, c3])], 35e6, 0.002)
+    assert 10 ** (distortion["hd3"] / 20) == approx(abs(total) / 1e-3 / 1e-3, rel=0.01)
+    assert 10 ** (distortion["thd"] / 20) == approx(math.hypot(5e-4, total / 1e-6), rel=0.01)
+
+
+def test_a_product_of_two_controls_is_evaluated_on_both():
+    # x = out and y = -out, so c11 x y is -c11 out^2
+    nonlinearity = dm.Nonlinearity("test", "out", ({"out": 1}, {"out": -1}), [[0, 0], [0, -1e-3]],
+                                   ((-0.1, 0.1), (-0.1, 0.1)))
+    distortion = dm.distortion_at_out_dbc(ResistiveLoop(), [nonlinearity], 35e6, 0.02)
+    assert distortion["hd2"] == approx(20 * math.log10(5e-3), rel=1e-4)
+
+
+def test_the_linear_terms_of_a_nonlinearity_are_dropped():
+    nonlinearity = out_polynomial([1.0, 5e-3, 1e-3])
+    assert list(nonlinearity.coefficients) == [0.0, 0.0, 1e-3]
+    distortion = dm.distortion_at_out_dbc(ResistiveLoop(), [nonlinearity], 35e6, 0.02)
+    assert distortion["hd2"] == approx(20 * math.log10(5e-3), rel=1e-4)
+
+
+def test_a_swing_beyond_the_fitted_span_fails():
+    with pytest.raises(dm.OutsideFit):
+        dm.distortion_at_out_dbc(ResistiveLoop(), [out_polynomial([0, 0, 1e-3], span=0.009)], 35e6, 0.02)
+
+
+@pytest.mark.parametrize("changes", [
+    {"node": "vdd"},
+    {"controls": ({"out": 1}, {"vo": 1})},
+    {"controls": ({"x1": 1},)},
+    {"coefficients": [0, 0, float("nan")]},
+    {"span": ()},
+])
+def test_a_garbled_nonlinearity_fails(changes):
+    fields = {"name": "test", "node": "out", "controls": ({"out": 1},), "coefficients": [0, 0, 1e-3],
+              "span": ((-0.1, 0.1),), **changes}
+    with pytest.raises(ValueError):
+        dm.Nonlinearity(**fields)
+
+
+@pytest.mark.parametrize("span", [1e9, 1e300])
+def test_a_loop_that_does_not_settle_fails(span):
+    # the square term's own gain round the loop is far above one, so the swing runs away
+    with pytest.raises(ValueError):
+        dm.distortion_at_out_dbc(ResistiveLoop(g=1e-6), [out_polynomial([0, 0, 1.0], span=span)], 35e6, 0.02)
+
+
+@pytest.mark.parametrize("frequency", [1e6, 35e6, 105e6])
+def test_loop_matrix_gives_the_transimpedance(frequency):
+    front_end = realistic_front_end()
+    s = 2j * np.pi * frequency
+    out = np.linalg.solve(front_end.loop_matrix(s), front_end.element_drive(s))[dm.LOOP_NODES.index("out")]
+    # the closed form leaves out what Rf and Cf feed forward from IN into VO
+    assert out == pytest.approx(front_end.transimpedance(frequency), rel=2e-3)
 
 
 def transfer_table(g1=30e-3, g2=0.4, g3=-5.0, lost_beyond=None):
@@ -784,22 +926,44 @@ def test_voltages_come_from_the_first_finger_seen_from_its_source():
     assert op.device("m1", "vbs") == approx(-0.1)
 
 
-def test_wiring_sums_every_capacitor_on_the_net():
+def element_names(group):
+    return {key: [vector.split(".")[-1].split("[")[0] for vector in vectors] for key, vectors in group.items()}
+
+
+def test_core_wiring_is_grounded_or_couples_two_signal_nodes():
     circuit = bench.locate(fingers_netlist())
-    names = {name: [vector.split(".")[-1].split("[")[0] for vector in vectors]
-             for name, vectors in circuit.wiring.items()}
-    assert names == {"cw_out": ["cw_out"], "cd1": ["cw1", "cw2", "cw3"], "cn1": ["cw2", "cw5"],
-                     "cp1": ["cw3", "cw4"]}
-    values = {f"@c.xafe.xcore.cw{index}[capacitance]": 2.0**index * 1e-15 for index in range(6)}
+    assert element_names(circuit.wiring) == {"cw_out": ["cw_out"]}
+    # FB to VSS loads VO; IN to FB is the feedback network's, VO to FB one node, VBP to VDD no signal's
+    assert element_names(circuit.core_wiring) == {"in": ["cw8"], "vo": ["cw7"], "n1": [], "d1": ["cw1"],
+                                                  "p1": ["cw4"]}
+    assert element_names(circuit.couplings) == {("d1", "n1"): ["cw2"], ("d1", "p1"): ["cw3"],
+                                                ("in", "n1"): ["cw5"], ("d1", "vo"): ["cw9"],
+                                                ("n1", "p1"): ["cw10"]}
+
+
+def test_core_wiring_sums_by_node_and_pair():
+    circuit = bench.locate(fingers_netlist(("Cw4 VDD p1", "Cw4 VDD p1 1.5e-13\nCw12 d1 n1")))
+    values = {f"@c.xafe.xcore.cw{index}[capacitance]": 2.0**index * 1e-15 for index in range(13)}
     op = bench.OperatingPoint(values, circuit)
-    assert op.capacitor("cd1") == approx(14e-15)
-    assert op.capacitor("cn1") == approx(36e-15)
-    assert op.capacitor("cp1") == approx(24e-15)
+    assert op.core_wiring("d1") == approx(2e-15)
+    assert op.core_wiring("p1") == approx(16e-15)
+    assert op.core_wiring("n1") == 0.0
+    assert op.couplings()[("d1", "n1")] == approx(4e-15 + 4096e-15)
+    assert op.couplings()[("n1", "p1")] == approx(1024e-15)
+
+
+def test_core_without_a_signal_net_fails():
+    element = spice.Element("cw0", ["in", "vss", "1e-15"], {})
+    subcircuits = {"dultra_core": spice.Subcircuit("dultra_core", ["in", "fb", "vo"], [element])}
+    with pytest.raises(spice.SimulationError):
+        bench.core_wiring_probes(subcircuits)
 
 
 def test_schematic_core_has_no_wiring():
-    op = bench.OperatingPoint({}, bench.locate(schematic_netlist()))
-    assert op.capacitor("cd1") == 0.0 and op.capacitor("cn1") == 0.0 and op.capacitor("cp1") == 0.0
+    circuit = bench.locate(schematic_netlist())
+    op = bench.OperatingPoint({}, circuit)
+    assert all(op.core_wiring(node) == 0.0 for node in ("in", "n1", "d1", "p1", "vo"))
+    assert op.couplings() == {}
 
 
 def test_feedback_resistor_ends_follow_its_terminals():
@@ -873,7 +1037,10 @@ def single_circuit():
     fingers = {name: [bench.Finger(f"x{name}", device.model)] for name, device in bench.DEVICES.items()}
     wiring = {name: [f"@c.{name}[capacitance]"] for name in bench.WIRING}
     ends = {name: f"@c.{name}[capacitance]" for name in bench.RESISTOR_ENDS}
-    return bench.Circuit(fingers, wiring, ends)
+    nodes = sorted(set(bench.CORE_SIGNALS.values()))
+    core_wiring = {node: [f"@c.c{node}[capacitance]"] for node in nodes}
+    couplings = {("d1", "n1"): ["@c.cd1n1[capacitance]"], ("d1", "p1"): ["@c.cd1p1[capacitance]"]}
+    return bench.Circuit(fingers, wiring, ends, core_wiring, couplings)
 
 
 def test_ready_probes_print_every_node_finger_parameter_and_passive():
@@ -889,7 +1056,7 @@ def test_ready_probes_print_every_node_finger_parameter_and_passive():
                 assert finger.vector(parameter) in text
     for path in bench.CAPACITORS.values():
         assert f"@c.{path}[capacitance]" in text
-    for vector in [*circuit.resistor_ends.values(), *circuit.wiring["cd1"]]:
+    for vector in [*circuit.resistor_ends.values(), *circuit.core_wiring["d1"], *circuit.couplings[("n1", "p1")]]:
         assert vector in text
 
 
@@ -970,7 +1137,7 @@ def test_front_end_takes_each_capacitance_from_its_node():
         ("mc", "cgso"): 8 * unit, "cn1": 16 * unit,
         ("mc", "capbd"): 32 * unit, ("m2c", "capbd"): 64 * unit, ("m3", "cgdo"): 128 * unit, "cd1": 256 * unit,
         ("m2", "capbd"): 512 * unit, ("m2c", "capbs"): 1024 * unit, ("m2c", "cgs"): -2048 * unit,
-        "cp1": 4096 * unit,
+        "cp1": 4096 * unit, "cd1n1": 8192 * unit, "cd1p1": 16384 * unit,
         ("m1", "cgd"): -3 * unit, ("m1", "cgdo"): 5 * unit,
     })
     omega = 2 * np.pi * bench.CENTRE
@@ -987,6 +1154,7 @@ def test_front_end_takes_each_capacitance_from_its_node():
     assert front_end.c_d1 == approx(480 * unit)
     assert front_end.c_p1 == approx(7680 * unit)
     assert front_end.c_gd1 == approx(8 * unit)
+    assert front_end.couplings == {("d1", "n1"): approx(8192 * unit), ("d1", "p1"): approx(16384 * unit)}
     assert front_end.r_on == approx(2.0)
     assert front_end.rf == approx(1200.0)
     assert front_end.cf == approx(1.8e-12)
@@ -1006,6 +1174,7 @@ def test_front_end_takes_the_follower_output_and_input_capacitances():
         "cw_out": 4096 * unit, ("tg_n", "capbd"): 8192 * unit, ("tg_p", "capbd"): 16384 * unit,
         ("tg_n", "cgdo"): 32768 * unit, ("tg_p", "cgdo"): 65536 * unit,
         ("m1", "cgs"): -3 * unit, ("m1", "cgb"): -5 * unit, ("m3", "cgso"): 7 * unit, ("m3", "cgbo"): 11 * unit,
+        "cvo": 131072 * unit, "cin": 262144 * unit,
     })
     omega = 2 * np.pi * bench.CENTRE
     network = {f"{name}_{part}": 1.0 for name in ("sel_through", "sel_from_in", "sel_through_el", "sel_from_el")
@@ -1015,8 +1184,8 @@ def test_front_end_takes_the_follower_output_and_input_capacitances():
     freq = np.logspace(4, 9, 11)
     front_end = bench.front_end_from(op, network, parts, (freq, {line: np.ones(11) for line in bench.LINES}),
                                      (freq, np.ones(11)))
-    assert front_end.c_vo == approx(507 * unit)
-    assert front_end.c_in == approx(3584 * unit)
+    assert front_end.c_vo == approx((507 + 131072) * unit)
+    assert front_end.c_in == approx((3584 + 262144) * unit)
     assert front_end.c_out == approx(3.2e-12 + 126976 * unit)
     assert front_end.c_gs1 == approx(8 * unit)
     assert front_end.c_gs3 == approx(18 * unit)
@@ -1090,3 +1259,84 @@ def test_figures_that_are_not_numbers_fail():
     values = {"zt35_error_db": float("nan")}
     with pytest.raises(spice.SimulationError):
         bench.check_figures(values)
+
+
+# Follower and D1 curves from follower.txt
+
+class SwingPoint:
+    """The READY levels that follower.txt is read against."""
+    levels = {"in": 0.666, "vo": 0.386, "d1": 0.938}
+
+    def node(self, name):
+        return self.levels[name]
+
+
+class SwingFrontEnd:
+    def __init__(self, gm3=30e-3):
+        self.gm3, self.gds3, self.gds4 = gm3, 1.5e-3, 0.5e-3
+
+    def transconductance(self, s):
+        return 0.1
+
+    def d1_admittance(self, s):
+        return 74e-6
+
+
+FOLLOWER_TERMS = {(1, 0): 30e-3, (0, 1): -2e-3, (2, 0): 0.2, (1, 1): -0.05, (3, 0): -1.5, (0, 2): 4e-3}
+D1_TERMS = (74e-6, 30e-6, -20e-6)
+
+
+def swing_table(drop=None, x_range=(-0.1, 0.08), y_range=(-0.35, 0.45)):
+    op = SwingPoint.levels
+    x, y = np.meshgrid(np.linspace(*x_range, 37), np.linspace(*y_range, 33))
+    x, y = x.ravel(), y.ravel()
+    current = -0.2e-3 + sum(value * x**i * y**j for (i, j), value in FOLLOWER_TERMS.items())
+    vo = op["vo"] + y
+    d1 = vo + (op["d1"] - op["vo"]) + x
+    swing = d1 - op["d1"]
+    conductance = sum(value * swing ** (k + 1) for k, value in enumerate(D1_TERMS))
+    offset = -conductance / 0.1
+    # one point where the servo lost VO, whose current must not enter the fit
+    offset[0], current[0] = 0.05, 1.0
+    table = {"current": current, "v(large_vo)": vo, "v(large_in)": op["in"] + offset, "v(xlarge_core.d1)": d1}
+    if drop:
+        del table[drop]
+    return {name: list(values) for name, values in table.items()}
+
+
+def test_follower_curve_recovers_its_terms_and_leaves_out_the_linear_ones():
+    nonlinearity = bench.follower_nonlinearity(swing_table(), SwingPoint(), SwingFrontEnd())
+    assert nonlinearity.node == "vo"
+    assert nonlinearity.controls == ({"d1": 1, "vo": -1}, {"vo": 1})
+    for (i, j), value in FOLLOWER_TERMS.items():
+        assert nonlinearity.coefficients[i, j] == approx(value if i + j >= 2 else 0.0, rel=1e-6, abs=1e-9)
+
+
+def test_d1_curve_is_the_stage_current_read_against_d1_and_drawn_from_it():
+    nonlinearity = bench.d1_nonlinearity(swing_table(), SwingPoint(), SwingFrontEnd(), (28e-3, 0.0, 0.0))
+    assert nonlinearity.node == "d1"
+    assert nonlinearity.coefficients[2] == approx(-D1_TERMS[1], rel=1e-6)
+    assert nonlinearity.coefficients[3] == approx(-D1_TERMS[2], rel=1e-6)
+
+
+def test_follower_curve_fails_on_a_slope_far_from_the_ready_point():
+    with pytest.raises(spice.SimulationError, match="gm"):
+        bench.follower_nonlinearity(swing_table(), SwingPoint(), SwingFrontEnd(gm3=60e-3))
+
+
+@pytest.mark.parametrize("drop", ["current", "v(xlarge_core.d1)"])
+def test_follower_curve_fails_without_a_column(drop):
+    with pytest.raises(spice.SimulationError, match="no column"):
+        bench.follower_nonlinearity(swing_table(drop=drop), SwingPoint(), SwingFrontEnd())
+
+
+def test_follower_curve_fails_when_the_sweep_misses_the_window():
+    with pytest.raises(spice.SimulationError, match="window"):
+        bench.follower_nonlinearity(swing_table(y_range=(-0.1, 0.45)), SwingPoint(), SwingFrontEnd())
+
+
+def test_follower_curve_fails_on_a_value_that_is_not_a_number():
+    table = swing_table()
+    table["current"][5] = float("nan")
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        bench.follower_nonlinearity(table, SwingPoint(), SwingFrontEnd())

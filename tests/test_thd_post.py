@@ -137,3 +137,19 @@ def test_missing_column_fails(tmp_path):
     np.savetxt(tmp_path / "thd.txt", np.column_stack([time, out]), header="time vo", comments="", fmt="%.12e")
     code, figures = run(tmp_path)
     assert code != 0
+
+
+def test_second_and_third_harmonic_apart(tmp_path):
+    write(tmp_path, *record(harmonics={2: 0.01, 3: 0.001}))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["hd2_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["hd3_dbc"] == pytest.approx(-60.0, abs=0.1)
+
+
+def test_third_above_second_not_swapped(tmp_path):
+    write(tmp_path, *record(harmonics={2: 0.001, 3: 0.01}))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["hd2_dbc"] == pytest.approx(-60.0, abs=0.1)
+    assert figures["hd3_dbc"] == pytest.approx(-40.0, abs=0.1)

@@ -42,10 +42,22 @@ def thd_dbc(time, out):
     return 20 * math.log10(math.sqrt(sum(h * h for h in harmonics)) / fundamental)
 
 
+def harmonic_dbc(time, out, order):
+    fundamental, harmonics = spectrum(time, out)
+    if fundamental <= 0:
+        raise records.WaveError("no 35 MHz content at OUT")
+    harmonic = harmonics[HARMONICS.index(order)]
+    if harmonic <= 0:
+        raise records.WaveError(f"no content at harmonic {order}")
+    return 20 * math.log10(harmonic / fundamental)
+
+
 def main():
     table = records.read_table(records.run_file("thd.txt"), ("time", "out"))
     time, out = table["time"], table["out"]
     records.figure("thd_dbc", thd_dbc(time, out))
+    records.figure("hd2_dbc", harmonic_dbc(time, out, 2))
+    records.figure("hd3_dbc", harmonic_dbc(time, out, 3))
     records.figure("vpp_out", float(np.max(out) - np.min(out)))
 
 

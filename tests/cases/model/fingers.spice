@@ -20,6 +20,12 @@ Cw2 d1 n1 4.3e-14
 Cw3 d1 p1 7.5e-14
 Cw4 VDD p1 1.5e-13
 Cw5 IN n1 1.2e-14
+Cw6 VO FB 3.0e-15
+Cw7 FB VSS 1.7e-14
+Cw8 IN VDD 1.6e-14
+Cw9 VO d1 3.5e-14
+Cw10 n1 p1 4.9e-14
+Cw11 VBP VDD 1.0e-13
 .ends dultra_core
 
 * dultra_oe

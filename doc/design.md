@@ -15,7 +15,7 @@ current. That keeps the load's VDSAT near 0.12 V and leaves room for its cascode
 
 With both sides cascoded, D1 is a high-impedance node (about 13.6 kOhm at tt), so the DC gain from IN to D1
 is about 340, and above D1's pole near 20 MHz the stage is an integrator set by M1's gm (about 28 mS) and
-D1's capacitance (about 0.6 pF). The gain at 35 MHz is about 150 (model figures at tt). An lvt follower (XM3) in its own deep n-well,
+D1's capacitance (about 0.67 pF). The gain at 35 MHz is about 140 (model figures at tt, extracted core). An lvt follower (XM3) in its own deep n-well,
 body on its source, buffers D1 onto VO, and an NMOS sink (XM4, 1.5 to 1.7 mA) pulls it down. Rf and
 Cf (1.8 pF) return VO to IN. `dultra_oe` passes VO to OUT through a transmission gate and pulls OUT to VSS
 while the output is disabled.
@@ -24,7 +24,16 @@ The loop has two integrators: D1, and IN with the element's capacitance against 
 Cf adds the zero near 75 MHz that gives 55 to 61 degrees of phase margin at the four corners, and the follower's pole (VO
 carries Cf and the 3.2 pF TGC load) is the next one above the crossover near 200 MHz. At 35 MHz the loop
 gain is about 10, against 2.3 in the first cut, which is what the linear range is bought with: the input
-swing at 0.4 Vpp out is about 1.5 mV, and M1's own second harmonic is divided by the loop.
+swing at 0.4 Vpp out is about 1.5 mV, and every harmonic made inside the loop is divided by it.
+
+The follower makes most of the distortion. It drives Cf, Rf, the TGC load and the sink's coupling into
+VBN, so at 0.4 Vpp and 35 MHz its current swings by about a third of its 1.6 mA, and its VGS carries a
+second harmonic near -40 dBc of VO, which the loop gain at 70 MHz brings down to about -51 dBc. M1's
+curvature and D1's own conductance are each 10 to 15 dB below it and partly cancel its second harmonic.
+The third harmonic comes from the top of D1's swing at the slow corners, where the load cascode's VSD
+falls to 0.22 V (ss_cold), and from the sink at ff_hot, whose VDS falls to 0.16 V. This is what the
+model's harmonic balance finds from its fitted curves (model runs at the four corners outside CI, on the
+extracted core), within 0.6 to 2.6 dB of the thd bench's THD.
 
 ## Output level
 
@@ -41,7 +50,8 @@ large currents. 5 pF on SHR is the dominant pole of this loop (71 to 76 degrees 
 
 VO tracks VGS a little (0.36 V at ff_hot, 0.41 V at ss_cold). That is not what the headroom wants: at
 ss_cold it takes about 20 mV off the top of D1, and at ff_hot about 25 mV off the sink. THD still keeps
-at least 3.7 dB at the four corners, so we kept the simpler scheme.
+at least 3.5 dB at the four corners (-43.6 dBc at ff_hot on the extracted core), so we kept the simpler
+scheme.
 
 ## Bias lines
 
@@ -100,6 +110,23 @@ raises SEL at 800 ns, while READY is high, with a 35 MHz tone on element B alone
 READY falls 55 to 56 ns after the SEL edge, the two series gates are never high together (the lower of
 the two stays under 5 mV), and READY rises again 430 ns after the edge, 20.7 to 21.7 ns after the
 output has settled on the new element. The change costs the same time as a wake-up from EN.
+
+## Behavioural model
+
+`model/` is a Python model of the front end that the model bench fits at each corner to block runs of the
+same netlists (the core extracted). It solves the cascoded stage, the follower and the loop on their nodes,
+with the extracted coupling capacitors floating, and gives the transimpedance, the input noise density from
+each device's share, the harmonics from the follower's, D1's and M1's large-signal curves by harmonic
+balance at f, 2f and 3f, and the wake-up from each bias line's time constant and its error at release. From
+the wake-up it runs a duty-cycled pulse-echo train and reports the earliest echo within 1 dB.
+
+In model runs at the four corners outside CI it met the transistors at 35 MHz within 0.007 to 0.028 dB, the
+noise density within about 3 %, and THD within 0.6 to 2.6 dB. Its band edge reads 2 to 12 MHz high,
+because above 50 MHz a pole near 1.5 to 2 GHz that the model does not extract is missing (the follower's
+gate resistance, the output gate's distributed RC or the series switch's, most likely). Its HD3 reads 9 to
+11 dB low at ss_cold and ss_hot, because its static curve of D1 smooths the onset at the load cascode's
+headroom. Its fitted curves end near 0.55 Vpp, so the long records (`doc/long_records.md`) stop there. CI
+prints the model's figures beside the transistor benches' at each corner after its sign-off run.
 
 ## Layout
 

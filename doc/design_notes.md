@@ -235,6 +235,13 @@ and N1 or P1, and between N1 and P1, went to ground at both ends, which put the 
 the extracted transistors at 35 MHz. The cascoded stage is now solved on its nodes with such capacitors
 floating, and the core's own IN and VO wiring is counted, which brings the error to 0.007 to 0.019 dB.
 
+**The model's distortion read 60 dB below the transistors.** It held only M1's curvature, so its HD3 was
+-109 to -112 dBc against a THD of -43.6 to -50.7 dBc in the thd bench. It now fits the follower's and D1's
+static curves at each corner from a held DC sweep of the extracted core and carries them through the loop
+by harmonic balance. Its THD lands within 0.6 to 2.6 dB of the bench, and the follower is the main source.
+The third harmonic at the slow corners, set by the load cascode's room at the top of D1, still reads 9 to
+11 dB low.
+
 ## Benches
 
 **The macro's netlist did not find its analog front end.** `netlist/dultra.spice` instantiated `dultra_afe`
