@@ -8,7 +8,7 @@ once EN rises. READY tells the chip when gain and output level have settled.
 
 The core's gain node is cascoded on both sides, and a current bleed under the input cascode lets the load
 carry only a third of the input device's current, so the cascoded load fits in the room left at 1.62 V. The
-loop gain at 35 MHz is about 10, which keeps THD at -43.6 dBc or better over the corners (extracted core, the CI run in Results). The bias lines are
+loop gain at 35 MHz is about 10, which keeps THD at -43.5 dBc or better over the corners (extracted core, the CI run in Results). The bias lines are
 filtered by RC sections of 100 to 200 ns, so the mirrors add almost no noise in band, and during pre-charge
 each filter is bypassed and a boost leg drives its line. A level shift through Rf sets the output level to
 4/7 of a replica of the input device's VGS, from resistor ratios alone, so the level does not move with VDD.
@@ -39,54 +39,57 @@ CLK, EN, SEL ── dultra_seq ── bias_on, pre, sel_a, sel_b, oe, READY
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision 886204a, which runs
+Every figure below comes from one run of `.ci/run` on a clean clone of revision fb59fe1, which runs
 `signoff run signoff/dultra.toml` for the macro and `signoff run signoff/dultra_core.toml` for the drawn
 core alone. Wherever a bench holds the core, the core is the netlist that Magic extracts from its layout,
 capacitance only. The other blocks (selector, hold capacitor, bias, output gate and the sequencer's kit
-cells) are not drawn yet and run as schematic netlists with junction areas and estimated wire loads;
+cells) are not drawn and run as schematic netlists with junction areas and estimated wire loads, and
 signoff's `spec/values.csv` labels such runs "schematic" because of them. The model rows come from the
 Python model, whose parameters are read from the same extracted runs. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C, low passives), ss_hot (1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low
-passives). The whole CI run took 1415 s on 8 cores. The macro's spec check took 1191 s and its faults
-check 195 s, the drawn core's configuration under half a minute, and the longest single run was the
-start-up deck at ss_cold (494 s).
+passives). The whole CI run took 2364 s on 8 cores, over the 30 minutes that CI aims at. The macro's spec
+check took 1670 s and its faults check 640 s, and the drawn core's configuration took under a minute.
 
-The macro is not signed off. `signoff/dultra.toml` ends in SIGNOFF OPEN: 25 of its 26 rows are met and
-both planted circuit faults are caught (Cf drawn at the first cut's size fails stability, and the VBP boost
-leg left off fails ready_after_settle). The project row slow_ramp_gain is missed at ff_hot (1.17 dB),
-because where bias_ok rises on a slow supply ramp the series switches' gates, driven from VDD, have too
-little overdrive, and now also at ss_cold (0.52 dB, against 0.40 dB on the schematic). It stands open in `signoff/pending` with the wake-up stretch and the sequencer's fault,
-which is not built yet. `signoff/dultra_core.toml` ends in SIGNOFF PASS: core_zt35 is met at the four
-corners, DRC is clean in KLayout and Magic, LVS matches in netgen, and the layout fault (Rf drawn one
-square short) is caught by core_zt35 with 58.2 dBOhm at ss_cold. LVS also refuses that fault, since it
-compares the resistor's length. The crossing corners in `doc/crossings.md` were run on the schematic
-before the core was drawn.
+Both configurations end in SIGNOFF PASS. `signoff/dultra.toml` meets all 26 of its rows, and its three
+planted faults are caught: Cf drawn at the first cut's size fails stability (20.0 degrees at ff_hot), the
+VBP boost leg left off fails ready_after_settle, and the pre-charge count compared one cycle early fails
+the logic bench. `signoff/dultra_core.toml` meets core_zt35 at the four corners, DRC is clean in KLayout
+and Magic, LVS matches in netgen, and Rf drawn one square short is caught by core_zt35.
+`signoff run signoff/dultra_core.toml --release` also ends in SIGNOFF PASS (run outside CI on fb59fe1).
+Two of the project's own items stay open in `signoff/pending`, which CI prints: the wake-up stretch row
+(409 to 410 ns against 200 ns), and case D1 of the design review, where READY can rise or stay high while
+the series switch is still resistive if the supply at the pin sags below bias_ok's trip. While D1 stands
+open the macro is not released.
+
+`doc/datasheet.md` gives the same rows with the curves, and what no row covers (supply rejection,
+recovery from a large echo, input admittance). The crossing corners are in `doc/crossings.md`, every row
+met there, and the model's long records in `doc/long_records.md`.
 
 | Figure | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | Core alone, transimpedance at 35 MHz | core_zt35 | 59 to 63 dBOhm | 61.42 | 60.45 | 62.13 | 60.80 | extracted core alone | met |
-| Echo transimpedance as READY rises | function, function_tt | 59 to 63 dBOhm | 61.43 | 60.41 | 62.07 | 60.81 | extracted core, other blocks schematic, with the sequencer | met |
+| Echo transimpedance as READY rises | function | 59 to 63 dBOhm | 61.43 | 60.41 | 62.07 | 60.81 | extracted core, other blocks schematic, with the sequencer | met |
 | Transimpedance at 35 MHz | zt35 | 59 to 63 dBOhm | 61.44 | 60.42 | 62.12 | 60.83 | extracted core, other blocks schematic | met |
-| Transimpedance, 20 mismatch samples at tt | zt35_mismatch | 59 to 63 dBOhm | 61.33 to 61.56 | | | | extracted core, other blocks schematic | met |
-| Upper -3 dB frequency | bw | >= 52.5 MHz | 81.9 | 110.8 | 62.4 | 109.9 | extracted core, other blocks schematic | met |
-| Input noise, 17.5 to 52.5 MHz | noise, noise_stretch | <= 0.3 uA rms (stretch 0.15) | 0.115 | 0.115 | 0.129 | 0.132 | extracted core, other blocks schematic, .noise | met |
-| Phase margin at FB | stability | >= 45 deg | 56.9 | 61.0 | 58.5 | 55.1 | extracted core, other blocks schematic | met |
-| Phase margin, both series switches open | stability_open (project) | >= 45 deg | 67.3 | 69.9 | 64.3 | 69.4 | extracted core, other blocks schematic | met |
-| THD at 0.4 Vpp, 35 MHz | thd | <= -40 dBc | -50.7 | -46.7 | -47.7 | -43.6 | extracted core, other blocks schematic | met |
-| THD, 10 mismatch samples at ss_hot and ff_hot | thd_mismatch (project) | <= -40 dBc | -48.4 to -42.8 | | | | extracted core, other blocks schematic | met |
-| Series switch resistance | ron | <= 5 Ohm | 0.81 | 3.88 | 2.34 | 0.56 | extracted core, other blocks schematic | met |
+| Transimpedance, 20 mismatch samples at tt | zt35_mismatch | 59 to 63 dBOhm | 61.34 to 61.56 |  |  |  | extracted core, other blocks schematic | met |
+| Upper -3 dB frequency | bw | >= 52.5 MHz | 81.8 | 111.3 | 62.4 | 109.7 | extracted core, other blocks schematic | met |
+| Input noise, 17.5 to 52.5 MHz | noise | <= 0.3 uA rms (stretch 0.15) | 0.115 | 0.116 | 0.129 | 0.133 | extracted core, other blocks schematic, .noise | met, stretch met too |
+| Phase margin at FB | stability | >= 45 deg | 56.9 | 60.6 | 58.3 | 55.1 | extracted core, other blocks schematic | met |
+| Phase margin, both series switches open | stability_open | >= 45 deg | 67.2 | 69.8 | 64.3 | 69.3 | extracted core, other blocks schematic | met |
+| THD at 0.4 Vpp, 35 MHz | thd | <= -40 dBc | -50.7 | -46.6 | -47.6 | -43.5 | extracted core, other blocks schematic | met |
+| THD, 10 mismatch samples at ss_hot and ff_hot | thd_mismatch | <= -40 dBc | -48.4 to -42.8 |  |  |  | extracted core, other blocks schematic | met |
+| Series switch resistance | ron | <= 5 Ohm | 0.77 | 3.69 | 2.23 | 0.53 | extracted core, other blocks schematic | met |
 | Wake-up from EN | wakeup | <= 1000 ns | 409 | 410 | 410 | 409 | extracted core, other blocks schematic, with the sequencer | met |
-| Wake-up, 10 mismatch samples at tt | wakeup_mismatch | <= 1000 ns | 409 to 409 | | | | extracted core, other blocks schematic, with the sequencer | met |
+| Wake-up, 10 mismatch samples at tt | wakeup_mismatch | <= 1000 ns | 409 to 409 |  |  |  | extracted core, other blocks schematic, with the sequencer | met |
 | Wake-up, stretch | wakeup_stretch | <= 200 ns | 409 | 410 | 410 | 409 | extracted core, other blocks schematic, with the sequencer | missed, stretch, open in signoff/pending |
 | READY after settling | ready_after_settle | >= 0 ns | 20.9 | 20.2 | 20.4 | 20.8 | extracted core, other blocks schematic, with the sequencer | met |
-| READY after settling, 10 mismatch samples | ready_after_settle_mismatch | >= 0 ns | 20.5 to 21.0 | | | | extracted core, other blocks schematic, with the sequencer | met |
-| READY after settling, VDD ramped in 1 us | startup | >= 0 ns | 21.5 | 20.6 | 18.4 | 21.8 | extracted core, other blocks schematic, with the sequencer | met |
-| Slow ramp: output level where bias_ok rises | slow_ramp_level (project) | <= 20 mV | 0.13 | 0.21 | 0.86 | 2.49 | extracted core, other blocks schematic, held as when READY | met |
-| Slow ramp: transimpedance where bias_ok rises | slow_ramp_gain (project) | <= 0.5 dB | 0.45 | 0.52 | 0.32 | 1.17 | extracted core, other blocks schematic, held as when READY | missed at ss_cold and ff_hot, open in signoff/pending |
+| READY after settling, 10 mismatch samples | ready_after_settle_mismatch | >= 0 ns | 20.6 to 21.0 |  |  |  | extracted core, other blocks schematic, with the sequencer | met |
+| READY after settling, VDD ramped in 1 us | startup | >= 0 ns | 21.5 | 22.4 | 18.8 | 20.9 | extracted core, other blocks schematic, with the sequencer | met |
+| Slow ramp: output level where bias_ok rises | slow_ramp_level | <= 20 mV | 0.20 | 0.06 | 0.75 | 0.99 | extracted core, other blocks schematic, held as when READY | met |
+| Slow ramp: transimpedance where bias_ok rises | slow_ramp_gain | <= 0.5 dB | 0.20 | 0.15 | 0.23 | 0.17 | extracted core, other blocks schematic, held as when READY | met |
 | Supply current asleep | idd_off | <= 10 uA | 0.39 | 0.26 | 0.29 | 2.50 | extracted core, other blocks schematic, with the sequencer | met |
-| Active power | power | <= 10 mW at tt | 7.75 |  |  |  | extracted core, other blocks schematic, with the sequencer | met |
-| Model against transistors at 35 MHz | model_agreement | <= 0.5 dB | 0.125 | 0.109 | 0.155 | 0.126 | model, from the extracted core | met |
-| Earliest echo within 1 dB, pulse-echo train | model_earliest_echo | <= 1000 ns | 390.0 | 397.5 | 400.0 | 387.5 | model, from the extracted core | met |
+| Active power | power | <= 10 mW at tt | 7.77 |  |  |  | extracted core, other blocks schematic, with the sequencer | met |
+| Model against transistors at 35 MHz | model_agreement | <= 0.5 dB | 0.006 | 0.027 | 0.013 | 0.018 | model, from the extracted core | met |
+| Earliest echo within 1 dB, pulse-echo train | model_earliest_echo | <= 1000 ns | 390.0 | 397.5 | 397.5 | 387.5 | model, from the extracted core | met |
 | Sequencer bench failures, Icarus RTL and gates | logic_bench | 0 | 0 |  |  |  | logic bench | met |
 | Setup slack, slow corner, 5 % derate | flow_setup | >= 0 ns | 16.78 |  |  |  | routed sequencer | met |
 | Hold slack, fast corner, 5 % derate | flow_hold | >= 0 ns | 0.236 |  |  |  | routed sequencer | met |
