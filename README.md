@@ -55,11 +55,12 @@ planted faults are caught: Cf drawn at the first cut's size fails stability (20.
 VBP boost leg left off fails ready_after_settle, and the pre-charge count compared one cycle early fails
 the logic bench. `signoff/dultra_core.toml` meets core_zt35 at the four corners, DRC is clean in KLayout
 and Magic, LVS matches in netgen, and Rf drawn one square short is caught by core_zt35.
-`signoff run signoff/dultra_core.toml --release` also ends in SIGNOFF PASS (run outside CI on fb59fe1).
-Two of the project's own items stay open in `signoff/pending`, which CI prints: the wake-up stretch row
-(409 to 410 ns against 200 ns), and case D1 of the design review, where READY can rise or stay high while
-the series switch is still resistive if the supply at the pin sags below bias_ok's trip. While D1 stands
-open the macro is not released.
+`signoff run --release` on both configurations also ends in SIGNOFF PASS (run outside CI on the same
+clean clone of fb59fe1, 2033 s of spec and 597 s of faults for the macro). Two of the project's own items
+stay open in `signoff/pending`, which CI prints: the wake-up stretch row (409 to 410 ns against 200 ns),
+and case D1 of the design review, where READY can rise or stay high while the series switch is still
+resistive if the supply at the pin sags below bias_ok's trip. While D1 stands open the macro is not
+signed off for use, although the sign-off command passes it.
 
 `doc/datasheet.md` gives the same rows with the curves, and what no row covers (supply rejection,
 recovery from a large echo, input admittance). The crossing corners are in `doc/crossings.md`, every row
