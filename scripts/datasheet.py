@@ -358,21 +358,26 @@ def read_records(folder, corners):
     return thd, echo, " ".join(run.split())
 
 
-def read_thd(path, corners):
-    """The model's distortion sweep; a point the model cannot reach has modelled 0 and no figures."""
+def csv_rows(path, header, corners):
+    """(where, fields by name) for each line of a record, after its header, field count and corner are checked."""
     lines = read_text(path).splitlines()
-    if not lines or next(csv.reader(lines[:1])) != THD_HEADER:
-        raise DatasheetError(f"{path} does not begin with {','.join(THD_HEADER)}")
-    rows = []
+    if not lines or next(csv.reader(lines[:1])) != header:
+        raise DatasheetError(f"{path} does not begin with {','.join(header)}")
     for line_number, fields in enumerate(csv.reader(lines[1:]), 2):
         where = f"{path} line {line_number}"
         if not fields:
             continue
-        if len(fields) != len(THD_HEADER):
-            raise DatasheetError(f"{where}: {len(fields)} fields, not {len(THD_HEADER)}")
-        row = dict(zip(THD_HEADER, fields))
-        if row["corner"] not in corners:
-            raise DatasheetError(f"{where}: {row['corner']!r} is not a corner")
+        if len(fields) != len(header):
+            raise DatasheetError(f"{where}: {len(fields)} fields, not {len(header)}")
+        if fields[0] not in corners:
+            raise DatasheetError(f"{where}: {fields[0]!r} is not a corner")
+        yield where, dict(zip(header, fields))
+
+
+def read_thd(path, corners):
+    """The model's distortion sweep; a point the model cannot reach has modelled 0 and no figures."""
+    rows = []
+    for where, row in csv_rows(path, THD_HEADER, corners):
         if row["modelled"] not in ("0", "1"):
             raise DatasheetError(f"{where}: modelled is {row['modelled']!r}, not 0 or 1")
         if row["modelled"] == "0":
@@ -386,20 +391,8 @@ def read_thd(path, corners):
 
 
 def read_csv(path, header, corners):
-    lines = read_text(path).splitlines()
-    if not lines or next(csv.reader(lines[:1])) != header:
-        raise DatasheetError(f"{path} does not begin with {','.join(header)}")
-    rows = []
-    for line_number, fields in enumerate(csv.reader(lines[1:]), 2):
-        where = f"{path} line {line_number}"
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise DatasheetError(f"{where}: {len(fields)} fields, not {len(header)}")
-        if fields[0] not in corners:
-            raise DatasheetError(f"{where}: {fields[0]!r} is not a corner")
-        rows.append({"corner": fields[0], **{name: number(value, where)
-                                            for name, value in zip(header[1:], fields[1:])}})
+    rows = [{"corner": row["corner"], **{name: number(row[name], where) for name in header[1:]}}
+            for where, row in csv_rows(path, header, corners)]
     if not rows:
         raise DatasheetError(f"{path} holds no rows")
     return rows
