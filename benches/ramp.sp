@@ -27,7 +27,7 @@ Iecho 0 elem_a dc 0 ac 1
 Xibias ibias vdd vref ibias_source
 Xload out tgc_load
 
-Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok vdd 0 dultra_afe
+Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 
 .control
 * rising sweep, so bias_ok follows its rising threshold; 2 mV steps

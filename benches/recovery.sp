@@ -34,7 +34,7 @@ Vsense burst elem_a 0
 Xibias ibias vdd vref ibias_source
 Xload out tgc_load
 
-Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok vdd 0 dultra_afe
+Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 
 .save v(out) i(vsense)
 

@@ -36,7 +36,7 @@ Itest_b 0 elem_b {i_test*test_b}
 Xibias ibias vdd vref ibias_source
 Xload out tgc_load
 
-Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok vdd 0 dultra_afe
+Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 
 .control
 op

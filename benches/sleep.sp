@@ -26,7 +26,7 @@ Xload out tgc_load
 Xdut elem_a elem_b ibias clk en sel out ready vdd 0 dultra
 
 * the same sequencer alone, inputs shared, outputs loaded as in the macro
-Xlogic clk en sel logic_ok logic_bias_on logic_pre logic_sel_a logic_sel_b logic_oe logic_ready vdd_logic 0 dultra_seq
+Xlogic clk en sel logic_ok logic_ok logic_bias_on logic_pre logic_sel_a logic_sel_b logic_oe logic_ready vdd_logic 0 dultra_seq
 Clogic_ok logic_ok 0 20f
 Rlogic_ok logic_ok 0 100k
 

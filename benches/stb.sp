@@ -20,7 +20,7 @@ Xibias ibias vdd vref ibias_source
 Xload out tgc_load
 
 * loop broken between the follower's output and the feedback network
-Xafe elem_a elem_b ibias out vo fb en bias_on pre sel_a sel_b oe bias_ok vdd 0 dultra_afe
+Xafe elem_a elem_b ibias out vo fb en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 Vprobe vo fb dc 0 ac 0
 Iprobe 0 fb dc 0 ac 0
 

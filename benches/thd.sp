@@ -22,7 +22,7 @@ Iecho 0 elem_a dc 0 ac 1 sin(0 {tone_amp} {tone_freq})
 Xibias ibias vdd vref ibias_source
 Xload out tgc_load
 
-Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok vdd 0 dultra_afe
+Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 
 * the core is extracted, so its headroom is read from labelled nets rather than devices
 .save v(out) v(vo) v(xafe.xcore.d1) v(xafe.xcore.p1)

@@ -1,6 +1,6 @@
 * DULTRA bias: IBIAS mirrors, the filtered lines VBP, VBN and VSH, the cascode gates and bias_ok
 
-.subckt dultra_bias IBIAS EN ON PRE VBP VBN VCP VCN VSH OK VDD VSS
+.subckt dultra_bias IBIAS EN ON PRE VBP VBN VCP VCN VSH OK SWOK VDDG VDD VSS
 
 * junctions of a fingered device: 0.29 um of diffusion beyond each gate, drains between pairs
 .func drain_area(w, nf) {floor((nf + 1)/2)*w/nf*0.29}
@@ -186,7 +186,7 @@ XMK17 Q2 PK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={drain_area(0.42,
 * XMK30 runs below M1's density, so KIN sits some 30 mV under IN. While OK is low, XMK31 adds
 * 15 uA to the 5 uA test current, which makes up for that and moves Q3's own fall below Q1's.
 XMK28 KSW PK VDD VDD sky130_fd_pr__pfet_01v8 w=2.85 l=0.5 nf=1 ad={drain_area(2.85, 1)} as={source_area(2.85, 1)} pd={drain_perim(2.85, 1)} ps={source_perim(2.85, 1)}
-XMK29 KSW VDD KIN VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad={drain_area(7, 1)} as={source_area(7, 1)} pd={drain_perim(7, 1)} ps={source_perim(7, 1)}
+XMK29 KSW VDDG KIN VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad={drain_area(7, 1)} as={source_area(7, 1)} pd={drain_perim(7, 1)} ps={source_perim(7, 1)}
 XMK30 KIN KIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 nf=1 ad={drain_area(5, 1)} as={source_area(5, 1)} pd={drain_perim(5, 1)} ps={source_perim(5, 1)}
 XMK31 KX6 PK VDD VDD sky130_fd_pr__pfet_01v8 w=8.55 l=0.5 nf=1 ad={drain_area(8.55, 1)} as={source_area(8.55, 1)} pd={drain_perim(8.55, 1)} ps={source_perim(8.55, 1)}
 XMK32 KSW OKI KX6 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
@@ -220,5 +220,13 @@ XMK25 OKB OKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={drain_area(2, 
 XMK26 OK OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={drain_area(0.42, 1)} as={source_area(0.42, 1)} pd={drain_perim(0.42, 1)} ps={source_perim(0.42, 1)}
 XCK OK VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMK27 OK OKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}
+
+* switch test out, live while EN is high; the NAND keeps a floating Q3 from drawing current asleep
+XMK42 Q3B Q3 KX9 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+XMK46 KX9 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+XMK47 Q3B EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
+XMK43 Q3B Q3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
+XMK44 SWOK Q3B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+XMK45 SWOK Q3B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
 
 .ends dultra_bias

@@ -1,12 +1,22 @@
 * DULTRA channel selector
 
-.subckt dultra_sel ELEM_A ELEM_B IN SEL_A SEL_B VDD VSS
+.subckt dultra_sel ELEM_A ELEM_B IN SEL_A SEL_B PRE VDDG VDD VSS
 
 * junctions of a fingered device: 0.29 um of diffusion beyond each gate, drains between pairs
 .func drain_area(w, nf) {floor((nf + 1)/2)*w/nf*0.29}
 .func source_area(w, nf) {(floor(nf/2) + 1)*w/nf*0.29}
 .func drain_perim(w, nf) {floor((nf + 1)/2)*(2*w/nf + 0.58)}
 .func source_perim(w, nf) {(floor(nf/2) + 1)*(2*w/nf + 0.58)}
+
+* series gate supply
+* The closed series switch couples its gate onto IN, so the gate drivers take their supply through
+* 10 kOhm and 40 pF, about 400 ns. The gate draws no DC, so VDDG sits at VDD.
+XRG VDD VDDG VSS sky130_fd_pr__res_high_po w=1.41 l=42.7
+XCG VDDG VSS sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+* bypass while PRE, so a gate closing at the start of pre-charge charges at full speed
+Xpreb_p preb PRE VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
+Xpreb_n preb PRE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+Xbypass VDDG preb VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad={drain_area(20, 4)} as={source_area(20, 4)} pd={drain_perim(20, 4)} ps={source_perim(20, 4)}
 
 * element A switches
 * 2352 um in 7 um fingers keeps Ron under 5 Ohm at 1.62 V with IN at its own level, up to
@@ -30,7 +40,7 @@ Xsnor_a_n2 snor_a gshu_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad={drain_ar
 Xsdrv_a_p1 sdrv_a snor_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad={drain_area(3, 1)} as={source_area(3, 1)} pd={drain_perim(3, 1)} ps={source_perim(3, 1)}
 Xsdrv_a_n1 sdrv_a snor_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad={drain_area(1.5, 1)} as={source_area(1.5, 1)} pd={drain_perim(1.5, 1)} ps={source_perim(1.5, 1)}
 * equal widths make the pull-up the weaker side, so the 1.5 pF gate falls in 0.3 ns and rises in 1.5 ns
-Xsdrv_a_p2 gser_a sdrv_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
+Xsdrv_a_p2 gser_a sdrv_a VDDG VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 Xsdrv_a_n2 gser_a sdrv_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 
 * shunt gate A is the NOR of SEL_A and the sensed series gate
@@ -62,7 +72,7 @@ Xsnor_b_n1 snor_b selb_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad={drain_ar
 Xsnor_b_n2 snor_b gshu_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
 Xsdrv_b_p1 sdrv_b snor_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad={drain_area(3, 1)} as={source_area(3, 1)} pd={drain_perim(3, 1)} ps={source_perim(3, 1)}
 Xsdrv_b_n1 sdrv_b snor_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad={drain_area(1.5, 1)} as={source_area(1.5, 1)} pd={drain_perim(1.5, 1)} ps={source_perim(1.5, 1)}
-Xsdrv_b_p2 gser_b sdrv_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
+Xsdrv_b_p2 gser_b sdrv_b VDDG VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 Xsdrv_b_n2 gser_b sdrv_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 
 * shunt gate B
@@ -83,4 +93,5 @@ Cw_gser_a gser_a VSS 60f
 Cw_gser_b gser_b VSS 60f
 Cw_gshu_a gshu_a VSS 10f
 Cw_gshu_b gshu_b VSS 10f
+Cw_vddg VDDG VSS 40f
 .ends dultra_sel

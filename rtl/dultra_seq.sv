@@ -17,6 +17,7 @@ module dultra_seq #(
   input  wire  en,
   input  wire  sel,
   input  wire  bias_ok,
+  input  wire  sw_ok,
   output wire  bias_on,
   output wire  pre,
   output wire  sel_a,

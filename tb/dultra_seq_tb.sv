@@ -34,6 +34,7 @@ module dultra_seq_tb;
     .en(en),
     .sel(sel),
     .bias_ok(bias_ok),
+    .sw_ok(1'b1),
     .bias_on(bias_on),
     .pre(pre),
     .sel_a(sel_a),

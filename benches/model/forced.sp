@@ -14,7 +14,7 @@ Xready en bias_on pre sel_a sel_b oe vdrv vdrv ready_controls
 
 * closed loop with each bias line forced to its level plus an offset
 Xforced_core forced_in forced_vo forced_vo forced_vbp forced_vbn forced_vcp forced_vcn forced_vsh bias_on vdd 0 dultra_core
-Xforced_sel forced_elem_a forced_elem_b forced_in sel_a sel_b vdd 0 dultra_sel
+Xforced_sel forced_elem_a forced_elem_b forced_in sel_a sel_b pre forced_vddg vdd 0 dultra_sel
 Xforced_hold forced_in sel_a sel_b pre vdd 0 dultra_hold
 Xforced_oe forced_vo forced_out oe vdd 0 dultra_oe
 Xforced_elem_a forced_elem_a cmut_element noisy=0

@@ -13,13 +13,13 @@ Vdrv vdrv 0 {vdd}
 Xready en bias_on pre sel_a sel_b oe vdrv vdrv ready_controls
 
 * selector driven from IN with element A held at IN's level
-Xsel_in sel_in_elem_a sel_in_elem_b sel_in sel_a sel_b vdd 0 dultra_sel
+Xsel_in sel_in_elem_a sel_in_elem_b sel_in sel_a sel_b pre sel_in_vddg vdd 0 dultra_sel
 Xsel_in_elem_b sel_in_elem_b cmut_element noisy=0
 Vsel_in sel_in 0 dc {v_in} ac 1
 Vsel_in_elem_a sel_in_elem_a 0 dc {v_in} ac 0
 
 * selector driven from element A with IN held
-Xsel_el sel_el_elem_a sel_el_elem_b sel_el sel_a sel_b vdd 0 dultra_sel
+Xsel_el sel_el_elem_a sel_el_elem_b sel_el sel_a sel_b pre sel_el_vddg vdd 0 dultra_sel
 Xsel_el_elem_b sel_el_elem_b cmut_element noisy=0
 Vsel_el sel_el 0 dc {v_in} ac 0
 Vsel_el_elem_a sel_el_elem_a 0 dc {v_in} ac 1

@@ -7,10 +7,10 @@ DULTRA model parameters: the bias lines' impedance in the front end and their ow
 
 * the front end wired as in dultra_afe, with its bias lines brought out
 .subckt open_front ELEM_A ELEM_B IBIAS OUT VO EN BIAS_ON PRE SEL_A SEL_B OE VBP VBN VCP VCN VSH VDD VSS
-Xsel ELEM_A ELEM_B IN SEL_A SEL_B VDD VSS dultra_sel
+Xsel ELEM_A ELEM_B IN SEL_A SEL_B PRE VDDG VDD VSS dultra_sel
 Xhold IN SEL_A SEL_B PRE VDD VSS dultra_hold
 Xcore IN VO VO VBP VBN VCP VCN VSH BIAS_ON VDD VSS dultra_core
-Xbias IBIAS EN BIAS_ON PRE VBP VBN VCP VCN VSH BIAS_OK VDD VSS dultra_bias
+Xbias IBIAS EN BIAS_ON PRE VBP VBN VCP VCN VSH BIAS_OK SW_OK VDDG VDD VSS dultra_bias
 Xoe VO OUT OE VDD VSS dultra_oe
 .ends open_front
 
@@ -59,7 +59,7 @@ Xline_vsh_load line_vsh_out tgc_load
 Iline_vsh 0 line_vsh dc 0 ac 1
 
 * the bias alone, its lines loaded by the core's gates, for the lines' own noise
-Xquiet_bias quiet_ibias en bias_on pre quiet_vbp quiet_vbn quiet_vcp quiet_vcn quiet_vsh quiet_ok vdd 0 dultra_bias
+Xquiet_bias quiet_ibias en bias_on pre quiet_vbp quiet_vbn quiet_vcp quiet_vcn quiet_vsh quiet_ok quiet_sw_ok vdd vdd 0 dultra_bias
 Xquiet_ibias quiet_ibias vdd vref ibias_source
 Cquiet_vbp quiet_vbp vdd {c_gate_vbp}
 Cquiet_vbn quiet_vbn 0 {c_gate_vbn}

@@ -31,7 +31,7 @@ Xelem_b elem_b cmut_element
 Xibias ibias vdd vref ibias_source
 Xload out tgc_load
 
-Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok vdd 0 dultra_afe
+Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 
 .tran 0.05n {t_stop} 0 0.2n
 
