@@ -182,14 +182,17 @@ XMK16 KX3 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad={drain_area(0.42
 * holds Q2 low when PK has no current to pull it up
 XMK17 Q2 PK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={drain_area(0.42, 1)} as={source_area(0.42, 1)} pd={drain_perim(0.42, 1)} ps={source_perim(0.42, 1)}
 
-* switch replica: one 7 um finger of the series switch over one 5 um finger of M1 for IN
-* XMK30 runs below M1's density, so KIN sits some 30 mV under IN. While OK is low, XMK31 adds
-* 15 uA to the 5 uA test current, which makes up for that and moves Q3's own fall below Q1's.
+* switch replica: one 7 um finger of the series switch, its gate on VDDG as the switch's, over one
+* 5 um finger of M1 for IN
+* XMK30 runs below M1's density, so KIN sits some 30 mV under IN. XMK31 adds 14 uA to the 5 uA test
+* current, which makes up for that. The test stays live while the macro receives, so its hysteresis
+* is only the 1 uA of XMK32 while Q3 is low, some 5 % of Ron.
 XMK28 KSW PK VDD VDD sky130_fd_pr__pfet_01v8 w=2.85 l=0.5 nf=1 ad={drain_area(2.85, 1)} as={source_area(2.85, 1)} pd={drain_perim(2.85, 1)} ps={source_perim(2.85, 1)}
 XMK29 KSW VDDG KIN VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad={drain_area(7, 1)} as={source_area(7, 1)} pd={drain_perim(7, 1)} ps={source_perim(7, 1)}
 XMK30 KIN KIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 nf=1 ad={drain_area(5, 1)} as={source_area(5, 1)} pd={drain_perim(5, 1)} ps={source_perim(5, 1)}
-XMK31 KX6 PK VDD VDD sky130_fd_pr__pfet_01v8 w=8.55 l=0.5 nf=1 ad={drain_area(8.55, 1)} as={source_area(8.55, 1)} pd={drain_perim(8.55, 1)} ps={source_perim(8.55, 1)}
-XMK32 KSW OKI KX6 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+XMK31 KSW PK VDD VDD sky130_fd_pr__pfet_01v8 w=7.98 l=0.5 nf=1 ad={drain_area(7.98, 1)} as={source_area(7.98, 1)} pd={drain_perim(7.98, 1)} ps={source_perim(7.98, 1)}
+XMK48 KX6 PK VDD VDD sky130_fd_pr__pfet_01v8 w=0.57 l=0.5 nf=1 ad={drain_area(0.57, 1)} as={source_area(0.57, 1)} pd={drain_perim(0.57, 1)} ps={source_perim(0.57, 1)}
+XMK32 KSW Q3 KX6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={drain_area(0.42, 1)} as={source_area(0.42, 1)} pd={drain_perim(0.42, 1)} ps={source_perim(0.42, 1)}
 * reference: 5 uA over about 15 kOhm, 60 to 80 mV over the corners. The replica is judged at
 * this small drop, where its current follows the switch's Ron, rather than in saturation, where
 * drain-induced barrier lowering differs between ss and ff by some 40 mV of VDD.
@@ -203,11 +206,15 @@ XMK37 Q3 KD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad={drain_area(1, 1)}
 XMK38 KT NCEN KX7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
 XMK39 KX7 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
 
-* OK logic; Q2B is the NAND of Q2 and Q3
+* OK logic; Q2B is NAND(Q2, Q3 or OKI)
+* Q3 only gates OK's rise. Once OK is up, a failing switch test drops READY through SWOK and leaves
+* the sequencer running, so OE stays high through a sag.
 XMK18 Q2B Q2 KX8 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
 XMK40 KX8 Q3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
+XMK49 KX8 OKI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
 XMK19 Q2B Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
-XMK41 Q2B Q3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={drain_area(2, 1)} as={source_area(2, 1)} pd={drain_perim(2, 1)} ps={source_perim(2, 1)}
+XMK41 KX10 Q3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}
+XMK50 Q2B OKI KX10 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}
 XMK20 OKI Q1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
 XMK21 OKI Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={drain_area(1, 1)} as={source_area(1, 1)} pd={drain_perim(1, 1)} ps={source_perim(1, 1)}
 XMK22 KX4 Q1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}
