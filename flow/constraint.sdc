@@ -6,10 +6,11 @@ set period 25.0
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
-# EN, SEL and bias_ok are timed as if launched on CLK by the probe
-# controller. SEL and the reset release pass two flops, so a truly
-# asynchronous edge only costs a cycle there.
-set inputs [get_ports {en sel bias_ok}]
+# EN, SEL, bias_ok and sw_ok are timed as if launched on CLK by the probe
+# controller. SEL and the reset release pass two flops, and sw_ok releases
+# a count whose first edge moves one bit, so a truly asynchronous edge only
+# costs a cycle there.
+set inputs [get_ports {en sel bias_ok sw_ok}]
 set_input_delay [expr {0.2 * $period}] -clock clk $inputs
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
 
