@@ -73,7 +73,10 @@ module dultra_seq #(
   // The pins count as a stage, so that a change made with the clock stopped
   // opens the gate, and the gate stays open until the registered state has
   // caught up with every stage. A failed switch test and its recovery count
-  // keep READY low, so they hold the gate open through READY.
+  // keep READY low, so they hold the gate open through READY. SEL and sw_ok
+  // reach the enable without a clock, so an edge can be cut short. That is
+  // harmless because every flop but the first pin stage then loads its own
+  // value or is held in reset.
   wire awake = en & bias_ok;
   logic [1:0] reset_sync;
   logic [1:0][PINS-1:0] pin_sync;

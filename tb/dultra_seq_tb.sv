@@ -16,7 +16,8 @@ module dultra_seq_tb;
   localparam int REPORT_LIMIT = 20;
   localparam int SEQUENCE_CYCLES = PRE_CYCLES + SETTLE_CYCLES + READY_CYCLES;
 
-  // Unit delays of the gate netlist from sw_ok to READY
+  // Time allowed from sw_ok falling to READY low, a few unit delays of the
+  // gate netlist
   localparam realtime SWITCH_RESPONSE = 5.0;
 
   // An input that changes this close to a clock edge may be taken at either
@@ -161,7 +162,7 @@ module dultra_seq_tb;
     if (en_at_edge === 1'b1 && bias_ok_at_edge === 1'b1 && model.gate_open(sel_at_edge === 1'b1))
       model.clock(sel_at_edge === 1'b1, sw_ok_at_edge === 1'b1);
 
-    // A test that fails just after the edge clears the count it made
+    // A switch test failing just after the edge clears the count made there
     if (sw_ok !== 1'b1)
       model.switch_failed();
   endtask
