@@ -5,11 +5,13 @@
 Xbuf SOURCE 0 0 VDRV VDRV PIN sky130_fd_sc_hd__buf_2
 .ends pin_driver
 
-* chip bias source: 50 uA reference into a pfet_01v8 diode, mirrored 1:1 onto IBIAS.
+* chip bias source: a reference into a pfet_01v8 diode, mirrored 1:1 onto IBIAS.
 * The reference leg sits on its own supply VREF, so a bench counts only the output leg
 * in the macro's supply current. With IBIAS clamped to VDD the output leg carries nothing.
+* A row can move ibias_current over the operating range of 40 to 60 uA.
+.param ibias_current=50u
 .subckt ibias_source IBIAS VDD VREF
-Iref gate 0 50u
+Iref gate 0 {ibias_current}
 Xdiode gate gate VREF VREF sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 Xout IBIAS gate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends ibias_source
