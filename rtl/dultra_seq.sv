@@ -12,7 +12,7 @@
 
 module dultra_seq #(
   parameter int PRE_CYCLES = 6,
-  parameter int SETTLE_CYCLES = 6,
+  parameter int SETTLE_CYCLES = 8,
   parameter int READY_CYCLES = 2,
   parameter int SWITCH_CYCLES = SETTLE_CYCLES
 ) (
