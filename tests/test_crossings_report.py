@@ -70,7 +70,7 @@ def test_all_met(run):
          "row wakeup_stretch, met on the schematic: 183.072")
     status, out = report(run)
     assert status == 0
-    assert "Every row was met at every crossing corner." in out.read_text()
+    assert "Every row was met at every corner of this table." in out.read_text()
 
 
 def test_logs_in_either_order(run):
@@ -171,3 +171,21 @@ def test_no_drawn_cell_no_sentence(run):
     status, out = report(run)
     assert status == 0
     assert "extracted" not in out.read_text()
+
+
+def test_corner_parameters_and_own_title(run, tmp_path):
+    config = tmp_path / "clock.toml"
+    text = (CASE / "crossings.toml").read_text()
+    config.write_text(text.replace("temp = 85\n", "temp = 85\nparams = {clk_period = 2.2727e-08}\n", 1))
+    out = run / "clock.md"
+    status = crossings_report.main(["--config", str(config), "--corners", "hot cold", "--revision", "abc1234",
+                                    "--out", str(out), "--title", "Clock tolerance",
+                                    "--intro", "Runs with the corners of `{config}`.",
+                                    "--target", "make clock-tolerance"] + [str(run / log) for log in LOGS])
+    assert status == 0
+    lines = out.read_text().splitlines()
+    assert lines[0] == "# Clock tolerance"
+    assert "through `make clock-tolerance`" in lines[2]
+    assert lines[4] == f"Runs with the corners of `{config}`."
+    assert "| hot | ff | 1.62 V | 85 C | high | clk_period = 2.2727e-08 |" in lines
+    assert "| cold | sf | 1.62 V | 0 C | low |  |" in lines
