@@ -39,8 +39,8 @@ Xsnor_a_n2 snor_a gshu_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad={drain_ar
 * series gate A driver, first stage a tenth of the last
 Xsdrv_a_p1 sdrv_a snor_a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad={drain_area(3, 1)} as={source_area(3, 1)} pd={drain_perim(3, 1)} ps={source_perim(3, 1)}
 Xsdrv_a_n1 sdrv_a snor_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad={drain_area(1.5, 1)} as={source_area(1.5, 1)} pd={drain_perim(1.5, 1)} ps={source_perim(1.5, 1)}
-* equal widths make the pull-up the weaker side, so the gate, about 3.5 pF for 2352 um with its overlap,
-* is opened fast and closed more slowly
+* equal widths make the pull-up the weaker side, so the switch, whose gate is about 3.5 pF for 2352 um
+* with its overlap, opens fast and closes more slowly
 Xsdrv_a_p2 gser_a sdrv_a VDDG VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 Xsdrv_a_n2 gser_a sdrv_a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 
