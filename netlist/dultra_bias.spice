@@ -70,8 +70,11 @@ XMP9 PBR PREB VBP VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad={drain_area(20
 XMP10 PBR ON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}
 XMP11 VBP ON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}
 
-* VBN line: 50 uA from PBR into a diode at the sink's density (1/36 of XM4)
-XMN1 NBR PBR VDD VDD sky130_fd_pr__pfet_01v8 w=57 l=0.5 nf=3 ad={drain_area(57, 3)} as={source_area(57, 3)} pd={drain_perim(57, 3)} ps={source_perim(57, 3)}
+* VBN line: about 58 uA into a diode at the sink's density (1/36 of XM4)
+* The follower's current sets most of the distortion, so it is mirrored from SHR, whose VG / 7 Rf does
+* not follow IBIAS, rather than from PBR. IBIAS at 40 uA would otherwise cost 4.7 dB of THD at ff_hot.
+* 5 um fingers as XMS11.
+XMN1 NBR SHR VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad={drain_area(20, 4)} as={source_area(20, 4)} pd={drain_perim(20, 4)} ps={source_perim(20, 4)}
 XMN2 NBR NBR VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.35 nf=2 ad={drain_area(50, 2)} as={source_area(50, 2)} pd={drain_perim(50, 2)} ps={source_perim(50, 2)}
 * boost leg; its switches sit at the drains, so they do not change the leg's current
 XMN3 NBR PREDB NBB VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad={drain_area(20, 4)} as={source_area(20, 4)} pd={drain_perim(20, 4)} ps={source_perim(20, 4)}

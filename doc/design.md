@@ -73,16 +73,33 @@ diode load (XMS19) sized so that the boosted pair leaves SHR near its operating 
 bias_ok holds the sequencer in reset until VDD is high enough for the whole front end, so EN may be high
 while the supply ramps. It rises only when three replicas agree. A diode at the load's density must carry
 its share of IBIAS, a load replica over a replica of D1's peak must leave the sink its room, and a 7 um
-finger of the series switch, its gate on VDD and its source on a replica of IN, must pass 5 uA with less
-than 60 to 80 mV across it. The last test is the one that sets the trip. On a slow supply ramp READY
-rises where bias_ok does, and the series switch's Ron is what the gain error follows there (about
-0.02 dB per Ohm), so bias_ok waits until Ron is near 10 Ohm. Its trips are 1.45 V at tt, 1.55 V at
-ss_cold, 1.45 V at ss_hot and 1.34 V at ff_hot, and it falls 60 to 135 mV lower, where the sink's
-replica loses its room. Over 20 mismatch samples of the ramp bench at ss_cold (run outside CI, with the
-extracted core) the trip spans 1.523 to 1.569 V with a sigma of 13 mV, so 1.62 V lies about five sigma
-above it, and the gain error where READY rises spans 0.07 to 0.29 dB. The detector draws about 13 uA more than before with EN high and nothing while
-EN is low. bias_ok falls only after about 20 ns, so the small dip of the reference when pre-charge
-starts does not reset the sequencer.
+finger of the series switch, its gate on the switch's own filtered gate supply VDDG and its source on a
+replica of IN, must pass about 22 uA with less than 75 to 80 mV across it. The last test is the switch
+test. It sets the trip, because on a slow supply ramp READY rises where bias_ok does and the series
+switch's Ron is what the gain error follows there (about 0.02 dB per Ohm). Once bias_ok is up, the switch
+test no longer holds it. bias_ok then falls only where the sink's replica loses its room, 60 to 135 mV
+lower, and the detector draws about 13 uA more than before with EN high and nothing while EN is low.
+bias_ok falls only after about 20 ns, so the small dip of the reference when pre-charge starts does not
+reset the sequencer.
+
+The switch test stays live while the macro receives and goes to the sequencer as SW_OK. Its own
+hysteresis is only the 1 uA that XMK32 adds to the test current while it fails. In the sag bench at
+ss_cold (VDD at 1.50 V) it fails as the real switch passes about 9 Ohm, and it passes again at about 7
+Ohm once VDD is back at 1.62 V, because the replica's references sit on VDD. If the supply sags while
+READY is high, the series switch's gate decays behind its 400 ns filter, the switch test fails, and the
+sequencer drops READY at once while OE stays high, so OUT never steps to ground. When the test passes
+again READY returns through the settling count (see the sequencer below).
+
+## Supply rejection
+
+Every path from VDD reaches OUT through the loop's noise gain, about 12 at 35 MHz and 16 at 52.5 MHz,
+because the element's 45 pF makes IN's impedance fall with frequency. The largest path was the series
+switch's gate. The closed 2352 um switch couples about 3.5 pF from its gate onto IN, and its driver ran
+from VDD. The last stage of each gate driver now takes its supply VDDG from VDD through 10 kOhm and 40 pF
+to VSS (about 400 ns). The gate draws no DC, so VDDG sits at VDD. A PMOS bypasses the filter while PRE is
+high, so a gate that closes at the start of pre-charge (at wake-up and after a SEL change) charges at full
+speed. The bias lines are the next paths, and `doc/supply_rejection.md` gives each path's share as a
+phasor over the band, before and after the fixes, with the runs that made them.
 
 ## Wake-up
 
