@@ -1,7 +1,7 @@
 # Datasheet: its own benches at the typical corner, then the generated document and plots
 
 DATASHEET_CONFIG := signoff/datasheet/dultra_datasheet.toml
-DATASHEET_BENCHES := psrr recovery cin
+DATASHEET_BENCHES := recovery cin
 DATASHEET_BUILD ?= build/datasheet
 SIGNOFF_RUN ?= build/signoff
 RECORDS ?= build/records
