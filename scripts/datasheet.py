@@ -26,17 +26,19 @@ NO_RECORDS = ("The model's long records were not given to this run of `scripts/d
               "(`--no-records`), so this version of the datasheet has no curve from them.")
 
 FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
-WHERE = re.compile(r"(?P<corner>[\w.+-]+)(?: sample (?P<sample>\d+))?")
+WHERE = re.compile(r"(?P<corner>[\w.+-]+)(?P<at>(?: [A-Za-z_]\w*=[^\s=]+)*)(?: sample (?P<sample>\d+))?")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+PSRR_COLUMNS = ("frequency", "psr_db", "psrr_in_dbohm")
 THD_HEADER = ["corner", "frequency_mhz", "amplitude_vpp", "hd2_dbc", "hd3_dbc", "thd_dbc", "modelled"]
 ECHO_HEADER = ["corner", "arrival_ns", "depth_mm", "gain_error_db", "received"]
 
 PIN_USE = {
     "ELEM_A": ("analog in", "CMUT element A, selected while SEL is low. Grounded while unselected or asleep"),
     "ELEM_B": ("analog in", "CMUT element B, selected while SEL is high. Grounded while unselected or asleep"),
-    "IBIAS": ("analog in", "50 uA from the chip's PMOS bias source. Held at VDD while asleep, so the source stops"),
-    "CLK": ("in", "40 MHz clock, gated off inside the macro while asleep"),
+    "IBIAS": ("analog in", "40 to 60 uA (50 uA nominal) from the chip's PMOS bias source. Held at VDD while asleep, "
+                           "so the source stops"),
+    "CLK": ("in", "36 to 44 MHz clock (40 MHz nominal), gated off inside the macro while asleep"),
     "EN": ("in", "High wakes the macro, low puts it to sleep at once. May be high while VDD ramps"),
     "SEL": ("in", "Element select, synchronised inside, so it may change at any time"),
     "OUT": ("analog out", "To the TGC input. Pulled to VSS while the output is not enabled"),
@@ -215,8 +217,7 @@ def read_values(folder, config):
         name, place, value, _, _ = fields
         if name not in config.rows:
             raise DatasheetError(f"{where}: row {name} is not in {config.path}")
-        if not WHERE.fullmatch(place):
-            raise DatasheetError(f"{where}: cannot read the place {place!r}")
+        check_place(config, name, place, where)
         if not value.strip():
             raise DatasheetError(f"{where}: row {name} has no value")
         values.setdefault(name, []).append((number(value, where), place))
@@ -226,9 +227,34 @@ def read_values(folder, config):
     return values
 
 
-def read_table(folder, config, order):
+def check_place(config, name, place, where):
+    """A place must be a corner, the at values and the sample that the row is run at."""
+    match = WHERE.fullmatch(place)
+    if not match:
+        raise DatasheetError(f"{where}: cannot read the place {place!r}")
+    row = config.rows[name]
+    corners = row.get("corners", [corner["name"] for corner in config.corners])
+    if match["corner"] not in corners:
+        raise DatasheetError(f"{where}: row {name} is not run at {match['corner']}")
+
+    # every at key, each at one of its listed values
+    at = {key: [str(value) for value in (values if isinstance(values, list) else [values])]
+          for key, values in row.get("at", {}).items()}
+    given = dict(pair.split("=", 1) for pair in match["at"].split())
+    if sorted(given) != sorted(at):
+        raise DatasheetError(f"{where}: the place {place!r} does not set exactly {', '.join(at) or 'no parameter'}")
+    for key, value in given.items():
+        if value not in at[key]:
+            raise DatasheetError(f"{where}: row {name} is not run at {key}={value}")
+
+    if match["sample"] and not row.get("samples"):
+        raise DatasheetError(f"{where}: row {name} has no mismatch samples")
+
+
+def read_table(folder, config, values):
     """{row: {limit, worst, unit, where, status}} from table.md, matched to values.csv by order and description."""
     path = folder / "spec" / "table.md"
+    order = list(values)
     lines = [line for line in read_text(path).splitlines() if line.strip()]
     if len(lines) < 2 or split_row(lines[0]) != TABLE_HEADER:
         raise DatasheetError(f"{path} does not begin with the table header of signoff")
@@ -248,8 +274,13 @@ def read_table(folder, config, order):
             raise DatasheetError(f"{where}: row {name} has no worst value")
         if not re.fullmatch(r"(met|missed|measured)( on the schematic)?( \(stretch\))?", status):
             raise DatasheetError(f"{where}: cannot read the status {status!r}")
-        table[name] = {"limit": limit, "worst": number(worst, where), "unit": unit, "where": place,
-                       "status": status.split()[0]}
+        worst = number(worst, where)
+
+        # table.md rounds to five digits
+        found = [value for value, other in values[name] if other == place]
+        if not any(math.isclose(value, worst, rel_tol=1e-4) for value in found):
+            raise DatasheetError(f"{where}: row {name} has no value {worst:g} at {place!r} in values.csv")
+        table[name] = {"limit": limit, "worst": worst, "unit": unit, "where": place, "status": status.split()[0]}
     return table
 
 
@@ -308,7 +339,7 @@ class Run:
         if not (self.folder / "spec").is_dir():
             raise DatasheetError(f"{self.folder} holds no spec folder of a sign-off run")
         self.values = read_values(self.folder, config)
-        self.table = read_table(self.folder, config, list(self.values))
+        self.table = read_table(self.folder, config, self.values)
         self.root = root
         self.sources = {name: row_source(config, name, root) for name in config.rows}
 
@@ -410,6 +441,48 @@ def at_value(rows, key, value):
 def earliest_received(rows, corner):
     received = [row for row in rows if row["corner"] == corner and row["received"] == 1]
     return min(received, key=lambda row: row["arrival_ns"]) if received else None
+
+
+# Supply rejection
+
+def read_psrr(path):
+    wave = read_columns(path)
+    missing = [name for name in PSRR_COLUMNS if name not in wave]
+    if missing:
+        raise DatasheetError(f"{path} has no column {', '.join(missing)}")
+    frequency = wave["frequency"]
+    if any(high <= low for low, high in zip(frequency, frequency[1:])):
+        raise DatasheetError(f"{path}: the frequency does not rise on every line")
+    return wave
+
+
+def at_frequency(wave, column, hertz, path):
+    """A column at one frequency, interpolated linearly between the sweep's points."""
+    frequency, values = wave["frequency"], wave[column]
+    for index in range(len(frequency) - 1):
+        low, high = frequency[index], frequency[index + 1]
+        if low <= hertz <= high:
+            return values[index] + (values[index + 1] - values[index]) * (hertz - low) / (high - low)
+    raise DatasheetError(f"{path} does not reach {hertz / 1e6:g} MHz")
+
+
+def supply_rejection(run):
+    """Gain from VDD to OUT at each corner: at the band's edges and centre, the psrr rows' worst, and the curve."""
+    lines = []
+    for corner in run.corner_names():
+        figures = read_figures(run.folder, "psrr", folder_name(corner))
+        path = run.wave("psrr", corner, "psrr.txt")
+        wave = read_psrr(path)
+        gains = [at_frequency(wave, "psr_db", mhz * 1e6, path) for mhz in (BAND_MHZ[0], CENTRE_MHZ, BAND_MHZ[1])]
+        worst = figures["psrr_worst_db"]
+
+        # The worst comes from the bench's finer sweep, so it can sit only slightly below these readings.
+        if worst < max(gains) - 0.5:
+            raise DatasheetError(f"the psrr run at {corner} printed psrr_worst_db = {worst:g}, below "
+                                 f"{max(gains):.4g} dB read from {path}")
+        lines.append({"corner": corner, "wave": wave, "gains_db": gains, "worst_db": worst,
+                      "referred_dbohm": at_frequency(wave, "psrr_in_dbohm", CENTRE_MHZ * 1e6, path)})
+    return lines
 
 
 # Model reach
@@ -557,15 +630,25 @@ def plot_echo(pyplot, rows, corners, path, records_run):
     save(pyplot, figure, path, records_run, "model")
 
 
-def plot_psrr(pyplot, wave, path, run_name, source):
+def plot_psrr(pyplot, run, rejection, path, run_name):
     figure, axes = pyplot.subplots(figsize=PLOT_SIZE)
-    axes.semilogx([f / 1e6 for f in wave["frequency"]], wave["psr_db"])
+    for line in rejection:
+        axes.semilogx([f / 1e6 for f in line["wave"]["frequency"]], line["wave"]["psr_db"], label=line["corner"])
     band(axes)
+    axes.hlines(psrr_limit(run), *BAND_MHZ, colors="0.5", linestyles=":", linewidth=1)
     axes.set_xlim(0.1, 200)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Gain from VDD to OUT (dB)")
     axes.grid(True, which="both", alpha=0.3)
-    save(pyplot, figure, path, run_name, "psrr bench at tt, " + source)
+    axes.legend(loc="upper left")
+    save(pyplot, figure, path, run_name, "psrr bench, " + run.bench_source("psrr"))
+
+
+def psrr_limit(run):
+    row = run.config.rows.get("psrr", {})
+    if "max" not in row:
+        raise DatasheetError(f"{run.config.path} has no row psrr with a max")
+    return row["max"]
 
 
 # The document
@@ -574,11 +657,23 @@ def fmt(value, digits=4):
     return f"{value:.{digits}g}"
 
 
+def listing(words):
+    return " and ".join(filter(None, [", ".join(words[:-1]), words[-1]]))
+
+
 def where_text(run, name, place):
     match = WHERE.fullmatch(place)
+    words = [match["corner"], *match["at"].split()]
     if match["sample"]:
-        return f"{match['corner']}, sample {match['sample']} of {len(run.values[name])}"
-    return match["corner"]
+        samples = [WHERE.fullmatch(other) for _, other in run.values[name]]
+        count = len({other["sample"] for other in samples
+                     if other["sample"] and (other["corner"], other["at"]) == (match["corner"], match["at"])})
+        words.append(f"sample {match['sample']} of {count}")
+    text = ", ".join(words)
+    corners = run.config.rows[name].get("corners")
+    if corners and len(corners) < len(run.corner_names()):
+        text += " only" if corners == [text] else f" ({listing(corners)} only)"
+    return text
 
 
 def status_text(run, name, pending, notes):
@@ -663,6 +758,28 @@ def distortion_lines(records):
     ]
 
 
+def supply_lines(run, rejection, run_name):
+    lines = [
+        "### Supply rejection",
+        "",
+        "The gain from VDD to OUT at each sign-off corner, with 1 V of AC on VDD and on the bias source and "
+        "control drivers that share it, and the front end held as when READY. The band is shaded and the "
+        "dotted line is the limit of the psrr row. The gains at 17.5, 35 and 52.5 MHz are read from the "
+        "plotted sweep, and the worst over the band is the psrr row's own figure, from a finer sweep of the "
+        "band. The input-referred figure is the ripple in volts over the echo current that gives the same "
+        "output, in dBOhm, so a larger number is better.",
+        "",
+        "| Corner | 17.5 MHz | 35 MHz | 52.5 MHz | Worst, 17.5 to 52.5 MHz | Input-referred at 35 MHz |",
+        "|---|---|---|---|---|---|",
+    ]
+    for line in rejection:
+        gains = " | ".join(f"{fmt(gain)} dB" for gain in line["gains_db"])
+        lines.append(f"| {line['corner']} | {gains} | {fmt(line['worst_db'])} dB | "
+                     f"{fmt(line['referred_dbohm'])} dBOhm |")
+    return lines + ["", *picture("datasheet/psrr.png", "Supply rejection", run_name,
+                                 "psrr bench, " + run.bench_source("psrr"))]
+
+
 def echo_lines(records, corners):
     lines = ["### Pulse-echo train", ""]
     if records is None:
@@ -688,7 +805,7 @@ def echo_lines(records, corners):
 def render(context):
     main, core = context["runs"]
     run_name = context["run_name"]
-    psrr, recovery, cin = context["benches"]
+    recovery, cin = context["benches"]
     corners = main.corner_names()
     spec, notes = spec_lines(context["runs"], context["pending"])
     records_run = context["records"][2] if context["records"] else None
@@ -718,8 +835,10 @@ def render(context):
         "",
         "## Operating conditions",
         "",
-        "The macro works from a supply of 1.62 to 1.98 V at 0 to 85 C. The chip must supply a 50 uA bias "
-        "current from a PMOS source into IBIAS and a 40 MHz clock on CLK. Each element is modelled, as "
+        "The macro works from a supply of 1.62 to 1.98 V at 0 to 85 C. The chip must supply a bias current of "
+        "40 to 60 uA (50 uA nominal) from a PMOS source into IBIAS, and a clock of 36 to 44 MHz (40 MHz "
+        "nominal) on CLK. The sign-off benches run at the nominal current and clock, and the row thd_ibias "
+        "repeats the distortion test at both ends of the current's range. Each element is modelled, as "
         "the specification gives it, as 44 pF with a motional branch resonant at 35 MHz and 1 pF of bond "
         "parasitic, and its echo as a current I = V_bias dC/dt (2.12 aF/Pa at a 60 V bias). OUT drives the TGC input, 3.2 pF in parallel with 310 kOhm. The sign-off corners are "
         "these:",
@@ -763,6 +882,8 @@ def render(context):
         *picture("datasheet/noise.png", "Input noise density", run_name,
                  "noise bench, .noise, " + main.bench_source("noise")),
         "",
+        *supply_lines(main, context["rejection"], run_name),
+        "",
         *distortion_lines(context["records"]),
         "",
         "### Wake-up",
@@ -782,26 +903,9 @@ def render(context):
         "",
         "## Integration figures",
         "",
-        f"Three benches of the datasheet's own configuration, `signoff/datasheet/dultra_datasheet.toml`, "
+        f"Two benches of the datasheet's own configuration, `signoff/datasheet/dultra_datasheet.toml`, "
         f"cover what no sign-off row does. They run at tt only, with the front end held as when READY, on "
         f"the netlists of the sign-off benches ({integrator_source}). They gate nothing (run: {run_name}).",
-        "",
-        "Supply rejection is read with 1 V of AC on VDD and on the bias source and control drivers that "
-        "share it. The input-referred figure is the ripple in volts over the echo current that gives the "
-        "same output, in dBOhm, so a larger number is better.",
-        "",
-        "| Frequency | Gain from VDD to OUT | Input-referred rejection |",
-        "|---|---|---|",
-    ]
-    for label, name in (("100 kHz", "psr_100k_db"), ("1 MHz", "psr_1m_db"), ("10 MHz", "psr_10m_db"),
-                        ("35 MHz", "psr_35m_db"), ("200 MHz", "psr_200m_db")):
-        referred = psrr[name.replace("psr_", "psrr_in_").replace("_db", "_dbohm")]
-        lines.append(f"| {label} | {fmt(psrr[name])} dB | {fmt(referred)} dBOhm |")
-    lines += [
-        f"| Worst, 0.1 to 200 MHz | {fmt(psrr['psr_worst_db'])} dB at {fmt(psrr['psr_worst_mhz'])} MHz | "
-        f"{fmt(psrr['psrr_in_worst_dbohm'])} dBOhm at {fmt(psrr['psrr_in_worst_mhz'])} MHz |",
-        "",
-        *picture("datasheet/psrr.png", "Supply rejection", run_name, "psrr bench at tt, " + integrator_source),
         "",
         f"Overload recovery is read after an eight-cycle 35 MHz burst of {fmt(recovery['burst_ua'])} uA, "
         f"ten times the echo current that gives 0.4 Vpp at OUT, over that echo tone. The time runs from the "
@@ -854,20 +958,15 @@ def build(arguments):
     records = None if arguments.no_records else read_records(arguments.records, corners)
     folder = arguments.benches
     benches = (
-        bench_figures(folder, "psrr", ["psr_100k_db", "psr_1m_db", "psr_10m_db", "psr_35m_db", "psr_200m_db",
-                                       "psr_worst_db", "psr_worst_mhz", "psrr_in_100k_dbohm", "psrr_in_1m_dbohm",
-                                       "psrr_in_10m_dbohm", "psrr_in_35m_dbohm", "psrr_in_200m_dbohm",
-                                       "psrr_in_worst_dbohm", "psrr_in_worst_mhz"]),
         bench_figures(folder, "recovery", ["burst_ua", "burst_vpp_out", "t_level_ns", "t_gain_ns",
                                            "t_recover_ns"]),
         bench_figures(folder, "cin", ["cp_17p5_pf", "cp_35_pf", "cp_52p5_pf", "rp_17p5_ohm", "rp_35_ohm",
                                       "rp_52p5_ohm", "zin_35_ohm", "ls_35_nh"]),
     )
     datasheet_config = Config("signoff/datasheet/dultra_datasheet.toml", root)
-    integrator_source = bench_source(datasheet_config, "psrr", root)
-    psrr_wave = read_columns(Path(folder) / "psrr" / "spec" / "psrr" / TYPICAL / "psrr.txt")
-    if "frequency" not in psrr_wave or "psr_db" not in psrr_wave:
-        raise DatasheetError("psrr.txt has no frequency or psr_db column")
+    integrator_source = bench_source(datasheet_config, "recovery", root)
+    rejection = supply_rejection(main)
+    psrr_limit(main)
 
     reach_lines, missing = reach_markdown(main.folder, corners)
     for name in missing:
@@ -880,6 +979,7 @@ def build(arguments):
     context = {
         "runs": runs, "run_name": run_name, "records": records, "benches": benches, "pending": pending,
         "ports": macro_ports(root / MACRO), "reach": reach_lines, "integrator_source": integrator_source,
+        "rejection": rejection,
     }
     text = render(context)
 
@@ -895,7 +995,7 @@ def build(arguments):
         thd, echo, records_run = records
         plot_thd(pyplot, thd, corners, plots / "thd_amplitude.png", plots / "thd_frequency.png", records_run)
         plot_echo(pyplot, echo, corners, plots / "echo_train.png", records_run)
-    plot_psrr(pyplot, psrr_wave, plots / "psrr.png", run_name, integrator_source)
+    plot_psrr(pyplot, main, rejection, plots / "psrr.png", run_name)
     out.write_text(text)
 
 

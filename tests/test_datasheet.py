@@ -70,13 +70,32 @@ def test_known_answer(case):
     assert rows["wakeup_stretch"][5] == "missed, stretch, pending (2)"
     assert rows["model_agreement"][4] == "model, parameters from extracted core, other blocks schematic"
     assert rows["logic_bench"][4] == "logic"
+    assert rows["logic_bench"][3] == "tt only"
     assert rows["core_zt35"][4] == "extracted core alone"
     assert "1. function: missed at ff_hot, the switch gates lack overdrive" in text
     assert "fault_other" not in text
 
+    # rows run at every corner, at some corners and at the ends of the bias current's range
+    assert rows["psrr"][2:] == ["-16.1 dB", "ss_hot", "extracted core, other blocks schematic", "met"]
+    assert rows["psrr_stretch"][2:] == ["-16.1 dB", "ss_hot", "extracted core, other blocks schematic",
+                                        "missed, stretch"]
+    assert rows["sag"][1:4] == ["at most 10 Ω", "6.2 Ω", "ss_cold (ss_cold and ff_hot only)"]
+    assert rows["sag_ready_after_settle"][1:4] == ["at least 0 ns", "12.5 ns", "ff_hot (ss_cold and ff_hot only)"]
+    assert rows["sag_oe"][2:4] == ["0 ns", "ss_cold (ss_cold and ff_hot only)"]
+    assert rows["sag"][4] == "extracted core, other blocks schematic, with the sequencer"
+    assert rows["thd_ibias"][1:] == ["at most -40 dBc", "-41.3 dBc", "ff_hot, ibias_current=40u (ss_cold and ff_hot only)",
+                                     "extracted core, other blocks schematic", "met"]
+    assert list(rows)[-7:] == ["psrr", "psrr_stretch", "sag", "sag_ready_after_settle", "sag_oe", "thd_ibias",
+                               "core_zt35"]
+
     # pins in the macro's port order
     pins = [line.split(" | ")[0][2:] for line in text.splitlines() if line.startswith("| ") and " | analog" in line]
     assert pins == ["ELEM_A", "ELEM_B", "IBIAS", "OUT"]
+    assert "| IBIAS | analog in | 40 to 60 uA (50 uA nominal) from the chip's PMOS bias source." in text
+    assert "| CLK | in | 36 to 44 MHz clock (40 MHz nominal)," in text
+    assert ("a bias current of 40 to 60 uA (50 uA nominal) from a PMOS source into IBIAS, and a clock of "
+            "36 to 44 MHz (40 MHz nominal) on CLK.") in text
+    assert "| ss_hot | ss | 1.62 V | 85 C | high |" in text
 
     # the model's records: worst THD is at ff_hot and 52.5 MHz, and 0.8 Vpp lies outside the model's reach
     assert "The highest THD at 0.4 Vpp is -45.27 dBc at ff_hot and 52.5 MHz" in text
@@ -84,9 +103,16 @@ def test_known_answer(case):
     assert "| tt | 6 | 4 | 390 ns (0.3003 mm) |" in text
     assert "| ff_hot | 6 | 4 | 387.5 ns (0.2984 mm) |" in text
 
+    # supply rejection at every corner, 35 MHz a third of the way from 30 to 45 MHz
+    supply = [line for line in text.splitlines() if line.endswith(" dBOhm |") and " dB | " in line]
+    assert supply == ["| tt | -25 dB | -22 dB | -20 dB | -19.9 dB | 74 dBOhm |",
+                      "| ss_cold | -27.5 dB | -25 dB | -22.5 dB | -22.4 dB | 77 dBOhm |",
+                      "| ss_hot | -21 dB | -18.4 dB | -16.3 dB | -16.1 dB | 69 dBOhm |",
+                      "| ff_hot | -24 dB | -21 dB | -19 dB | -18.9 dB | 73 dBOhm |"]
+    assert "*Run: test run of 1a2b3c4. Source: psrr bench, extracted core, other blocks schematic.*" in text
+
     # integration benches and the reach table
-    assert "| 35 MHz | -2.89 dB | 64.3 dBOhm |" in text
-    assert "| Worst, 0.1 to 200 MHz | 7.25 dB at 200 MHz | 45.08 dBOhm at 200 MHz |" in text
+    assert "Two benches of the datasheet's own configuration" in text
     assert "| Recovered | 37.1 ns |" in text
     assert "| 35 MHz | -210.3 pF | 11.8 Ohm |" in text
     assert "| tt | Upper -3 dB frequency (MHz) | 80.5 | 81.9 |" in text
@@ -137,6 +163,57 @@ def test_worst_in_either_order():
     assert datasheet.earliest_received(echoes[2:], "tt") is None
 
 
+def test_values_in_either_order(case):
+    status, forward = generate(case)
+    assert status == 0
+    path = case / "runs/signoff/dultra/spec/values.csv"
+    header, *lines = path.read_text().splitlines()
+    groups = {}
+    for line in lines:
+        groups.setdefault(line.split(",")[0], []).append(line)
+    path.write_text("\n".join([header] + [line for group in groups.values() for line in reversed(group)]) + "\n")
+    status, backward = generate(case)
+    assert status == 0
+    assert backward == forward
+
+
+def test_table_worst_must_be_a_value_at_its_place(case, capsys):
+    edit(case / "runs/signoff/dultra/spec/table.md", "| -41.3 | dBc | ff_hot ibias_current=40u |",
+         "| -41.3 | dBc | ff_hot ibias_current=60u |")
+    status, text = generate(case)
+    assert status != 0 and text is None
+    assert "row thd_ibias has no value -41.3 at 'ff_hot ibias_current=60u'" in capsys.readouterr().err
+
+
+def test_supply_corners_in_either_order(case):
+    limits = case / "project/signoff/dultra.limits.toml"
+    text = limits.read_text()
+    blocks = {block.split("\n")[0]: block for block in text.split("[[corner]]\n")}
+    ss_cold, ss_hot = blocks['name = "ss_cold"'], blocks['name = "ss_hot"']
+    limits.write_text(text.replace(ss_cold + "[[corner]]\n" + ss_hot, ss_hot + "[[corner]]\n" + ss_cold))
+    config = datasheet.Config("signoff/dultra.toml", case / "project")
+    assert [corner["name"] for corner in config.corners] == ["tt", "ss_hot", "ss_cold", "ff_hot"]
+
+    run = datasheet.Run(case / "runs/signoff/dultra", config, case / "project")
+    rejection = datasheet.supply_rejection(run)
+    assert [line["corner"] for line in rejection] == ["tt", "ss_hot", "ss_cold", "ff_hot"]
+    assert [line["worst_db"] for line in rejection] == [-19.9, -16.1, -22.4, -18.9]
+    assert rejection[1]["gains_db"] == pytest.approx([-21.0, -18.4, -16.3])
+    assert rejection[2]["referred_dbohm"] == pytest.approx(77.0)
+
+
+def test_reading_at_a_frequency():
+    wave = {"frequency": [30e6, 45e6, 60e6], "psr_db": [-23.0, -20.0, -14.0], "psrr_in_dbohm": [75.0, 72.0, 60.0]}
+    assert datasheet.at_frequency(wave, "psr_db", 35e6, "psrr.txt") == pytest.approx(-22.0)
+    assert datasheet.at_frequency(wave, "psr_db", 52.5e6, "psrr.txt") == pytest.approx(-17.0)
+    assert datasheet.at_frequency(wave, "psrr_in_dbohm", 35e6, "psrr.txt") == pytest.approx(74.0)
+    assert datasheet.at_frequency(wave, "psr_db", 30e6, "psrr.txt") == -23.0
+    assert datasheet.at_frequency(wave, "psr_db", 60e6, "psrr.txt") == -14.0
+    for hertz in (17.5e6, 61e6):
+        with pytest.raises(datasheet.DatasheetError, match="does not reach"):
+            datasheet.at_frequency(wave, "psr_db", hertz, "psrr.txt")
+
+
 def test_records_in_either_order(case):
     status, forward = generate(case)
     assert status == 0
@@ -159,7 +236,8 @@ def test_reach_mode(case, capsys, monkeypatch):
     assert "| ff_hot | Noise density at 35 MHz (pA/rtHz) | 21.5 | 22 |" in out
     assert "| tt | THD at 0.4 Vpp and 35 MHz (dBc) | -50.2 | -50.7 |" in out
     assert "| ff_hot | HD3 at 0.4 Vpp and 35 MHz (dBc) | -45.1 | -52.3 |" in out
-    assert len(out) == 2 + 10
+    assert "| ss_hot | Upper -3 dB frequency (MHz) | 62.7 | 64.8 |" in out
+    assert len(out) == 2 + 20
 
 
 def test_model_figure_not_printed_is_said(case, capsys):
@@ -216,6 +294,37 @@ BROKEN = [
     ("runs/records/thd_total.csv", "tt,17.5,0.8,,,,0", "tt,17.5,0.8,-40.0,,,0", "carries figures"),
     ("runs/records/echo_train.csv", "tt,390.0,0.3003,-0.2,1", "tt,390.0,0.3003,-0.2,2", "not 0 or 1"),
     ("runs/records/echo_train.csv", "tt,390.0,0.3003,-0.2,1", "tt,390.0,0.3003,1", "fields"),
+    ("runs/signoff/dultra/spec/values.csv", "sag,ss_cold,", "sag,tt,", "row sag is not run at tt"),
+    ("runs/signoff/dultra/spec/values.csv", "thd_ibias,ss_cold ibias_current=60u,", "thd_ibias,ss_cold ibias_current=50u,",
+     "row thd_ibias is not run at ibias_current=50u"),
+    ("runs/signoff/dultra/spec/values.csv", "thd_ibias,ss_cold ibias_current=60u,", "thd_ibias,ss_cold,",
+     "does not set exactly ibias_current"),
+    ("runs/signoff/dultra/spec/values.csv", "zt35,ss_cold,", "zt35,ss_cold vdd=1.0,", "does not set exactly no parameter"),
+    ("runs/signoff/dultra/spec/values.csv", "sag_oe,ff_hot,", "sag_oe,ff_hot sample 2,", "row sag_oe has no mismatch samples"),
+    ("runs/signoff/dultra/spec/values.csv", "thd_ibias,ff_hot ibias_current=40u,", "thd_ibias,ff_hot ibias_current=40u=1,",
+     "cannot read the place"),
+    ("runs/signoff/dultra/spec/table.md", "| -16.1 | dB | ss_hot | -22.4 | -16.1 | met", "| -16.2 | dB | ss_hot | -22.4 | -16.1 | met",
+     "row psrr has no value -16.2 at 'ss_hot'"),
+    ("runs/signoff/dultra/spec/psrr/ss_hot/psrr.txt", "frequency psr_db psrr_in_dbohm", "frequency psrr_in_dbohm psr",
+     "has no column psr_db"),
+    ("runs/signoff/dultra/spec/psrr/ss_hot/psrr.txt", "4.500000e+07 -16.8000", "4.500000e+07 -16.8O00", "is not a number"),
+    ("runs/signoff/dultra/spec/psrr/ss_hot/psrr.txt", "5.250000e+07 -16.3000 66.0000", "5.250000e+07 -16.3000",
+     "2 fields for 3 columns"),
+    ("runs/signoff/dultra/spec/psrr/ss_hot/psrr.txt", "1.000000e+08", "1.000000e+07", "does not rise on every line"),
+    ("runs/signoff/dultra/spec/psrr/ss_hot/psrr.txt", "5.250000e+07 -16.3000 66.0000\n1.000000e+08 -9.0000 56.0000\n"
+     "2.000000e+08 5.0000 45.0000\n", "5.200000e+07 -16.3000 66.0000\n", "does not reach 52.5 MHz"),
+    ("runs/signoff/dultra/spec/psrr/ss_hot/psrr.txt", "1.000000e+05 -44.0000 106.0000\n1.000000e+06 -30.0000 91.0000\n"
+     "1.000000e+07 -22.0000 80.0000\n1.750000e+07", "1.800000e+07", "does not reach 17.5 MHz"),
+    ("runs/signoff/dultra/spec/psrr/tt/psrr.txt", "1.750000e+07 -25.0000", "1.750000e+07 -19.0000",
+     "psrr_worst_db = -19.9, below -19 dB"),
+    ("runs/signoff/dultra/spec/psrr/tt/psrr.txt", "5.250000e+07 -20.0000", "5.250000e+07 -19.0000",
+     "psrr_worst_db = -19.9, below -19 dB"),
+    ("runs/signoff/dultra/spec/psrr/ff_hot/run.log", "psrr_worst_db = -18.9", "psrr_worst_db = 18.9e",
+     "is not a number"),
+    ("runs/signoff/dultra/spec/psrr/ff_hot/run.log", "psrr_worst_db = -18.9", "psrr_worst_db = -28.9",
+     "printed psrr_worst_db = -28.9, below -19 dB"),
+    ("runs/signoff/dultra/spec/psrr/ff_hot/run.log", "psrr_worst_db = -18.9\n", "", "printed no psrr_worst_db"),
+    ("project/signoff/dultra.toml", "max = -15\n", "", "has no row psrr with a max"),
     ("runs/datasheet/recovery/spec/recovery/tt/post.log", "t_recover_ns = 37.1\n", "", "printed no t_recover_ns"),
     ("project/netlist/dultra.spice", "READY VDD VSS", "READY BUSY VDD VSS", "no pin description for BUSY"),
     ("project/signoff/pending", "fault_other  not built yet", "fault_other", "needs a key and a reason"),
@@ -244,7 +353,8 @@ MISSING = [
     ("runs/records/echo_train.csv", "echo_train.csv"),
     ("runs/records/run.txt", "run.txt"),
     ("runs/datasheet/cin/spec/cin/tt/run.log", "holds no run.log or command.log"),
-    ("runs/datasheet/psrr/spec/psrr/tt/psrr.txt", "psrr.txt"),
+    ("runs/signoff/dultra/spec/psrr/ff_hot/psrr.txt", "psrr.txt"),
+    ("runs/signoff/dultra/spec/psrr/ss_cold/run.log", "holds no run.log or command.log"),
     ("project/netlist/dultra_afe.spice", "dultra_afe.spice, which is missing"),
     ("doc/dultra_core_layout.png", "dultra_core_layout.png is missing"),
 ]
@@ -256,6 +366,22 @@ def test_missing_input_fails(case, capsys, name, message):
     status, text = generate(case)
     assert status != 0
     assert text is None
+    assert message in capsys.readouterr().err
+
+
+MISSING_FOLDERS = [
+    ("runs/signoff/dultra/spec/psrr/ss_hot", "psrr/ss_hot holds no run.log or command.log"),
+    ("runs/signoff/dultra/spec/ac/ss_cold", "ac/ss_cold holds no run.log or command.log"),
+    ("runs/signoff/dultra_core", "dultra_core holds no spec folder"),
+    ("runs/datasheet/cin", "cin/tt holds no run.log or command.log"),
+]
+
+
+@pytest.mark.parametrize("name, message", MISSING_FOLDERS)
+def test_missing_run_folder_fails(case, capsys, name, message):
+    shutil.rmtree(case / name)
+    status, text = generate(case)
+    assert status != 0 and text is None
     assert message in capsys.readouterr().err
 
 

@@ -12,6 +12,22 @@ vdd = 1.8
 temp = 27
 
 [[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.62
+temp = 0
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.62
+temp = 85
+res = "high"
+cap = "high"
+
+[[corner]]
 name = "ff_hot"
 process = "ff"
 vdd = 1.98

@@ -1,10 +1,6 @@
 include = "signoff/dultra.toml"
 
 [[bench]]
-name = "psrr"
-deck = "benches/psrr.sp"
-
-[[bench]]
 name = "recovery"
 deck = "benches/recovery.sp"
 
