@@ -62,8 +62,8 @@ and case D1 of the design review, where READY can rise or stay high while the se
 resistive if the supply at the pin sags below bias_ok's trip. While D1 stands open the macro is not
 signed off for use, although the sign-off command passes it.
 
-`doc/datasheet.md` gives the same rows with the curves, and what no row covers (supply rejection,
-recovery from a large echo, input admittance). The crossing corners are in `doc/crossings.md`, every row
+`doc/datasheet.md` gives the same rows with the curves, and what no row covers (recovery from a large
+echo, input admittance). The crossing corners are in `doc/crossings.md`, every row
 met there, and the model's long records in `doc/long_records.md`.
 
 | Figure | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
