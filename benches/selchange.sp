@@ -14,7 +14,8 @@ Vref vref 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * logic pins through kit buffers; SEL rises well after the first READY
-Vclk clk_source 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)
+.param clk_period=25n
+Vclk clk_source 0 pulse(0 {vdd} 5n 0.5n 0.5n {clk_period/2 - 0.5n} {clk_period})
 Ven en_source 0 pulse(0 {vdd} {t_en} 1n 1n 1 2)
 Vsel sel_source 0 pulse(0 {vdd} {t_sel} 1n 1n 1 2)
 Xclk clk_source clk vdrv pin_driver

@@ -11,7 +11,8 @@ Vref vref 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * EN held low, clock and SEL toggling
-Vclk clk_source 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)
+.param clk_period=25n
+Vclk clk_source 0 pulse(0 {vdd} 5n 0.5n 0.5n {clk_period/2 - 0.5n} {clk_period})
 Ven en_source 0 0
 Vsel sel_source 0 pulse(0 {vdd} 300n 1n 1n 200n 400n)
 Xclk clk_source clk vdrv pin_driver

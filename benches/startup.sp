@@ -14,7 +14,8 @@ Vref vref 0 pwl(0 0 {t_ramp} {vdd})
 Vdrv vdrv 0 pwl(0 0 {t_ramp} {vdd})
 
 * logic pins through kit buffers; EN follows the supply
-Vclk clk_source 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)
+.param clk_period=25n
+Vclk clk_source 0 pulse(0 {vdd} 5n 0.5n 0.5n {clk_period/2 - 0.5n} {clk_period})
 Xclk clk_source clk vdrv pin_driver
 Xen vdrv en vdrv pin_driver
 Vsel sel_source 0 0
