@@ -103,13 +103,30 @@ phasor over the band, before and after the fixes, with the runs that made them.
 
 ## Wake-up
 
-EN high starts the reference and the clock gate. Once bias_ok is up and two synchroniser cycles have
+EN high starts the reference and opens the clock gate. Once bias_ok is up and two synchroniser cycles have
 passed, the sequencer turns the bias on with the selected element's switch closed and starts pre-charge
 (6 cycles). The loop charges IN and the element through Rf while the lines are boosted. It then waits
-6 cycles for the loop and the filters to settle, closes the output gate, and raises READY 2 cycles
-later. The wake-up bench reads READY about 410 ns after EN at every corner, 20 to 21 ns after the output
-has settled to 20 mV and 0.5 dB. That margin is set by the settling window, because the output cannot
-count as settled until one tone period after OE.
+8 cycles for the loop and the filters to settle, closes the output gate, and raises READY 2 cycles
+later. The settling count is in clock cycles, so a fast clock shortens it. With six settling cycles the
+wake-up bench read READY 11 ns before the output had settled at ss_hot with CLK at 44 MHz, the top of its
+range (one run outside CI at revision 626985a), so the count is now eight. `make clock-tolerance` runs
+the wake-up at 36 and 44 MHz at the four corners and records the result in `doc/clock_tolerance.md`.
+
+## Sequencer
+
+The clock gate (the kit's latch-based ICG) is open while EN is high and READY is low, while bias_ok is
+low, or while the SEL pin or either of its synchroniser stages differs from the registered element.
+While the macro receives and nothing is pending, no flop toggles on the supply. A change of SEL made with
+the clock stopped reopens the gate through the pin's own term, and the gate stays open until every stage
+has caught up, so even a half-cycle pulse is either taken whole or leaves nothing behind. The
+synchronised pins are a vector, so a second pin of the same kind adds one entry.
+
+SW_OK, the live switch test, drops READY at once through the reset of its flop, with no clock edge
+needed, and clears a recovery count. READY returns only after SWITCH_CYCLES (by default the 8 settling
+cycles) consecutive gated cycles with SW_OK high, and a wake-up or SEL change that reaches READY during
+the count waits for it. OE, the bias, pre-charge and the element switches do not follow SW_OK. The
+logic bench checks both behaviours with the clock stopped, counting a missed change and any gated clock
+edge while READY is steady as failures.
 
 ## Changing the element
 
