@@ -143,6 +143,18 @@ corner's supply the error at ss_cold stays under 0.03 dB from 1.40 V up. bias_ok
 replica finger of the switch, its gate on VDD and its source on a replica of IN, to pass 5 uA within a
 60 to 80 mV drop. The trips moved to 1.34 to 1.55 V and the error to 0.13 to 0.25 dB.
 
+**The live switch test tripped above 10 Ohm with VDD sagged.** With 19 uA of test current while passing,
+the sag bench at ss_cold (revision 780f8ea) saw SW_OK fall only as the real switch passed 10.3 Ohm,
+because the replica's references sit on VDD, which had fallen by 100 mV. 21.8 uA while passing moves the
+fall to 8.1 Ohm there and 8.8 Ohm at ff_hot, and moves the rising trip at ss_cold up by 12 mV to 1.566 V.
+
+**THD at IBIAS 40 uA missed -40 dBc at ff_hot.** It read -38.8 dBc (HD2 -39.6 dBc), because the
+follower's current and M1's followed IBIAS down by a fifth. Raising the sink's reference from PBR by 25 %
+and by 40 % gave -40.7 and -41.3 dBc. The sink's reference is now mirrored from SHR instead, whose
+VG / 7 Rf does not depend on IBIAS: -41.3 dBc at 40 uA and -44.3 dBc at 50 uA at ff_hot, with ss_hot
+unchanged at -47.5 dBc (thd bench, schematic of the bias block, extracted core). The sink runs about
+16 % stronger at tt.
+
 ## Wake-up
 
 **READY one cycle after OE came before the output settled.** The settling time is read at the end of a
@@ -167,6 +179,10 @@ N1 and D1 (0.16, 0.48 and 0.19 pF) slows the loop's last millivolts. With the fo
 the netlists, the start-up deck at ss_cold now runs with a sixth settling cycle, so the sequencer settles
 for six cycles. On the extracted core that gives 18.4 ns of margin at ss_hot and 20.6 ns at ss_cold on the
 ramp (single runs of the start-up bench).
+
+**Six settling cycles were too few with CLK at 44 MHz.** The counts are in cycles, so at the top of the
+clock's range READY came 11 ns before the output had settled at ss_hot (wake-up bench, revision 626985a).
+The sequencer now counts eight settling cycles.
 
 ## Channel selector
 
@@ -266,3 +282,10 @@ READY, so the front end sits at its static point, and reading it just above the 
 **A failing post script voids the whole run.** When `echo.py` was missing, the power figure that the deck
 itself measures was lost too. Every whole-circuit bench therefore needs its post script to pass before any of
 its figures count.
+
+**A static sweep inside the sag deck took over ten minutes.** The deck finds the switch test's trip on a
+copy of the bias block, but every DC point also solved the whole macro, and every other point needed
+gmin stepping. The deck now bisects ten operating points with the macro unpowered, in under a minute.
+The first search read a vector that `.save` had left out, so every comparison came out false and the
+trip landed at the top of the range. The deck now writes no record when the trip is at either end of
+the search, and the post script then fails.
