@@ -86,5 +86,11 @@ echo "psrr_in_worst_mhz = $&f_in_worst_mhz"
 set wr_singlescale
 set wr_vecnames
 wrdata psrr.txt psr_db psrr_in_dbohm
+
+* worst over the band, on a linear sweep whose first and last points are the band's edges
+ac lin 141 17.5meg 52.5meg
+let band_db = db(v(out))
+let psrr_worst = vecmax(band_db)
+echo "psrr_worst_db = $&psrr_worst"
 .endc
 .end
