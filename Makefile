@@ -21,6 +21,7 @@ include mk/crossings.mk
 include mk/records.mk
 include mk/datasheet.mk
 include mk/review.mk
+include mk/psrr.mk
 
 packages: build/python-packages.stamp
 

@@ -1,0 +1,36 @@
+# Supply paths: each path's share of the gain from VDD to OUT at the four corners, outside CI
+
+PSRR_CONFIG := signoff/psrr/dultra_psrr.toml
+PSRR_SPLIT_CONFIG := signoff/psrr/dultra_psrr_split.toml
+PSRR_CORNERS := tt ss_cold ss_hot ff_hot
+PSRR_JOBS ?= 3
+PSRR_BUILD := build/psrr
+PSRR_RUNS := $(foreach core,drawn split,$(patsubst %,$(PSRR_BUILD)/$(core)/%.log,$(PSRR_CORNERS)))
+
+.PHONY: psrr-paths
+
+psrr-paths: seq layout
+	@$(MAKE) --no-print-directory -k -j$(PSRR_JOBS) $(PSRR_RUNS)
+	@for run in $(PSRR_RUNS); do grep -E '^psrr_paths [a-z_]+:' $$run | sed "s|^|$$(basename $$(dirname $$run)) |"; done \
+	  | tee $(PSRR_BUILD)/paths.txt
+
+# The follower's drain on a node of its own, tied to VDD through 1 mOhm, so that the bench can
+# hold it still; the split core is a schematic, because the drawn core has no such node.
+$(PSRR_BUILD)/dultra_core_split.spice: netlist/dultra_core.spice
+	@mkdir -p $(dir $@)
+	sed -e 's/^XM3 VDD D1 VO VO /XM3 VDDF D1 VO VO /' -e 's/^\.ends dultra_core/Rfollow VDDF VDD 1m\n&/' $< > $@
+	@grep -q '^XM3 VDDF ' $@ || { echo "$<: no follower XM3 on VDD to split" >&2; rm -f $@; exit 1; }
+
+$(PSRR_BUILD)/drawn/%.log: $(LAYOUT) $(wildcard netlist/*.spice benches/*.sp benches/lib/*.spice) $(SIGNOFF_CONFIG) $(PSRR_CONFIG)
+	@mkdir -p $(dir $@)
+	@echo "signoff sim psrr_paths --corner $* (drawn core)"
+	@signoff sim $(PSRR_CONFIG) psrr_paths --corner $* --samples 0 -j 1 --out $(PSRR_BUILD)/drawn/$* > $@.part 2>&1 \
+	  && grep -Eq '^psrr_paths $*: ' $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+$(PSRR_BUILD)/split/%.log: $(PSRR_BUILD)/dultra_core_split.spice $(wildcard netlist/*.spice benches/*.sp benches/lib/*.spice) $(PSRR_SPLIT_CONFIG)
+	@mkdir -p $(dir $@)
+	@echo "signoff sim psrr_paths --corner $* (split schematic core)"
+	@signoff sim $(PSRR_SPLIT_CONFIG) psrr_paths --corner $* --samples 0 -j 1 --out $(PSRR_BUILD)/split/$* > $@.part 2>&1 \
+	  && grep -Eq '^psrr_paths $*: ' $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
