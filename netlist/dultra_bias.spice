@@ -60,9 +60,12 @@ XMP4 PBR PRED PBB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad={drain_area(20
 XMP5 PBB PBR VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=40 ad={drain_area(800, 40)} as={source_area(800, 40)} pd={drain_perim(800, 40)} ps={source_perim(800, 40)}
 XMP6 PBR NCPRE PX2 VSS sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad={drain_area(280, 56)} as={source_area(280, 56)} pd={drain_perim(280, 56)} ps={source_perim(280, 56)}
 XMP7 PX2 NG VSS VSS sky130_fd_pr__nfet_01v8 w=350 l=1 nf=70 ad={drain_area(350, 70)} as={source_area(350, 70)} pd={drain_perim(350, 70)} ps={source_perim(350, 70)}
-* filter: 12 kOhm with 10 pF and the 7 pF of gate of the load and the bleed, about 200 ns
-XRP PBR VBP VSS sky130_fd_pr__res_high_po w=1.41 l=51.3
-XCP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* filter: 4.3 kOhm with 40 pF and the 7 pF of gate of the load and the bleed, about 200 ns.
+* The bleed's gate-drain capacitance pulls the line off VDD by its share of the line's
+* capacitance, and the load and the bleed turn that into current, so most of the line's
+* capacitance sits in XCP to VDD.
+XRP PBR VBP VSS sky130_fd_pr__res_high_po w=1.41 l=18.4
+XCP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 * bypass, a full gate because the line starts at VDD
 XMP8 PBR PRE VBP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 XMP9 PBR PREB VBP VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad={drain_area(20, 4)} as={source_area(20, 4)} pd={drain_perim(20, 4)} ps={source_perim(20, 4)}
@@ -88,20 +91,31 @@ XMN10 VBN ONB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 
 
 * VCN line: the input cascode's gate
 * 100 uA into a replica of XMC at its density, over 0.2 V in XRA, so M1's drain sits at 0.2 V.
-* XCA holds the line against D1's swing, which reaches it through XMC's gate-drain capacitance
-* and otherwise costs 4 dB of THD; 100 uA still charges it in about 20 ns.
-XMA1 VCN PBR VDD VDD sky130_fd_pr__pfet_01v8 w=114 l=0.5 nf=6 ad={drain_area(114, 6)} as={source_area(114, 6)} pd={drain_perim(114, 6)} ps={source_perim(114, 6)}
-XMA2 VCN VCN NA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
+* XMA1's current follows the ripple of PBR, so the replica's level moves with VDD by some
+* 90 mV/V. The line is taken from it through 20 kOhm with 6 pF to VSS, 120 ns, bypassed while PRE.
+* XCA also holds the line against D1's swing, which reaches it through XMC's gate-drain
+* capacitance and otherwise costs 4 dB of THD.
+XMA1 CNR PBR VDD VDD sky130_fd_pr__pfet_01v8 w=114 l=0.5 nf=6 ad={drain_area(114, 6)} as={source_area(114, 6)} pd={drain_perim(114, 6)} ps={source_perim(114, 6)}
+XMA2 CNR CNR NA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 XRA NA VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.45
-XCA VCN VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRCN CNR VCN VSS sky130_fd_pr__res_high_po w=1.41 l=85.5
+XCA VCN VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XMA8 CNR PRE VCN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
+XMA9 CNR PREB VCN VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 XMA3 VCN ONB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}
 
 * VCP line: the load cascode's gate
 * 50 uA into a diode with about a sixth of XM2C's W/L per current, so its VSG exceeds XM2C's by
 * near 1.5 overdrives and the load sits about that far below VDD, tracking its own VDSAT
-XMA4 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 nf=1 ad={drain_area(4.5, 1)} as={source_area(4.5, 1)} pd={drain_perim(4.5, 1)} ps={source_perim(4.5, 1)}
-XMA5 VCP NCON AX1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad={drain_area(20, 4)} as={source_area(20, 4)} pd={drain_perim(20, 4)} ps={source_perim(20, 4)}
+XMA4 CPR CPR VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 nf=1 ad={drain_area(4.5, 1)} as={source_area(4.5, 1)} pd={drain_perim(4.5, 1)} ps={source_perim(4.5, 1)}
+XMA5 CPR NCON AX1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad={drain_area(20, 4)} as={source_area(20, 4)} pd={drain_perim(20, 4)} ps={source_perim(20, 4)}
 XMA6 AX1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad={drain_area(25, 5)} as={source_area(25, 5)} pd={drain_perim(25, 5)} ps={source_perim(25, 5)}
+* filter: 20 kOhm with 5 pF to VDD, 100 ns, bypassed while PRE. D1's swing reaches the
+* diode through XM2C's gate-drain capacitance, and the diode alone lets the line lag VDD.
+XRCP CPR VCP VSS sky130_fd_pr__res_high_po w=1.41 l=85.5
+XCCP VCP VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XMA10 CPR PRE VCP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
+XMA11 CPR PREB VCP VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 XMA7 VCP ON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}
 
 * VSH line: the level shift
@@ -131,10 +145,10 @@ XMS18 SHB PREDB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad={drain_area(
 XMS19 SHR SHR SHB VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad={drain_area(60, 12)} as={source_area(60, 12)} pd={drain_perim(60, 12)} ps={source_perim(60, 12)}
 * XM5 at a third, with its drain at VG, as XM5's sits at VGS1
 XMS11 Q SHR VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad={drain_area(25, 5)} as={source_area(25, 5)} pd={drain_perim(25, 5)} ps={source_perim(25, 5)}
-* filter: 20 kOhm with 5 pF, 100 ns, so a residual error at release decays within the settling
+* filter: 10 kOhm with 10 pF, 100 ns, so a residual error at release decays within the settling
 * cycles; XM5 adds only 0.035 uA of the input noise
-XRS SHR VSH VSS sky130_fd_pr__res_high_po w=1.41 l=86.1
-XCS VSH VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XRS SHR VSH VSS sky130_fd_pr__res_high_po w=1.41 l=43
+XCS VSH VDD sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XMS12 SHR PRE VSH VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 XMS13 SHR PREB VSH VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad={drain_area(20, 4)} as={source_area(20, 4)} pd={drain_perim(20, 4)} ps={source_perim(20, 4)}
 XMS14 SHR ON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}
