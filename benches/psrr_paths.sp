@@ -54,10 +54,10 @@ foreach path gate vbp vbn vsh vcn vcp fol
   alter cq_$path = 1
   ac lin 141 17.5meg 52.5meg
   let share = {$all_plot}.v(out) - v(out)
-  let share_db = db(share)
-  let share_ph = 180/pi*ph(share)
   let size = vecmax(mag(share))
   if size > 1e-9
+    let share_db = db(share)
+    let share_ph = 180/pi*ph(share)
     let edge_low = share_db[0]
     let edge_low_ph = share_ph[0]
     let middle = share_db[70]

@@ -9,10 +9,13 @@ PSRR_RUNS := $(foreach core,drawn split,$(patsubst %,$(PSRR_BUILD)/$(core)/%.log
 
 .PHONY: psrr-paths
 
+# signoff shortens the figure line, so the table is read from each run's own log
 psrr-paths: seq layout
 	@$(MAKE) --no-print-directory -k -j$(PSRR_JOBS) $(PSRR_RUNS)
-	@for run in $(PSRR_RUNS); do grep -E '^psrr_paths [a-z_]+:' $$run | sed "s|^|$$(basename $$(dirname $$run)) |"; done \
-	  | tee $(PSRR_BUILD)/paths.txt
+	@for core in drawn split; do for corner in $(PSRR_CORNERS); do \
+	  grep -E '^[a-z0-9_]+ = ' $(PSRR_BUILD)/$$core/$$corner/spec/psrr_paths/$$corner/run.log | sed "s|^|$$core $$corner |"; \
+	done; done > $(PSRR_BUILD)/paths.txt
+	@echo "revision $$(git describe --always --dirty), figures in $(PSRR_BUILD)/paths.txt"
 
 # The follower's drain on a node of its own, tied to VDD through 1 mOhm, so that the bench can
 # hold it still; the split core is a schematic, because the drawn core has no such node.
