@@ -145,10 +145,10 @@ XMS18 SHB PREDB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad={drain_area(
 XMS19 SHR SHR SHB VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad={drain_area(60, 12)} as={source_area(60, 12)} pd={drain_perim(60, 12)} ps={source_perim(60, 12)}
 * XM5 at a third, with its drain at VG, as XM5's sits at VGS1
 XMS11 Q SHR VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad={drain_area(25, 5)} as={source_area(25, 5)} pd={drain_perim(25, 5)} ps={source_perim(25, 5)}
-* filter: 10 kOhm with 10 pF, 100 ns, so a residual error at release decays within the settling
+* filter: 20 kOhm with 5 pF, 100 ns, so a residual error at release decays within the settling
 * cycles; XM5 adds only 0.035 uA of the input noise
-XRS SHR VSH VSS sky130_fd_pr__res_high_po w=1.41 l=43
-XCS VSH VDD sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XRS SHR VSH VSS sky130_fd_pr__res_high_po w=1.41 l=86.1
+XCS VSH VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XMS12 SHR PRE VSH VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 XMS13 SHR PREB VSH VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad={drain_area(20, 4)} as={source_area(20, 4)} pd={drain_perim(20, 4)} ps={source_perim(20, 4)}
 XMS14 SHR ON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={drain_area(4, 1)} as={source_area(4, 1)} pd={drain_perim(4, 1)} ps={source_perim(4, 1)}

@@ -46,7 +46,7 @@ XM5 is three times XMS11 with its drain at the same level, and the string's lowe
 VX, so Ish Rf = VG - VX and VO lands on VX = 4/7 VG. The output level is a ratio of resistors times a
 replica VGS. It does not depend on VDD or on the resistor corner, and no term is a small difference of
 large currents. 5 pF on SHR is the dominant pole of this loop (71 to 76 degrees of margin), and a
-10 kOhm, 10 pF filter keeps the amplifier's noise off XM5.
+20 kOhm, 5 pF filter keeps the amplifier's noise off XM5.
 
 VO tracks VGS a little (0.36 V at ff_hot, 0.41 V at ss_cold). That is not what the headroom wants: at
 ss_cold it takes about 20 mV off the top of D1, and at ff_hot about 25 mV off the sink. THD still keeps
@@ -64,7 +64,7 @@ is a mirror from there:
 | VBN | sink XM4 | 50 uA into an NMOS diode at its density | 14 kOhm, 10 pF and 4 pF of gate, about 200 ns |
 | VCP | load cascode XM2C | 50 uA into a PMOS diode with a sixth of XM2C's W/L per current | 20 kOhm, 5 pF, 100 ns |
 | VCN | input cascode XMC | 100 uA into a replica of XMC over 0.2 V in a resistor | 20 kOhm, 6 pF, 120 ns |
-| VSH | level shift XM5 | the V-I converter above | 10 kOhm, 10 pF, 100 ns |
+| VSH | level shift XM5 | the V-I converter above | 20 kOhm, 5 pF, 100 ns |
 
 The filters keep the mirrors' noise out of the band, and they keep the supply's ripple out of it too.
 A PMOS line's capacitor returns to VDD and an NMOS line's to VSS, because each line must follow the rail
