@@ -60,12 +60,13 @@ XMP4 PBR PRED PBB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad={drain_area(20
 XMP5 PBB PBR VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=40 ad={drain_area(800, 40)} as={source_area(800, 40)} pd={drain_perim(800, 40)} ps={source_perim(800, 40)}
 XMP6 PBR NCPRE PX2 VSS sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad={drain_area(280, 56)} as={source_area(280, 56)} pd={drain_perim(280, 56)} ps={source_perim(280, 56)}
 XMP7 PX2 NG VSS VSS sky130_fd_pr__nfet_01v8 w=350 l=1 nf=70 ad={drain_area(350, 70)} as={source_area(350, 70)} pd={drain_perim(350, 70)} ps={source_perim(350, 70)}
-* filter: 4.3 kOhm with 40 pF and the 7 pF of gate of the load and the bleed, about 200 ns.
+* filter: 5.4 kOhm with 30 pF and the 7 pF of gate of the load and the bleed, about 200 ns.
 * The bleed's gate-drain capacitance pulls the line off VDD by its share of the line's
 * capacitance, and the load and the bleed turn that into current, so most of the line's
-* capacitance sits in XCP to VDD.
-XRP PBR VBP VSS sky130_fd_pr__res_high_po w=1.41 l=18.4
-XCP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+* capacitance sits in XCP to VDD. The boost must pull all of it down during pre-charge, and
+* 40 pF held PBR and the level shift back until READY rose 10 ns before settling at ss_cold.
+XRP PBR VBP VSS sky130_fd_pr__res_high_po w=1.41 l=23.1
+XCP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=120 l=120
 * bypass, a full gate because the line starts at VDD
 XMP8 PBR PRE VBP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad={drain_area(10, 2)} as={source_area(10, 2)} pd={drain_perim(10, 2)} ps={source_perim(10, 2)}
 XMP9 PBR PREB VBP VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad={drain_area(20, 4)} as={source_area(20, 4)} pd={drain_perim(20, 4)} ps={source_perim(20, 4)}

@@ -121,6 +121,7 @@ Longer runs are make targets outside CI, each recording its results in `doc/`:
 | `make records` | The model's long records at the four corners: THD against output amplitude and frequency, and a long pulse-echo train with an echo at every depth, written to `doc/long_records.md` |
 | `make fault-echo` | The model's earliest echo on the tree and on a copy with the boost-off fault, added to `doc/long_records.md` |
 | `make review-runs` | The operating point at the four corners and a change of SEL while READY is high, cited by `doc/design.md` and the review table |
+| `make psrr-paths` | Each supply path's share of the gain from VDD to OUT at the four corners, on the drawn core and on a schematic core with the follower's drain split, written to `build/psrr/paths.txt` and cited by `doc/supply_rejection.md` |
 | `make datasheet-benches` | Supply rejection, recovery from an echo ten times too large, and the input admittance, at tt |
 | `make datasheet RUN_NAME="..."` | `doc/datasheet.md` and its plots from a sign-off run folder, the datasheet benches and the model's records |
 
