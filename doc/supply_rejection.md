@@ -59,7 +59,6 @@ Every change is in `dultra_bias`, so the core and its layout are as they were.
 | VBP | 12 kOhm, 10 pF to VDD | 4.3 kOhm, 40 pF to VDD, the same 200 ns | −12.3 to −21.4 dB |
 | VCN | the replica's own node, 2 pF to VSS | 20 kOhm from the replica, 6 pF to VSS, bypassed while PRE | −24.5 to −62.3 dB |
 | VCP | the diode's own node | 20 kOhm from the diode, 5 pF to VDD, bypassed while PRE | −25.7 to −43.1 dB |
-| VSH | 20 kOhm, 5 pF to VDD | 10 kOhm, 10 pF to VDD, the same 100 ns | −33.3 to −39.4 dB |
 
 VBP was the largest share. Its ripple against VDD was about 13 mV/V and flat over the band, which is a
 capacitive divider rather than a filter that lets ripple through. The bleed's 1520 um of gate-drain
@@ -71,6 +70,11 @@ VCN was made by XMA1, a PMOS mirror of PBR, into the replica. PBR itself lags VD
 band, so the replica's level moved by about 90 mV/V. The line now sits behind a 120 ns filter to VSS, which takes the
 share down by some 30 dB. VCP's diode had no filter, and D1's swing and the load cascode's gate both
 reach it. Its filter returns to VDD, as it is a PMOS line.
+
+VSH was tried with 10 kOhm and 10 pF, the same 100 ns, which took its share from −33 to −39 dB. The
+V-I converter must pull the line's capacitor down from VDD during pre-charge, and with twice the
+capacitor VSH was still 0.4 V high when pre-charge ended at ss_cold, so READY rose 209 ns before the
+output had settled. VSH's share is small, so the filter stayed at 20 kOhm and 5 pF.
 
 A larger VBP capacitor buys little more. With 80 pF and 2.2 kOhm the worst value at tt went from −10.6
 to −11.0 dB (schematic edit of the extracted netlist at tt), for twice the area, so it was not kept.
