@@ -22,6 +22,7 @@ include mk/records.mk
 include mk/datasheet.mk
 include mk/review.mk
 include mk/tolerance.mk
+include mk/psrr.mk
 
 packages: build/python-packages.stamp
 
