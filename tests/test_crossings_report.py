@@ -4,13 +4,12 @@ from pathlib import Path
 
 import pytest
 
+import crossings_report
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "crossings"
 CONFIG = "tests/cases/crossings/crossings.toml"
 LOGS = ["hot/ac.log", "hot/wakeup.log", "cold/ac.log", "cold/wakeup.log"]
-
-sys.path.insert(0, str(ROOT / "scripts"))
-import crossings_report  # noqa: E402
 
 
 @pytest.fixture

@@ -5,11 +5,10 @@ from pathlib import Path
 
 import pytest
 
+import datasheet
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "datasheet"
-
-sys.path.insert(0, str(ROOT / "scripts"))
-import datasheet  # noqa: E402
 
 
 @pytest.fixture

@@ -4,13 +4,12 @@ from pathlib import Path
 
 import pytest
 
+import flow_report
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "flow_run"
 SLACK = Path("reports/sky130hd/dultra_seq/base/corner_slack.txt")
 ROUTE = Path("logs/sky130hd/dultra_seq/base/5_2_route.json")
-
-sys.path.insert(0, str(ROOT / "scripts"))
-import flow_report  # noqa: E402
 
 
 @pytest.fixture

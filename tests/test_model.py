@@ -9,13 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import dultra_model as dm
+from model import run as bench
+from model import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
-sys.path.insert(0, str(ROOT))
-
-from model import dultra_model as dm  # noqa: E402
-from model import run as bench  # noqa: E402
-from model import spice  # noqa: E402
 
 KT4 = 4 * dm.BOLTZMANN * 300.0
 

@@ -10,12 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from model import dultra_model as dm
+from model import records
+from model import spice
 
-from model import dultra_model as dm  # noqa: E402
-from model import records  # noqa: E402
-from model import spice  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def approx(expected, rel=1e-6, abs=0.0):

@@ -1,16 +1,14 @@
 """Tests of the long-records report script."""
 
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
+import records_report as report
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
-sys.path.insert(0, str(ROOT / "scripts"))
-
-import records_report as report  # noqa: E402
 
 
 def records_folder(tmp_path, fault=True, failures=""):

@@ -4,12 +4,11 @@ from pathlib import Path
 
 import pytest
 
+import seq_to_spice
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "seq_to_spice.py"
-
-sys.path.insert(0, str(ROOT / "scripts"))
-import seq_to_spice  # noqa: E402
 
 
 def convert(source, tmp_path):
