@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-import records
+import waves
 
 SCRIPT = "echo.py"
 THRESHOLD = 0.01
@@ -39,7 +39,7 @@ def bursts(time, current):
     # a sine dips under the threshold at each zero, so join gaps shorter than half a period
     joined = []
     for start, end in stretches:
-        if joined and start - joined[-1][1] < records.TONE_PERIOD / 2:
+        if joined and start - joined[-1][1] < waves.TONE_PERIOD / 2:
             joined[-1][1] = end
         else:
             joined.append([start, end])
@@ -50,43 +50,43 @@ def burst_zt(time, out, current, name):
     """Transimpedance in dBOhm over the whole periods of the first burst, less its first and last."""
     found = bursts(time, current)
     if not found:
-        raise records.WaveError(f"no burst in {name}")
+        raise waves.WaveError(f"no burst in {name}")
     start, end = found[0]
 
     # the threshold trims a little from each end of the burst
-    periods = math.floor((end - start) / records.TONE_PERIOD + 0.02)
+    periods = math.floor((end - start) / waves.TONE_PERIOD + 0.02)
     if periods < LEAST_PERIODS:
-        raise records.WaveError(f"the first burst in {name} is {periods} periods, fewer than {LEAST_PERIODS}")
-    first = start + records.TONE_PERIOD
-    out_tone = records.tone(time, out, first, periods - 2)
-    current_tone = records.tone(time, current, first, periods - 2)
+        raise waves.WaveError(f"the first burst in {name} is {periods} periods, fewer than {LEAST_PERIODS}")
+    first = start + waves.TONE_PERIOD
+    out_tone = waves.tone(time, out, first, periods - 2)
+    current_tone = waves.tone(time, current, first, periods - 2)
     if abs(out_tone) <= 0 or abs(current_tone) <= 0:
-        raise records.WaveError(f"no 35 MHz content during the burst in {name}")
+        raise waves.WaveError(f"no 35 MHz content during the burst in {name}")
     return 20 * math.log10(abs(out_tone) / abs(current_tone)), start
 
 
 def main():
-    table = records.read_table(records.run_file("function.txt"), ("time", "out", "iel_a", "iel_b", "ready"))
+    table = waves.read_table(waves.run_file("function.txt"), ("time", "out", "iel_a", "iel_b", "ready"))
     time = table["time"]
     ok = True
 
     zt, start = burst_zt(time, table["out"], table["iel_a"], "iel_a")
-    records.figure("echo_zt_dbohm", zt)
+    waves.figure("echo_zt_dbohm", zt)
 
     ready = table["ready"]
     t_ready = None
     if ready[-1] > 0:
-        t_ready = records.crossing(time, ready, ready[-1] / 2, rising=True)
+        t_ready = waves.crossing(time, ready, ready[-1] / 2, rising=True)
     if t_ready is None:
         print(f"{SCRIPT}: READY never rises", file=sys.stderr)
         ok = False
     else:
-        records.figure("echo_start_ns", (start - t_ready) * 1e9)
+        waves.figure("echo_start_ns", (start - t_ready) * 1e9)
 
     try:
         zt_other, _ = burst_zt(time, table["out"], table["iel_b"], "iel_b")
-        records.figure("unselected_zt_dbohm", zt_other)
-    except records.WaveError as error:
+        waves.figure("unselected_zt_dbohm", zt_other)
+    except waves.WaveError as error:
         print(f"{SCRIPT}: {error}", file=sys.stderr)
         ok = False
 
@@ -97,5 +97,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except records.WaveError as error:
-        records.fail(SCRIPT, str(error))
+    except waves.WaveError as error:
+        waves.fail(SCRIPT, str(error))

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-import records
+import waves
 
 SCRIPT = "thd.py"
 LEAST_PERIODS = 4
@@ -16,20 +16,20 @@ def spectrum(time, out):
     """Fundamental and harmonic amplitudes, with the number of whole periods in the record."""
     step = np.diff(time)
     if len(step) < 8 or np.ptp(step) > 1e-3 * np.mean(step):
-        raise records.WaveError("the record is not on a uniform time grid")
+        raise waves.WaveError("the record is not on a uniform time grid")
 
     span = time[-1] - time[0]
-    periods = span / records.TONE_PERIOD
+    periods = span / waves.TONE_PERIOD
     whole = round(periods)
     if abs(periods - whole) > 1e-3:
-        raise records.WaveError(f"the record spans {periods:.4f} tone periods, not a whole number")
+        raise waves.WaveError(f"the record spans {periods:.4f} tone periods, not a whole number")
     if whole < LEAST_PERIODS:
-        raise records.WaveError(f"the record spans {whole} periods, fewer than {LEAST_PERIODS}")
+        raise waves.WaveError(f"the record spans {whole} periods, fewer than {LEAST_PERIODS}")
 
     # the last sample repeats the phase of the first, so it is left out of the transform
     samples = out[:-1]
     if len(samples) < 2 * max(HARMONICS) * whole + 1:
-        raise records.WaveError("too few samples a period for the fifth harmonic")
+        raise waves.WaveError("too few samples a period for the fifth harmonic")
     bins = np.fft.rfft(samples) * 2 / len(samples)
     amplitudes = [abs(bins[k * whole]) for k in (1,) + HARMONICS]
     return amplitudes[0], amplitudes[1:]
@@ -38,31 +38,31 @@ def spectrum(time, out):
 def thd_dbc(time, out):
     fundamental, harmonics = spectrum(time, out)
     if fundamental <= 0:
-        raise records.WaveError("no 35 MHz content at OUT")
+        raise waves.WaveError("no 35 MHz content at OUT")
     return 20 * math.log10(math.sqrt(sum(h * h for h in harmonics)) / fundamental)
 
 
 def harmonic_dbc(time, out, order):
     fundamental, harmonics = spectrum(time, out)
     if fundamental <= 0:
-        raise records.WaveError("no 35 MHz content at OUT")
+        raise waves.WaveError("no 35 MHz content at OUT")
     harmonic = harmonics[HARMONICS.index(order)]
     if harmonic <= 0:
-        raise records.WaveError(f"no content at harmonic {order}")
+        raise waves.WaveError(f"no content at harmonic {order}")
     return 20 * math.log10(harmonic / fundamental)
 
 
 def main():
-    table = records.read_table(records.run_file("thd.txt"), ("time", "out"))
+    table = waves.read_table(waves.run_file("thd.txt"), ("time", "out"))
     time, out = table["time"], table["out"]
-    records.figure("thd_dbc", thd_dbc(time, out))
-    records.figure("hd2_dbc", harmonic_dbc(time, out, 2))
-    records.figure("hd3_dbc", harmonic_dbc(time, out, 3))
-    records.figure("vpp_out", float(np.max(out) - np.min(out)))
+    waves.figure("thd_dbc", thd_dbc(time, out))
+    waves.figure("hd2_dbc", harmonic_dbc(time, out, 2))
+    waves.figure("hd3_dbc", harmonic_dbc(time, out, 3))
+    waves.figure("vpp_out", float(np.max(out) - np.min(out)))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except records.WaveError as error:
-        records.fail(SCRIPT, str(error))
+    except waves.WaveError as error:
+        waves.fail(SCRIPT, str(error))
