@@ -16,7 +16,7 @@ $(SEQ_BUILD)/dultra_seq.v: $(SEQ_RTL) scripts/synth_seq.tcl
 	yosys -q -l $(SEQ_BUILD)/synth.log -c scripts/synth_seq.tcl -- $@
 
 $(SEQ_BUILD)/dultra_seq.spice: $(SEQ_BUILD)/dultra_seq.v scripts/seq_to_spice.py
-	python3 scripts/seq_to_spice.py $< $@
+	$(PYTHON) scripts/seq_to_spice.py $< $@
 
 # The bench runs on the RTL and on the gate netlist, and the figure is the sum
 logic-bench: $(SEQ_BUILD)/dultra_seq.v
