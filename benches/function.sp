@@ -4,16 +4,12 @@ DULTRA function: an echo on the selected element as READY rises, then one on the
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
 .include benches/lib/stimulus.spice
+.include benches/lib/harness.spice
 
 .param t_en=100n
 .param burst_ns=228.57
 .param other_delay_ns=500
 .csparam supply={vdd}
-
-* supplies
-Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Vdrv vdrv 0 {vdd}
 
 * logic pins through kit buffers, ELEM_A selected
 Vclk clk_source 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)
@@ -31,12 +27,6 @@ Rclock since_ready 0 1e15
 * eight-cycle bursts of 35 MHz echo current, the first as READY rises
 Becho_a 0 elem_a I = (v(since_ready) > 0 && v(since_ready) < {burst_ns}) ? {tone_amp}*sin(2*pi*{tone_freq}*v(since_ready)*1e-9) : 0
 Becho_b 0 elem_b I = (v(since_ready) > {other_delay_ns} && v(since_ready) < {other_delay_ns + burst_ns}) ? {tone_amp}*sin(2*pi*{tone_freq}*(v(since_ready) - {other_delay_ns})*1e-9) : 0
-
-* elements, bias source and load
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 Xdut elem_a elem_b ibias clk en sel out ready vdd 0 dultra
 

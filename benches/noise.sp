@@ -3,21 +3,16 @@ DULTRA input-referred noise: .noise from the echo source at element A, macro sta
 .include netlist/dultra_afe.spice
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
-
-* supplies
-Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Vdrv vdrv 0 {vdd}
+.include benches/lib/harness.spice
 
 * controls as when READY, each from a kit buffer
 Xready en bias_on pre sel_a sel_b oe vdrv vdrv ready_controls
 
 * noiseless motional resistors, so the figure is the macro's own
-Xelem_a elem_a cmut_element noisy=0
-Xelem_b elem_b cmut_element noisy=0
+.param element_noise=0
+
+* echo current into element A
 Iecho 0 elem_a dc 0 ac 1
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 

@@ -4,6 +4,7 @@ DULTRA overload recovery: a 35 MHz burst ten times the 0.4 Vpp echo, over the ec
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
 .include benches/lib/stimulus.spice
+.include benches/lib/harness.spice
 
 .csparam tone_freq={tone_freq}
 
@@ -11,17 +12,10 @@ DULTRA overload recovery: a 35 MHz burst ten times the 0.4 Vpp echo, over the ec
 * after which every window holds the tone's amplitude within 1 dB and OUT's mean within 20 mV
 * of their values before the burst. benches/post/recovery.py reads it from recovery.txt.
 
-* supplies
-Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Vdrv vdrv 0 {vdd}
-
 * controls as when READY, each from a kit buffer
 Xready en bias_on pre sel_a sel_b oe vdrv vdrv ready_controls
 
 * echo tone throughout
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
 Itone 0 elem_a dc 0 ac 1 sin(0 {tone_amp} {tone_freq})
 
 * The burst is a tone switched on at 400 ns and cancelled by an equal one eight periods later,
@@ -29,10 +23,6 @@ Itone 0 elem_a dc 0 ac 1 sin(0 {tone_amp} {tone_freq})
 Iburst_on 0 burst dc 0 sin(0 0 {tone_freq} 400n)
 Iburst_off burst 0 dc 0 sin(0 0 {tone_freq} 628.5714285714n)
 Vsense burst elem_a 0
-
-* bias source and load
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 

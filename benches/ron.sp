@@ -3,17 +3,13 @@ DULTRA selector: series switch resistance at the input's own level
 .include netlist/dultra_afe.spice
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
+.include benches/lib/harness.spice
 
 * 0 tests element A, 1 tests element B
 .param test_b=0
 * small enough that the shift of VO by i_test*Rf leaves the loop's operating point alone
 .param i_test=50u
 .csparam i_test={i_test}
-
-* supplies
-Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Vdrv vdrv 0 {vdd}
 
 * controls as when READY with the element under test selected, each from a kit buffer
 Vhigh ctl_high 0 {vdd}
@@ -29,12 +25,8 @@ Xsel_b sel_b_source sel_b vdrv pin_driver
 
 * The loop holds IN at VGS of the input transistor, as in operation. The test current enters
 * the element under test and returns through its series switch into IN.
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
 Itest_a 0 elem_a {i_test*(1 - test_b)}
 Itest_b 0 elem_b {i_test*test_b}
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 

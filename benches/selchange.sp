@@ -4,14 +4,10 @@ DULTRA element change: SEL rises while READY is high, with a 35 MHz echo tone on
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
 .include benches/lib/stimulus.spice
+.include benches/lib/harness.spice
 
 .param t_en=100n
 .param t_sel=800n
-
-* supplies
-Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Vdrv vdrv 0 {vdd}
 
 * logic pins through kit buffers; SEL rises well after the first READY
 Vclk clk_source 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)
@@ -21,12 +17,8 @@ Xclk clk_source clk vdrv pin_driver
 Xen en_source en vdrv pin_driver
 Xsel sel_source sel vdrv pin_driver
 
-* elements, bias source and load; only the newly selected element carries the tone
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
+* only the newly selected element carries the tone
 Itone 0 elem_b sin(0 {tone_amp} {tone_freq})
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 Xdut elem_a elem_b ibias clk en sel out ready vdd 0 dultra
 

@@ -3,12 +3,10 @@ DULTRA asleep: EN low with the clock running
 .include netlist/dultra.spice
 .include benches/lib/drivers.spice
 .include benches/lib/cmut.spice
+.include benches/lib/harness.spice
 
-* supplies; the second sequencer has its own supply to show the logic's share
-Vdd vdd 0 {vdd}
+* the second sequencer has its own supply to show the logic's share
 Vdd_logic vdd_logic 0 {vdd}
-Vref vref 0 {vdd}
-Vdrv vdrv 0 {vdd}
 
 * EN held low, clock and SEL toggling
 Vclk clk_source 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)
@@ -17,11 +15,6 @@ Vsel sel_source 0 pulse(0 {vdd} 300n 1n 1n 200n 400n)
 Xclk clk_source clk vdrv pin_driver
 Xen en_source en vdrv pin_driver
 Xsel sel_source sel vdrv pin_driver
-
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 Xdut elem_a elem_b ibias clk en sel out ready vdd 0 dultra
 

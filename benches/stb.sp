@@ -3,21 +3,11 @@ DULTRA loop stability: Tian probe between VO and FB, macro static as when READY,
 .include netlist/dultra_afe.spice
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
-
-* supplies
-Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Vdrv vdrv 0 {vdd}
+.include benches/lib/harness.spice
 
 * controls as when READY, each from a kit buffer
 Vselect select 0 {vdd}
 Xready en bias_on pre sel_a sel_b oe select vdrv ready_controls
-
-* elements, bias source and load
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 * loop broken between the follower's output and the feedback network
 Xafe elem_a elem_b ibias out vo fb en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe

@@ -4,23 +4,15 @@ DULTRA distortion: 35 MHz echo tone scaled for 0.4 Vpp at OUT, macro static as w
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
 .include benches/lib/stimulus.spice
+.include benches/lib/harness.spice
 
 .csparam tone_freq={tone_freq}
-
-* supplies
-Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Vdrv vdrv 0 {vdd}
 
 * controls as when READY, each from a kit buffer
 Xready en bias_on pre sel_a sel_b oe vdrv vdrv ready_controls
 
-* elements, echo tone, bias source and load
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
+* echo tone into element A
 Iecho 0 elem_a dc 0 ac 1 sin(0 {tone_amp} {tone_freq})
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 

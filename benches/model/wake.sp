@@ -3,14 +3,10 @@ DULTRA model parameters: front end waking from sleep with the controls timed as 
 .include netlist/dultra_afe.spice
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
+.include benches/lib/harness.spice
 
 * the times t_en, t_on, t_release, t_oe and t_stop arrive from the model
 .param t_edge=0.5n
-
-* supplies
-Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Vdrv vdrv 0 {vdd}
 
 * controls from kit buffers, in the order that the sequencer gives them
 Ven en_source 0 pwl(0 0 {t_en} 0 {t_en + t_edge} {vdd})
@@ -24,12 +20,6 @@ Xsel_a on_source sel_a vdrv pin_driver
 Xpre pre_source pre vdrv pin_driver
 Xoe oe_source oe vdrv pin_driver
 Xsel_b ctl_low sel_b vdrv pin_driver
-
-* elements, bias source and load
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 
