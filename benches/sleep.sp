@@ -23,6 +23,10 @@ Xlogic clk en sel logic_ok logic_ok logic_bias_on logic_pre logic_sel_a logic_se
 Clogic_ok logic_ok 0 20f
 Rlogic_ok logic_ok 0 100k
 
+* Two sequencers of kit cells in transistors make most of this deck's devices. KLU takes about
+* a third off each time step.
+.options klu
+
 .control
 tran 0.25n 0.6u
 meas tran idd avg i(Vdd) from=0.3u to=0.6u

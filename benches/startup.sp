@@ -6,7 +6,10 @@ DULTRA start-up: VDD ramps with EN already high and a 35 MHz echo tone on the se
 .include benches/lib/stimulus.spice
 
 .param t_ramp=1u
-.csparam t_stop={t_ramp + 2.6u}
+* Release falls near 1.5 us at tt and 1.75 us at ss_cold, and the slowest line settles with
+* 200 ns. Ending 1.8 us after the ramp keeps the values read from the last 200 ns within 0.1 mV of
+* those of a run 2.6 us past the ramp.
+.csparam t_stop={t_ramp + 1.8u}
 
 * every supply ramps together, so EN is high from the start
 Vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -30,8 +33,12 @@ Xdut elem_a elem_b ibias clk en sel out ready vdd 0 dultra
 
 .save v(out) v(ready) v(en) v(vdd) v(xdut.pre) v(xdut.bias_ok) v(xdut.xafe.vbp) v(xdut.xafe.vbn) v(xdut.xafe.vsh) v(xdut.xafe.in) v(xdut.vo)
 
+* KLU takes about 30 % off each time step of the macro with its kit cells
+.options klu
+
 .control
-tran 0.1n $&t_stop
+* steps of up to 0.25 ns move the times by under 0.5 ns against 0.1 ns
+tran 0.25n $&t_stop
 meas tran vdd_at_ok find v(vdd) when v(xdut.bias_ok)=0.9 rise=last
 meas tran vdd_at_ready find v(vdd) when v(ready)=0.9 rise=1
 echo "vdd_at_bias_ok_v = $&vdd_at_ok"
