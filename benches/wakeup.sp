@@ -29,7 +29,7 @@ Xdut elem_a elem_b ibias clk en sel out ready vdd 0 dultra
 .control
 * Release falls near 0.33 us, and the slowest line settles with 200 ns. At 1.4 us the values read
 * from the last 200 ns are within 0.1 mV of those of a 2.6 us run. Steps of up to 0.5 ns move
-* t_wake_ns by 0.1 ns against 0.25 ns.
+* the times by 0.1 ns and the errors at release by under 1 % against 0.25 ns.
 tran 0.5n 1.4u
 let out = v(out)
 let ready = v(ready)
