@@ -3,12 +3,10 @@ DULTRA asleep: EN low with the clock running
 .include netlist/dultra.spice
 .include benches/lib/drivers.spice
 .include benches/lib/cmut.spice
+.include benches/lib/harness.spice
 
-* supplies; the second sequencer has its own supply to show the logic's share
-Vdd vdd 0 {vdd}
+* the second sequencer has its own supply to show the logic's share
 Vdd_logic vdd_logic 0 {vdd}
-Vref vref 0 {vdd}
-Vdrv vdrv 0 {vdd}
 
 * EN held low, clock and SEL toggling
 .param clk_period=25n
@@ -19,17 +17,16 @@ Xclk clk_source clk vdrv pin_driver
 Xen en_source en vdrv pin_driver
 Xsel sel_source sel vdrv pin_driver
 
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
-
 Xdut elem_a elem_b ibias clk en sel out ready vdd 0 dultra
 
 * the same sequencer alone, inputs shared, outputs loaded as in the macro
 Xlogic clk en sel logic_ok logic_ok logic_bias_on logic_pre logic_sel_a logic_sel_b logic_oe logic_ready vdd_logic 0 dultra_seq
 Clogic_ok logic_ok 0 20f
 Rlogic_ok logic_ok 0 100k
+
+* Two sequencers of kit cells in transistors make most of this deck's devices. KLU takes about
+* a third off each time step.
+.options klu
 
 .control
 tran 0.25n 0.6u
