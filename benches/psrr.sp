@@ -3,22 +3,13 @@ DULTRA supply rejection: small AC on the supply with the front end static as whe
 .include netlist/dultra_afe.spice
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
-
-* supplies
-* The bias source and the control drivers sit on the chip's supply, so all three carry the ripple.
-Vdd vdd 0 dc {vdd} ac 0
-Vref vref 0 dc {vdd} ac 0
-Vdrv vdrv 0 dc {vdd} ac 0
+.include benches/lib/harness.spice
 
 * controls as when READY, each from a kit buffer
 Xready en bias_on pre sel_a sel_b oe vdrv vdrv ready_controls
 
-* elements, echo current, bias source and load
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
+* echo current
 Iecho 0 elem_a dc 0 ac 1
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 
@@ -28,11 +19,9 @@ ac dec 100 100k 200meg
 let zt = abs(v(out))
 set signal_plot = $curplot
 
-* 1 V of ripple on the supply, echo source off
+* 1 V of ripple on the supply, which the bias source and the control drivers share, echo source off
 alter iecho acmag=0
 alter vdd acmag=1
-alter vref acmag=1
-alter vdrv acmag=1
 ac dec 100 100k 200meg
 let psr_db = db(v(out))
 

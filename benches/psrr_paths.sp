@@ -3,20 +3,10 @@ DULTRA supply paths: each path's share of the gain from VDD to OUT over the band
 .include netlist/dultra_afe.spice
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
-
-* supplies, as in the supply rejection bench
-Vdd vdd 0 dc {vdd} ac 1
-Vref vref 0 dc {vdd} ac 1
-Vdrv vdrv 0 dc {vdd} ac 1
+.include benches/lib/harness.spice
 
 * controls as when READY, each from a kit buffer
 Xready en bias_on pre sel_a sel_b oe vdrv vdrv ready_controls
-
-* elements, bias source and load
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 
@@ -35,6 +25,9 @@ Cq_fol xafe.xcore.vddf 0 1e-18
 Rq_fol xafe.xcore.vddf 0 1g
 
 .control
+* 1 V of ripple on the supply, which the bias source and the control drivers share
+alter vdd acmag=1
+
 * the whole gain, on a linear sweep whose first and last points are the band's edges
 ac lin 141 17.5meg 52.5meg
 set all_plot = $curplot

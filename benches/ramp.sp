@@ -9,23 +9,15 @@ DULTRA slow supply ramp: the front end as when READY, swept through VDD in small
 .include netlist/dultra_afe.spice
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
+.include benches/lib/harness.spice
 
 .csparam vdd_final={vdd}
-
-* one swept supply; the bias source and the pin drivers hang on it
-Vdd vdd 0 {vdd}
-Vref vref vdd 0
-Vdrv vdrv vdd 0
 
 * controls as when READY, each from a kit buffer
 Xready en bias_on pre sel_a sel_b oe vdrv vdrv ready_controls
 
-* elements, echo current, bias source and load
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
+* echo current
 Iecho 0 elem_a dc 0 ac 1
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 Xafe elem_a elem_b ibias out vo vo en bias_on pre sel_a sel_b oe bias_ok sw_ok vdd 0 dultra_afe
 

@@ -4,14 +4,10 @@ DULTRA supply sag: VDD falls below the switch test's trip while READY is high an
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
 .include benches/lib/stimulus.spice
+.include benches/lib/harness.spice
 
 .param t_en=100n
 .csparam vdd_final={vdd}
-
-* the chip's one supply; the bias source and the pin drivers hang on it
-Vdd vdd 0 pwl(0 {vdd} 1 {vdd})
-Vref vref vdd 0
-Vdrv vdrv vdd 0
 
 * logic pins through kit buffers
 .param clk_period=25n
@@ -22,12 +18,8 @@ Xclk clk_source clk vdrv pin_driver
 Xen en_source en vdrv pin_driver
 Xsel sel_source sel vdrv pin_driver
 
-* elements, bias source and load
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
+* echo tone
 Itone 0 elem_a sin(0 {tone_amp} {tone_freq})
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 Xdut elem_a elem_b ibias clk en sel out ready vdd 0 dultra
 
@@ -49,7 +41,7 @@ Xtest test_ibias test_vdd test_vdd 0 test_vbp test_vbn test_vcp test_vcn test_vs
 
 .control
 * the macro sits unpowered through the search, so its latches cost nothing there
-alter @vdd[pwl] = [ 0 0 1 0 ]
+alter Vdd dc = 0
 set low = 1.0
 set high = $&vdd_final
 repeat 10
@@ -80,6 +72,7 @@ if vdd_trip < 1.005
 end
 
 * READY is up near 0.55 us; the sag runs from 0.8 to 1.8 us with 1 ns edges
+alter Vdd dc = $&vdd_final
 alter @vdd[pwl] = [ 0 $&vdd_final 800n $&vdd_final 801n $&vdd_sag 1801n $&vdd_sag 1802n $&vdd_final ]
 tran 0.25n 3u
 let out = v(out)

@@ -4,6 +4,7 @@ DULTRA start-up: VDD ramps with EN already high and a 35 MHz echo tone on the se
 .include benches/lib/cmut.spice
 .include benches/lib/drivers.spice
 .include benches/lib/stimulus.spice
+.include benches/lib/harness.spice
 
 .param t_ramp=1u
 * Release falls near 1.5 us at tt and 1.75 us at ss_cold, and the slowest line settles with
@@ -11,10 +12,8 @@ DULTRA start-up: VDD ramps with EN already high and a 35 MHz echo tone on the se
 * those of a run 2.6 us past the ramp.
 .csparam t_stop={t_ramp + 1.8u}
 
-* every supply ramps together, so EN is high from the start
-Vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
-Vref vref 0 pwl(0 0 {t_ramp} {vdd})
-Vdrv vdrv 0 pwl(0 0 {t_ramp} {vdd})
+.csparam t_ramp={t_ramp}
+.csparam vdd_final={vdd}
 
 * logic pins through kit buffers; EN follows the supply
 .param clk_period=25n
@@ -24,11 +23,7 @@ Xen vdrv en vdrv pin_driver
 Vsel sel_source 0 0
 Xsel sel_source sel vdrv pin_driver
 
-Xelem_a elem_a cmut_element
-Xelem_b elem_b cmut_element
 Itone 0 elem_a sin(0 {tone_amp} {tone_freq})
-Xibias ibias vdd vref ibias_source
-Xload out tgc_load
 
 Xdut elem_a elem_b ibias clk en sel out ready vdd 0 dultra
 
@@ -38,6 +33,10 @@ Xdut elem_a elem_b ibias clk en sel out ready vdd 0 dultra
 .options klu
 
 .control
+* the one supply ramps, so the bias source and the drivers ramp with it and EN is high from the start
+alter Vdd dc = 0
+alter @vdd[pwl] = [ 0 0 $&t_ramp $&vdd_final ]
+
 * steps of up to 0.25 ns move the times by under 0.5 ns against 0.1 ns
 tran 0.25n $&t_stop
 meas tran vdd_at_ok find v(vdd) when v(xdut.bias_ok)=0.9 rise=last

@@ -4,9 +4,12 @@
 .param element_noise=1
 
 * supplies
-Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Vdrv vdrv 0 {vdd}
+* One supply for the macro, the chip's bias source and the control drivers, as on the chip: the
+* last two follow VDD through ideal buffers, so a ripple, a ramp or a sag on Vdd reaches all three
+* while I(Vdd) stays the macro's own. A deck that moves the supply alters Vdd's dc, acmag or pwl.
+Vdd vdd 0 dc {vdd} ac 0
+Eref vref 0 vdd 0 1
+Edrv vdrv 0 vdd 0 1
 
 * elements, bias source and load
 Xelem_a elem_a cmut_element noisy={element_noise}

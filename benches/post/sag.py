@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-import records
+import waves
 from wakeup import settling
 
 SCRIPT = "sag.py"
@@ -15,7 +15,7 @@ def high(value, supply):
 
 
 def main():
-    table = records.read_table(records.run_file("sag.txt"),
+    table = waves.read_table(waves.run_file("sag.txt"),
                                ("time", "out", "ready", "en", "supply", "oe", "ron"))
     time = table["time"]
     supply = table["supply"]
@@ -23,32 +23,32 @@ def main():
     oe = high(table["oe"], supply)
     ok = True
 
-    t_en = records.crossing(time, table["en"], supply[0] / 2, rising=True)
+    t_en = waves.crossing(time, table["en"], supply[0] / 2, rising=True)
     if t_en is None:
-        raise records.WaveError("EN never rises")
+        raise waves.WaveError("EN never rises")
 
     # the sag is where the supply leaves its first value and where it comes back
     nominal = supply[0]
     low = np.min(supply)
     if nominal - low < 10e-3:
-        raise records.WaveError("the supply never sags")
+        raise waves.WaveError("the supply never sags")
     middle = (nominal + low) / 2
-    t_sag = records.crossing(time, supply, middle, rising=False)
-    t_back = records.crossing(time, supply, middle, rising=True, after=t_sag)
+    t_sag = waves.crossing(time, supply, middle, rising=False)
+    t_back = waves.crossing(time, supply, middle, rising=True, after=t_sag)
     if t_back is None:
-        raise records.WaveError("the supply never comes back")
-    records.figure("sag_v", nominal - low)
+        raise waves.WaveError("the supply never comes back")
+    waves.figure("sag_v", nominal - low)
 
     if not ready.any():
-        raise records.WaveError("READY never rises")
-    records.figure("ron_ready_max_ohm", float(np.max(table["ron"][ready])))
-    records.figure("ron_before_sag_ohm", float(np.interp(t_sag, time, table["ron"])))
+        raise waves.WaveError("READY never rises")
+    waves.figure("ron_ready_max_ohm", float(np.max(table["ron"][ready])))
+    waves.figure("ron_before_sag_ohm", float(np.interp(t_sag, time, table["ron"])))
 
     first_ready = time[np.argmax(ready)]
     if first_ready > t_sag:
-        raise records.WaveError("READY rises only after the sag starts")
+        raise waves.WaveError("READY rises only after the sag starts")
     after_ready = time >= first_ready
-    records.figure("oe_low_ns", float(np.sum(np.diff(time)[~oe[:-1] & after_ready[:-1]])) * 1e9)
+    waves.figure("oe_low_ns", float(np.sum(np.diff(time)[~oe[:-1] & after_ready[:-1]])) * 1e9)
 
     falls = np.nonzero(ready[:-1] & ~ready[1:] & (time[1:] >= t_sag))[0]
     if len(falls) == 0:
@@ -56,19 +56,19 @@ def main():
         ok = False
     else:
         t_drop = time[falls[0] + 1]
-        records.figure("ready_drop_ns", (t_drop - t_sag) * 1e9)
+        waves.figure("ready_drop_ns", (t_drop - t_sag) * 1e9)
         rises = np.nonzero(~ready[:-1] & ready[1:] & (time[1:] > t_drop))[0]
         if len(rises) == 0:
             print(f"{SCRIPT}: READY never rises again after the sag", file=sys.stderr)
             ok = False
         else:
             t_return = time[rises[0] + 1]
-            records.figure("ready_return_ns", (t_return - t_back) * 1e9)
+            waves.figure("ready_return_ns", (t_return - t_back) * 1e9)
             _, _, t_settle = settling(time, table["out"])
             if t_settle is None:
                 ok = False
             else:
-                records.figure("ready_margin_ns", (t_return - t_settle) * 1e9)
+                waves.figure("ready_margin_ns", (t_return - t_settle) * 1e9)
 
     if not ok:
         sys.exit(1)
@@ -77,5 +77,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except records.WaveError as error:
-        records.fail(SCRIPT, str(error))
+    except waves.WaveError as error:
+        waves.fail(SCRIPT, str(error))

@@ -60,8 +60,8 @@ is a mirror from there:
 
 | Line | Drives | Made by | Filter |
 |---|---|---|---|
-| VBP | load XM2 and bleed XMB | 70 uA into a PMOS diode at their density | 4.3 kOhm, 40 pF and 7 pF of gate, about 200 ns |
-| VBN | sink XM4 | 50 uA into an NMOS diode at its density | 14 kOhm, 10 pF and 4 pF of gate, about 200 ns |
+| VBP | load XM2 and bleed XMB | 70 uA into a PMOS diode at their density | 5.4 kOhm, 30 pF to VDD and 7 pF of gate, about 200 ns |
+| VBN | sink XM4 | about 58 uA from the level shift's V-I converter (SHR) into an NMOS diode at its density | 14 kOhm, 10 pF and 4 pF of gate, about 200 ns |
 | VCP | load cascode XM2C | 50 uA into a PMOS diode with a sixth of XM2C's W/L per current | 20 kOhm, 5 pF, 100 ns |
 | VCN | input cascode XMC | 100 uA into a replica of XMC over 0.2 V in a resistor | 20 kOhm, 6 pF, 120 ns |
 | VSH | level shift XM5 | the V-I converter above | 20 kOhm, 5 pF, 100 ns |
@@ -73,6 +73,11 @@ overlap would otherwise pull it toward N1 by a few mV per volt of ripple (see Su
 changed). During pre-charge each filter resistor is bypassed
 and a ten-times boost leg drives VBP and VBN, and the V-I converter's tail is boosted twenty times into a
 diode load (XMS19) sized so that the boosted pair leaves SHR near its operating point.
+
+The sink's line is mirrored from the V-I converter rather than from IBIAS. The converter's current is
+the replica's VGS over seven units of Rf, which moves only with the square root of IBIAS, so the
+follower keeps the current its THD needs when IBIAS sits at 40 uA, the low end of its operating range;
+the row thd_ibias runs both ends at ss_cold and ff_hot.
 
 bias_ok holds the sequencer in reset until VDD is high enough for the whole front end, so EN may be high
 while the supply ramps. It rises only when three replicas agree. A diode at the load's density must carry
