@@ -11,7 +11,7 @@
 `default_nettype none
 
 module dultra_seq #(
-  parameter int PRE_CYCLES = 6,
+  parameter int PRE_CYCLES = 7,
   parameter int SETTLE_CYCLES = 8,
   parameter int READY_CYCLES = 2,
   parameter int SWITCH_CYCLES = SETTLE_CYCLES

@@ -123,8 +123,9 @@ the wake-up at 36 and 44 MHz at the four corners and records the result in `doc/
 
 ## Sequencer
 
-The clock gate (the kit's latch-based ICG) is open while EN is high and READY is low, while bias_ok is
-low, or while the SEL pin or either of its synchroniser stages differs from the registered element.
+The clock gate (the kit's latch-based ICG) is closed whenever EN is low. With EN high it is open while
+READY is low, while bias_ok is low, or while the SEL pin or either of its synchroniser stages differs from
+the registered element.
 While the macro receives and nothing is pending, no flop toggles on the supply. A change of SEL made with
 the clock stopped reopens the gate through the pin's own term, and the gate stays open until every stage
 has caught up, so even a half-cycle pulse is either taken whole or leaves nothing behind. The
