@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 from the kit's models and Liberty files. A second review of the plan added the case S1. The first cut was
 then read as at a design review (cases C1 to C5), its revision by one reader (V1 to V5), and the revised
 core, from the specification and the design document alone, by one more (V6 to V10), and the bias_ok
-detector's switch replica, from the same two documents, by another (D1 to D3). Each row gives the
+detector's switch replica, from the same two documents, by another (D1 to D3). The revision after
+sign-off (a quiet supply, the supply sag, the clock and bias tolerances) was reviewed as a plan (B1, B2
+and A1 to A10), and its changes to the bias lines, the switch gate and the sequencer, from the
+specification and the design document alone, by one more reader (E1 to E10). Each row gives the
 failing case, its severity, the fix and the run that covers it. A run marked *not yet run* has not been
 made on the current circuit. Rows written before the core was drawn give figures from schematic runs of
 `signoff sim`, and the rows changed since give figures with the extracted core.
@@ -98,8 +101,9 @@ made on the current circuit. Rows written before the core was drawn give figures
    * - R13
      - A narrower series switch missed 5 Ohm at ss, 85 C, 1.62 V with its source at IN's level.
      - minor
-     - About 500 um of nfet_01v8, with its 1.3 pF and its noise in the budgets.
-     - ron bench at every corner, with IN at its own level; run, met
+     - 2352 um of nfet_01v8 in 336 fingers of 7 um, with about 3.5 pF of gate (overlap included), about
+       1.3 pF on IN, and its noise in the budgets.
+     - ron bench at every corner, with IN at its own level, and the crossing runs (make crossings); run, met
    * - R14
      - A fault that leaves Cf out may miss the 45 degree row narrowly.
      - minor
@@ -223,20 +227,22 @@ made on the current circuit. Rows written before the core was drawn give figures
      - The 40 MHz clock keeps running while echoes arrive, and 0.1 fF from the clock to IN makes a 30 nA
        tone that .noise cannot see.
      - minor
-     - None yet. The sequencer needs the clock to sample SEL while READY is high; stopping it needs an
-       asynchronous SEL detector. The layout must keep clock lines off IN.
-     - not run; open for the layout
+     - The clock gate closes while READY is high and nothing is pending, and SEL's pin and synchroniser
+       stages reopen it (case A4). The layout must still keep clock lines off IN.
+     - logic bench (rtl and gates), which fails on any gated clock edge while READY is steady or EN is
+       low; run, met
    * - D1
      - The switch replica is judged only as bias_ok rises. If VDD at the pin then falls below the trip,
        through the front end's 5.5 mA step into a source of about 12 Ohm or a sag while awake, bias_ok
        stays up down to the sink replica's fall 60 to 135 mV lower, and READY can rise or stay high with
        the series switch's Ron at 35 Ohm or more (0.6 dB or more of gain).
      - serious
-     - None in this revision. The case needs the pin below the trip, that is below the specification's
-       1.62 V at ss_cold, with a source impedance that the specification does not give. The fix would keep
-       the switch test live with its own small hysteresis and let the sequencer hold OE and READY on it
-       after the settling count, which changes the sequencer. Open, in signoff/pending.
-     - not run: a slow ramp through a source impedance, with sags after READY
+     - The switch test stays live as SW_OK, with 1 uA of hysteresis on its 22 uA, and its replica's gate
+       on the switch's own filtered supply. SW_OK drops READY at once and READY returns after eight
+       counted cycles with SW_OK high, while OE stays high.
+     - sag bench (rows sag, sag_ready_after_settle, sag_oe) at ss_cold and ff_hot in CI: at most 8.4 and
+       8.7 Ohm while READY is high, OE never low; also at 44 MHz at both corners (one run each outside
+       CI) and in 10 mismatch samples at ss_cold (make sag-mismatch); run, met
    * - D2
      - The 60 mV of hysteresis is not budgeted against the 5.5 mA step at pre-charge. Above about 11 Ohm of
        supply source impedance bias_ok falls, the reset removes the load, VDD recovers and bias_ok rises
@@ -251,3 +257,150 @@ made on the current circuit. Rows written before the core was drawn give figures
      - minor
      - The document now gives Rf at tt (1.29 kOhm, so 73 uA) and the gate capacitance of each filter.
      - operating-point run at the four corners (make review-runs); run
+   * - B1
+     - VDD reaches OUT at −2.4 dB at 35 MHz, mostly through the 2352 um series switch's gate, driven from
+       VDD, which couples about 3.5 pF onto IN.
+     - serious
+     - The last stage of each gate driver on VDDG (10 kOhm, 40 pF, bypassed while PRE); VBP's capacitance
+       mostly to VDD; VCN and VCP filtered and bypassed while PRE; rows psrr (at most −15 dB over the
+       band) and psrr_stretch (−25 dB).
+     - psrr bench at every corner in CI, make psrr-paths (each path's phasor share at the four corners),
+       and the fault sel_gate_raw_vdd, caught by psrr; run, missed: −9.0 to −10.1 dB over the band,
+       open in signoff/pending with its three attempts
+   * - B2
+     - The selector's comment gave a 1.5 pF gate and its edge times, and row R13 about 500 um for the
+       series switch.
+     - minor
+     - The comment gives about 3.5 pF for 2352 um and which way the switch moves fast, and R13 gives the
+       width and gate.
+     - the texts; no run needed
+   * - A1
+     - A psrr row of −20 dB over the band cannot be met by the listed fixes: VBP, VBN and VSH were not
+       addressed, and even ideal lines leave about −18 dB at 52.5 MHz.
+     - serious
+     - Each path measured as a phasor over the band at every corner, and what carries VDD onto the lines
+       found and fixed in order of size; the row set at −15 dB, with −25 dB as stretch.
+     - make psrr-paths at the four corners (revision f553d3a), written up in the supply rejection
+       document; run. What is left sits in the drawn core
+   * - A2
+     - A 12 dB lower range starves the follower, and 10 mW allows only about −38.5 dBc at ff_hot.
+     - serious
+     - The near range is 6 dB lower, with the sink budgeted as the follower plus every shift current.
+     - marked for the near-field range, the next issue; not run
+   * - A3
+     - The range switch has far less overdrive than assumed, so the step fails at ss_cold and fs.
+     - serious
+     - An equal lvt switch in series with every Rf unit at IN's end, the main one always on.
+     - marked for the near-field range, the next issue; not run
+   * - A4
+     - With the clock stopped while READY, a SEL change can be lost, and a short SEL pulse can leave a
+       stale synchroniser stage.
+     - serious
+     - The clock gate stays open until the pin and every synchroniser stage match the registered element.
+     - logic bench cases with the clock stopped (SEL held, pulsed for half and for 1.5 cycles at 20 phases
+       of the clock, each followed by EN and a second SEL change), rtl and gates, and the fault
+       seq_enable_last_stage, caught by the logic bench; run, met
+   * - A5
+     - A range change cannot settle within 150 ns if legs of XM5 are switched.
+     - serious
+     - An extra leg that runs in both ranges, its current steered by a pair that keeps its drain still.
+     - marked for the near-field range, the next issue; not run
+   * - A6
+     - The near-range noise estimate left out the admittance at IN.
+     - minor
+     - Budget with the admittance at IN.
+     - marked for the near-field range, the next issue; not run
+   * - A7
+     - After a sag the switch's gate recovers in about 190 ns at ss_cold while the replica sees VDD at
+       once, so READY can rise early, and the clock's restart list left out the switch test.
+     - minor
+     - The replica takes its gate from VDDG, and a failing switch test drops READY, which reopens the clock
+       gate.
+     - sag bench at ss_cold and ff_hot in CI and at 44 MHz, and make sag-mismatch at ss_cold in 10
+       samples (results in the sag mismatch record); run
+   * - A8
+     - A range switch fed from VDDG droops it by about 70 mV.
+     - minor
+     - The range switches get their own gate supply or driver.
+     - marked for the near-field range, the next issue; not run
+   * - A9
+     - A switch at D1 does not conduct at ss_cold, so the compensation capacitor must be switched at its
+       VSS plate.
+     - minor
+     - The VSS-plate switch, with its floating plate counted.
+     - marked for the near-field range, the next issue; not run
+   * - A10
+     - CI time was not budgeted against the 30 minutes.
+     - minor
+     - Faults aimed at the shortest bench that catches them (boost-off on one function run at tt), runs
+       that end once the settling they show is shown, THD on 18 periods, KLU in the transient decks.
+     - CI, which prints its wall and CPU time; the per-bench times are in the design notes; run
+   * - E1
+     - The document read as if the clock gate were open while EN is low, since bias_ok is then low.
+     - serious
+     - None needed in the circuit, because EN is a factor of the enable. The document now says so.
+     - logic bench, which fails on any gated clock edge while EN is low; sleep bench (idd_off with the clock
+       running) at every corner; run, met
+   * - E2
+     - The eight settling cycles rested on one run, with no result for eight cycles.
+     - serious
+     - make clock-tolerance at the four corners with CLK at 36 and 44 MHz found 3.2 ns of margin at ss_cold
+       and 44 MHz, with IN 0.3 V short at release, so pre-charge is now seven cycles.
+     - make clock-tolerance (clock tolerance record) and the selchange runs of make review-runs; run.
+       IBIAS at 40 and 60 uA and mismatch at 44 MHz not run
+   * - E3
+     - The sink's current now follows the replica's VGS over seven units of Rf, so it moves with
+       temperature and the resistor corner, and no figure showed the spread.
+     - moderate
+     - None in the circuit. The operating points are rerun on the present netlists.
+     - op bench at the four corners (make review-runs): follower current 1.54 to 2.16 mA; row thd_ibias at
+       ss_cold and ff_hot with IBIAS at 40 and 60 uA in CI; run. The crossings with res_high_po at its
+       ends not run
+   * - E4
+     - The line errors at the end of pre-charge were not stated, and VSH could start the settling count
+       with more error than the count removes.
+     - moderate
+     - Seven pre-charge cycles (see E2).
+     - wakeup bench (err_vbp_mv, err_vbn_mv, err_vsh_mv, err_in_mv, err_vo_mv at release) at every corner
+       and in the clock tolerance runs; run
+   * - E5
+     - Only the 20 ns delay on bias_ok's fall keeps the dip at the start of pre-charge from resetting the
+       sequencer, and neither the dip's length nor the delay's spread is shown.
+     - moderate
+     - None in this revision.
+     - wakeup, start-up and function benches at every corner, where a reset would restart the wake-up and
+       miss its row; the dip itself and IBIAS at 40 uA not run
+   * - E6
+     - A fast VDD step within the supply range can fail SW_OK while the real switch is no worse, because
+       the references follow VDD at once and the gates follow VDDG through 400 ns.
+     - moderate
+     - None in this revision.
+     - not run: a supply-step bench with READY high at ss_cold and ff_hot
+   * - E7
+     - After a sag no pre-charge runs, and nothing showed that gain and level have settled when READY
+       returns.
+     - moderate
+     - None needed: the row sag_ready_after_settle reads READY's return against the output's settling.
+     - sag bench at ss_cold and ff_hot in CI and at 44 MHz (1 us sags); run, met. Sags of 10 and 100 us
+       not run
+   * - E8
+     - SW_OK drives asynchronous resets from an analog comparator, so a runt pulse could drop READY
+       without clearing the count.
+     - moderate
+     - None in this revision.
+     - not run: a transistor run of READY's flop and the count with SW_OK pulsed low for 50 ps to 2 ns
+   * - E9
+     - Capacitance around the VDDG filter may give back part of its rejection, and the wells of the PMOS
+       on VDDG are not stated.
+     - minor
+     - None needed. The last stages' and the bypass's wells are on VDD, so in a deep sag VDDG is clamped
+       about a diode above VDD.
+     - make psrr-paths, whose gate share includes the drivers, the bypass and their junctions: −38.9 to
+       −42.9 dB worst over the band, some 30 dB under the whole gain; sag bench at ff_hot, a 0.67 V sag;
+       run
+   * - E10
+     - The clock gate's enable comes from asynchronous signals, so its latch could pass a runt edge, which
+       an RTL bench cannot show.
+     - minor
+     - None in this revision.
+     - not run: a transistor run of the gate and the SEL synchroniser with the SEL edge stepped across CLK

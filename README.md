@@ -30,12 +30,12 @@ CLK, EN, SEL ── dultra_seq ── bias_on, pre, sel_a, sel_b, oe, READY
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | ELEM_A, ELEM_B | analog in | CMUT elements. The unselected one, and both while asleep, are grounded |
-| IBIAS | analog in | 50 uA from the chip's PMOS bias source. Clamped to VDD while asleep, so the source stops |
-| CLK | in | 40 MHz, gated off while asleep |
+| IBIAS | analog in | 40 to 60 uA (50 uA nominal) from the chip's PMOS bias source. Clamped to VDD while asleep, so the source stops |
+| CLK | in | 36 to 44 MHz (40 MHz nominal). Gated off inside the macro while asleep and while READY is high with nothing pending |
 | EN | in | High wakes the macro, low puts it to sleep at once. May be high while VDD ramps |
 | SEL | in | Low selects ELEM_A, high ELEM_B. Synchronised, may change at any time |
 | OUT | analog out | Into 3.2 pF in parallel with 310 kOhm. Pulled to VSS while not enabled |
-| READY | out | High only while gain and output level are settled |
+| READY | out | High only while gain and output level are settled. Falls at once if the supply sags so far that the series switch's test fails |
 
 ## Results
 
@@ -122,6 +122,8 @@ Longer runs are make targets outside CI, each recording its results in `doc/`:
 | `make fault-echo` | The model's earliest echo on the tree and on a copy with the boost-off fault, added to `doc/long_records.md` |
 | `make review-runs` | The operating point at the four corners and a change of SEL while READY is high, cited by `doc/design.md` and the review table |
 | `make psrr-paths` | Each supply path's share of the gain from VDD to OUT at the four corners, on the drawn core and on a schematic core with the follower's drain split, written to `build/psrr/paths.txt` and cited by `doc/supply_rejection.md` |
+| `make clock-tolerance` | The wake-up bench at the four corners with CLK at 36 and 44 MHz, written to `doc/clock_tolerance.md` |
+| `make sag-mismatch` | The sag bench at ss_cold in 10 mismatch samples, written to `doc/sag_mismatch.md` |
 | `make datasheet-benches` | Recovery from an echo ten times too large and the input admittance, at tt |
 | `make datasheet RUN_NAME="..."` | `doc/datasheet.md` and its plots from a sign-off run folder, the datasheet benches and the model's records |
 
@@ -136,11 +138,11 @@ corner's supply (the project's rows slow_ramp_level and slow_ramp_gain).
 | `netlist/` | One hand-written SPICE subcircuit a block: `dultra_sel`, `dultra_hold`, `dultra_core`, `dultra_bias`, `dultra_oe`, the front end `dultra_afe` and the macro `dultra` |
 | `layout/` | `dultra_core.py`, which draws the core amplifier from the kit's layers with klayout.db |
 | `rtl/` | The sequencer `dultra_seq.sv` |
-| `benches/` | ngspice decks, one a bench, with the shared CMUT and driver models in `benches/lib/` and the Python measurements in `benches/post/` |
+| `benches/` | ngspice decks, one a bench, with the shared harness (supply, elements, bias source and load), CMUT and driver models in `benches/lib/` and the Python measurements in `benches/post/` |
 | `model/` | The behavioural model in Python, which takes its parameters from block runs at the same corner and runs a duty-cycled pulse-echo train |
 | `tb/` | The sequencer's Icarus testbench and its reference model |
 | `flow/` | The sequencer's run through the stock OpenROAD flow |
 | `scripts/` | Synthesis, the gate-netlist converter, the flow report, the crossings and records reports, the datasheet generator and the layout picture |
-| `signoff/` | The two sign-off configurations, their locked limits and the open items; in subfolders, the configurations of the runs outside CI (crossing corners, datasheet benches, long records, review runs) |
-| `doc/` | The datasheet with its plots, how the macro works, the design review table, the design notes, the crossing-corner results, the model's long records and the core's layout picture (made by `scripts/layout_png.py`) |
+| `signoff/` | The two sign-off configurations, their locked limits and the open items; in subfolders, the configurations of the runs outside CI (crossing corners, datasheet benches, long records, review runs, supply paths, clock tolerance and sag mismatch) |
+| `doc/` | The datasheet with its plots, how the macro works, the design review table, the design notes, the supply rejection study, the crossing-corner, clock-tolerance and sag-mismatch results, the model's long records and the core's layout picture (made by `scripts/layout_png.py`) |
 | `tests/` | Unit tests of the measurements and scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

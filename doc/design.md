@@ -114,12 +114,14 @@ phasor over the band, before and after the fixes, with the runs that made them.
 
 EN high starts the reference and opens the clock gate. Once bias_ok is up and two synchroniser cycles have
 passed, the sequencer turns the bias on with the selected element's switch closed and starts pre-charge
-(6 cycles). The loop charges IN and the element through Rf while the lines are boosted. It then waits
+(7 cycles). The loop charges IN and the element through Rf while the lines are boosted. It then waits
 8 cycles for the loop and the filters to settle, closes the output gate, and raises READY 2 cycles
-later. The settling count is in clock cycles, so a fast clock shortens it. With six settling cycles the
-wake-up bench read READY 11 ns before the output had settled at ss_hot with CLK at 44 MHz, the top of its
-range (one run outside CI at revision 626985a), so the count is now eight. `make clock-tolerance` runs
-the wake-up at 36 and 44 MHz at the four corners and records the result in `doc/clock_tolerance.md`.
+later. The counts are in clock cycles, so a fast clock shortens both. With six settling cycles READY came
+11 ns before the output had settled at ss_hot with CLK at 44 MHz, the top of its range, and with six
+pre-charge cycles and eight settling cycles IN was still 0.3 V short at release at ss_cold and 44 MHz,
+which left READY only 3 ns after settling. With seven and eight, `make clock-tolerance` (revision
+e9777e7, recorded in `doc/clock_tolerance.md`) gives READY 16.5 to 17.0 ns after settling at 44 MHz and
+27.1 to 28.1 ns at 36 MHz at the four corners, with the wake-up 434 to 545 ns.
 
 ## Sequencer
 
@@ -225,23 +227,23 @@ voltage noise. DRC is clean in KLayout and in Magic, and LVS matches in netgen, 
 ## Operating points
 
 From the op bench (`make review-runs`, front end as when READY, no tone) at each corner, run outside CI on
-the netlists of revision 05adfec (the series switch, widened since, carries no current at DC). The bench probes the core's devices by name, so it runs the schematic
+the netlists of revision e9777e7. The bench probes the core's devices by name, so it runs the schematic
 core. At DC that is the same circuit as the extracted one, which adds only capacitance.
 
 | Node or device | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | VO (V) | 0.386 | 0.409 | 0.389 | 0.362 |
-| IN (V) | 0.667 | 0.705 | 0.673 | 0.622 |
-| D1 (V) | 0.938 | 1.032 | 0.965 | 0.819 |
-| N1, M1's drain (V) | 0.258 | 0.222 | 0.293 | 0.250 |
-| P1, the load's drain (V) | 1.646 | 1.476 | 1.454 | 1.803 |
+| IN (V) | 0.667 | 0.705 | 0.673 | 0.623 |
+| D1 (V) | 0.944 | 1.052 | 0.965 | 0.827 |
+| N1, M1's drain (V) | 0.259 | 0.223 | 0.293 | 0.250 |
+| P1, the load's drain (V) | 1.646 | 1.476 | 1.454 | 1.804 |
 | VSH (V) | 0.641 | 0.375 | 0.545 | 0.925 |
 | M1 current (mA) and gm (mS) | 2.0, 29.8 | 2.0, 30.3 | 2.0, 26.3 | 2.1, 27.6 |
-| Follower current (mA) | 1.50 | 1.40 | 1.54 | 1.58 |
-| Room above VDSAT: M1, XMC (V) | 0.15, 0.61 | 0.12, 0.74 | 0.16, 0.58 | 0.13, 0.48 |
-| Room above VDSAT: XM2, XM2C (V) | 0.04, 0.59 | 0.03, 0.33 | 0.04, 0.35 | 0.05, 0.86 |
-| Room above VDSAT: sink XM4 (V) | 0.32 | 0.35 | 0.31 | 0.29 |
-| Front-end supply current (mA) | 4.3 | 4.2 | 4.3 | 4.5 |
+| Follower current (mA) | 1.73 | 2.16 | 1.54 | 1.83 |
+| Room above VDSAT: M1, XMC (V) | 0.15, 0.61 | 0.12, 0.76 | 0.16, 0.58 | 0.13, 0.49 |
+| Room above VDSAT: XM2, XM2C (V) | 0.04, 0.59 | 0.03, 0.31 | 0.04, 0.35 | 0.05, 0.86 |
+| Room above VDSAT: sink XM4 (V) | 0.32 | 0.34 | 0.31 | 0.28 |
+| Front-end supply current (mA) | 4.6 | 5.0 | 4.3 | 4.8 |
 
 The room of XM2C and of the sink is at DC. With 0.4 Vpp at OUT, D1 swings about 0.23 V either way and VO
 0.2 V, and the thd bench prints the least VSD of XM2C and the least VDS of the sink during the tone. It

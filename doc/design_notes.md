@@ -155,6 +155,27 @@ VG / 7 Rf does not depend on IBIAS: -41.3 dBc at 40 uA and -44.3 dBc at 50 uA at
 unchanged at -47.5 dBc (thd bench, schematic of the bias block, extracted core). The sink runs about
 16 % stronger at tt.
 
+## Supply rejection
+
+**The series switch's gate carried VDD onto IN.** The 2352 um switch couples about 3.5 pF from its gate
+onto IN, and the loop's noise gain of 12 to 16 in the band turned the driver's supply into −2.4 dB from
+VDD to OUT at 35 MHz. The last driver stage now sits on VDDG, behind 10 kOhm and 40 pF, bypassed while
+PRE. The psrr row's first attempt was this filter alone, which left −7.6 dB over the band at tt
+(revision 9acb17e).
+
+**The bias lines carried the rest.** The second attempt quieted VBP, VCN and VCP (Supply rejection, What
+was changed) and took the band's worst to −10.6 dB at tt with 40 pF on VBP (revision 7eabaeb). 40 pF held
+the boost back at ss_cold until READY rose 10 ns before settling, so VBP has 30 pF, and the row reads
+−10.0 dB at tt (revision f553d3a). VSH on 10 kOhm and 10 pF was 0.4 V off at the end of pre-charge at
+ss_cold, so it stayed at 20 kOhm and 5 pF.
+
+**A larger VBP capacitor and cascodes in an undrawn core were the third attempt.** 80 pF on VBP gave
+−11.0 dB at tt, and cascodes under the bleed and XM5 and over the follower gave −13.7 dB together.
+Only those three with N1's extracted wiring capacitance removed reached −17.5 dB (edits of the
+extracted netlist at tt, none drawn). The rest of the path is in the drawn core (the bleed's output
+conductance and its drain columns between VDD columns), so the row psrr stays open with its best figure
+until the core is redrawn.
+
 ## Wake-up
 
 **READY one cycle after OE came before the output settled.** The settling time is read at the end of a
@@ -183,6 +204,12 @@ ramp (single runs of the start-up bench).
 **Six settling cycles were too few with CLK at 44 MHz.** The counts are in cycles, so at the top of the
 clock's range READY came 11 ns before the output had settled at ss_hot (wake-up bench, revision 626985a).
 The sequencer now counts eight settling cycles.
+
+**Six pre-charge cycles were too few with CLK at 44 MHz at ss_cold.** With eight settling cycles the
+clock-tolerance runs (revision f553d3a) met every corner, but at ss_cold and 44 MHz IN was still 295 mV
+short and VSH 97 mV off at release, against 64 mV and 27 mV at 36 MHz, and READY rose only 3.2 ns after
+the output had settled. Six cycles are 136 ns at 44 MHz, which the boosted lines need at ss_cold. The
+sequencer now pre-charges for seven cycles, which adds 25 ns to every wake-up at 40 MHz.
 
 ## Channel selector
 
