@@ -3,7 +3,9 @@
 TOLERANCE_CONFIG := signoff/tolerance/dultra_tolerance.toml
 TOLERANCE_BUILD := build/tolerance
 CLOCK_CORNERS := tt_36mhz tt_44mhz ss_cold_36mhz ss_cold_44mhz ss_hot_36mhz ss_hot_44mhz ff_hot_36mhz ff_hot_44mhz
-CLOCK_RUNS := $(patsubst %,$(TOLERANCE_BUILD)/%/wakeup.log,$(CLOCK_CORNERS))
+SAG_CLOCK_CORNERS := ss_cold_44mhz ff_hot_44mhz
+CLOCK_RUNS := $(patsubst %,$(TOLERANCE_BUILD)/%/wakeup.log,$(CLOCK_CORNERS)) \
+  $(patsubst %,$(TOLERANCE_BUILD)/%/sag.log,$(SAG_CLOCK_CORNERS))
 TOLERANCE_JOBS ?= 4
 SAG_SAMPLES ?= 10
 
@@ -13,21 +15,25 @@ clock-tolerance: seq layout
 	@$(MAKE) --no-print-directory -k -j$(TOLERANCE_JOBS) doc/clock_tolerance.md
 
 # as the crossing runs: a missed row still gives a log, a run with no figure does not
-$(TOLERANCE_BUILD)/%/wakeup.log: $(LAYOUT) $(SEQ_BUILD)/dultra_seq.spice $(wildcard netlist/*.spice benches/*.sp benches/lib/*.spice benches/post/*.py) $(SIGNOFF_CONFIG) $(TOLERANCE_CONFIG)
-	@mkdir -p $(dir $@)
-	@echo "signoff sim wakeup --corner $*"
+define tolerance_run
+$(TOLERANCE_BUILD)/%/$(1).log: $(LAYOUT) $(SEQ_BUILD)/dultra_seq.spice $(wildcard netlist/*.spice benches/*.sp benches/lib/*.spice benches/post/*.py) $(SIGNOFF_CONFIG) $(TOLERANCE_CONFIG)
+	@mkdir -p $$(dir $$@)
+	@echo "signoff sim $(1) --corner $$*"
 	@status=0; \
-	signoff sim $(TOLERANCE_CONFIG) wakeup --corner $* --samples 0 -j 1 --out $(TOLERANCE_BUILD)/$*/run > $@.part 2>&1 || status=$$?; \
-	if [ $$status -gt 1 ] || ! grep -Eq '^wakeup $*: [A-Za-z_][A-Za-z0-9_]*=' $@.part || grep -q '^row [^,]*, not measured' $@.part; then \
-	  cat $@.part; echo "wakeup at $* failed (exit $$status), see $@.part" >&2; exit 1; \
+	signoff sim $(TOLERANCE_CONFIG) $(1) --corner $$* --samples 0 -j 1 --out $(TOLERANCE_BUILD)/$$*/$(1) > $$@.part 2>&1 || status=$$$$?; \
+	if [ $$$$status -gt 1 ] || ! grep -Eq '^$(1) $$*: [A-Za-z_][A-Za-z0-9_]*=' $$@.part || grep -q '^row [^,]*, not measured' $$@.part; then \
+	  cat $$@.part; echo "$(1) at $$* failed (exit $$$$status), see $$@.part" >&2; exit 1; \
 	fi
-	@mv $@.part $@
+	@mv $$@.part $$@
+endef
+$(eval $(call tolerance_run,wakeup))
+$(eval $(call tolerance_run,sag))
 
 doc/clock_tolerance.md: $(CLOCK_RUNS) scripts/crossings_report.py
 	@$(PYTHON) scripts/crossings_report.py --config $(TOLERANCE_CONFIG) --corners "$(CLOCK_CORNERS)" \
 	  --revision "$$(git describe --always --dirty)" --out $@ --title "Clock tolerance" \
 	  --target "make clock-tolerance" \
-	  --intro "The sequencer counts its pre-charge and settling in clock cycles, so a fast clock shortens the settling that READY waits for. The wake-up bench runs once at each sign-off corner with CLK at 36 and 44 MHz, the ends of its operating range, outside CI, with the corners of \`{config}\`." \
+	  --intro "The sequencer counts its pre-charge and settling in clock cycles, so a fast clock shortens the settling that READY waits for. The wake-up bench runs once at each sign-off corner with CLK at 36 and 44 MHz, the ends of its operating range, and the sag bench, whose READY returns after a counted settle, at its two corners with CLK at 44 MHz, outside CI, with the corners of \`{config}\`." \
 	  $(CLOCK_RUNS)
 	@cat $@
 
