@@ -1,16 +1,11 @@
 """Tests of benches/post/echo.py on synthetic function runs."""
 
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "post" / "echo.py"
+from post_runs import run_post, write_table
 
 F = 35e6
 P = 1 / F
@@ -46,20 +41,12 @@ def function_case(time, start_a=T_READY + 0.5e-9, periods_a=8, periods_b=8, scal
 
 
 def write(folder, columns):
-    names = list(columns)
-    data = np.column_stack([columns[n] for n in names])
-    np.savetxt(folder / "function.txt", data, header=" ".join(names), comments="", fmt="%.9e")
+    write_table(folder / "function.txt", columns)
 
 
 def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done.returncode, figures
+    code, figures, _ = run_post("echo.py", folder)
+    return code, figures
 
 
 def test_known_transimpedance(tmp_path):

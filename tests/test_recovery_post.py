@@ -1,16 +1,11 @@
 """Tests of benches/post/recovery.py on synthetic overload runs."""
 
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "post" / "recovery.py"
+from post_runs import run_post, write_table
 
 F = 35e6
 P = 1 / F
@@ -43,20 +38,11 @@ def case(level_back=100e-9, gain_back=60e-9, level_step=0.03, gain_factor=0.5):
 
 
 def write(folder, columns, name="recovery.txt"):
-    names = list(columns)
-    data = np.column_stack([columns[n] for n in names])
-    np.savetxt(folder / name, data, header=" ".join(names), comments="", fmt="%.9e")
+    write_table(folder / name, columns)
 
 
 def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done.returncode, figures, done.stderr
+    return run_post("recovery.py", folder)
 
 
 def level_time(back, step):

@@ -1,16 +1,11 @@
 """Tests of benches/post/sag.py on synthetic supply sags."""
 
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "post" / "sag.py"
+from post_runs import run_post, write_table
 
 F = 35e6
 P = 1 / F
@@ -56,19 +51,11 @@ def sag_case(time, drop=1100e-9, back=2300e-9, ron_peak=20.0, oe_gap=None, level
 
 
 def write(folder, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    np.savetxt(folder / "sag.txt", data, header=" ".join(names), comments="", fmt="%.9e")
+    write_table(folder / "sag.txt", columns)
 
 
 def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done.returncode, figures, done.stderr
+    return run_post("sag.py", folder)
 
 
 def ron_at(time_s, peak=20.0):

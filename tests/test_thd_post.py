@@ -1,16 +1,11 @@
 """Tests of benches/post/thd.py on synthetic OUT records."""
 
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "post" / "thd.py"
+from post_runs import run_post, write_table
 
 F = 35e6
 P = 1 / F
@@ -30,17 +25,12 @@ def record(periods=8, harmonics=None, start=20 * P, per_period=PER_PERIOD):
 
 
 def write(folder, time, out):
-    np.savetxt(folder / "thd.txt", np.column_stack([time, out]), header="time out", comments="", fmt="%.12e")
+    write_table(folder / "thd.txt", {"time": time, "out": out}, fmt="%.12e")
 
 
 def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done.returncode, figures
+    code, figures, _ = run_post("thd.py", folder)
+    return code, figures
 
 
 def test_one_percent_second_harmonic(tmp_path):

@@ -1,16 +1,11 @@
 """Tests of benches/post/wakeup.py on synthetic wake-up runs."""
 
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "post" / "wakeup.py"
+from post_runs import run_post, write_table
 
 F = 35e6
 P = 1 / F
@@ -41,20 +36,12 @@ def settle_exp(time, start, tau, final, initial=0.0):
 
 
 def write(folder, columns, name="wakeup.txt"):
-    names = list(columns)
-    data = np.column_stack([columns[n] for n in names])
-    np.savetxt(folder / name, data, header=" ".join(names), comments="", fmt="%.9e")
+    write_table(folder / name, columns)
 
 
 def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done.returncode, figures
+    code, figures, _ = run_post("wakeup.py", folder)
+    return code, figures
 
 
 def mean_settle_time(tau, step):
