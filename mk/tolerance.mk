@@ -4,6 +4,8 @@ TOLERANCE_CONFIG := signoff/tolerance/dultra_tolerance.toml
 TOLERANCE_BUILD := build/tolerance
 CLOCK_CORNERS := tt_36mhz tt_44mhz ss_cold_36mhz ss_cold_44mhz ss_hot_36mhz ss_hot_44mhz ff_hot_36mhz ff_hot_44mhz
 SAG_CLOCK_CORNERS := ss_cold_44mhz ff_hot_44mhz
+comma := ,
+space := $(subst ,, )
 CLOCK_RUNS := $(patsubst %,$(TOLERANCE_BUILD)/%/wakeup.log,$(CLOCK_CORNERS)) \
   $(patsubst %,$(TOLERANCE_BUILD)/%/sag.log,$(SAG_CLOCK_CORNERS))
 TOLERANCE_JOBS ?= 4
@@ -32,7 +34,7 @@ $(eval $(call tolerance_run,sag))
 doc/clock_tolerance.md: $(CLOCK_RUNS) scripts/crossings_report.py
 	@$(PYTHON) scripts/crossings_report.py --config $(TOLERANCE_CONFIG) --corners "$(CLOCK_CORNERS)" \
 	  --revision "$$(git describe --always --dirty)" --out $@ --title "Clock tolerance" \
-	  --target "make clock-tolerance" \
+	  --target "make clock-tolerance" --only "sag=$(subst $(space),$(comma),$(SAG_CLOCK_CORNERS))" \
 	  --intro "The sequencer counts its pre-charge and settling in clock cycles, so a fast clock shortens the settling that READY waits for. The wake-up bench runs once at each sign-off corner with CLK at 36 and 44 MHz, the ends of its operating range, and the sag bench, whose READY returns after a counted settle, at its two corners with CLK at 44 MHz, outside CI, with the corners of \`{config}\`." \
 	  $(CLOCK_RUNS)
 	@cat $@

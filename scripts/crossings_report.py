@@ -90,7 +90,22 @@ def read_run(path, benches, corners):
     return bench, corner, rows
 
 
-def collect(config, corners, logs):
+def parse_only(text, corners):
+    """{bench: corners} from "bench=corner,corner bench=corner", each bench run at those corners alone."""
+    only = {}
+    for item in text.split():
+        bench, _, listed = item.partition("=")
+        where = [corner for corner in listed.split(",") if corner]
+        if not bench or not where or bench in only:
+            raise ReportError(f"cannot read {item!r} in the list of benches run at some corners only")
+        unknown = [corner for corner in where if corner not in corners]
+        if unknown:
+            raise ReportError(f"{bench} is listed at {', '.join(unknown)}, which the corner list lacks")
+        only[bench] = set(where)
+    return only
+
+
+def collect(config, corners, logs, only=None):
     tables = load_config(config)
     defined = {corner["name"]: corner for corner in tables[0].get("corner", [])}
     for corner in corners:
@@ -114,13 +129,26 @@ def collect(config, corners, logs):
                 raise ReportError(f"{row['name']} at {corner} is judged twice")
             cells[row["name"], corner] = row
 
+    # a bench listed in only runs at its own corners, and its rows' other cells read "not run"
+    only = only or {}
+    for bench, where in only.items():
+        if bench not in benches:
+            raise ReportError(f"{config} holds no bench {bench}")
+        for corner in sorted(where):
+            if (bench, corner) not in runs:
+                raise ReportError(f"no run of {bench} at {corner} was given")
     names = sorted({name for name, _ in cells}, key=order.get)
     for corner in corners:
         for name in names:
-            if (name, corner) not in cells:
+            bench = specs[order[name]]["figure"].split(".")[0]
+            expected = corner in only.get(bench, corners)
+            if expected and (name, corner) not in cells:
                 raise ReportError(f"no run judged {name} at {corner}")
+            if not expected and (name, corner) in cells:
+                raise ReportError(f"{name} is judged at {corner}, where {bench} is not listed")
     for name in names:
-        limits = {(cells[name, corner]["limit"], cells[name, corner]["unit"]) for corner in corners}
+        limits = {(cells[name, corner]["limit"], cells[name, corner]["unit"]) for corner in corners
+                  if (name, corner) in cells}
         if len(limits) != 1:
             raise ReportError(f"{name} is printed with different limits or units")
     netlists = {row["netlist"] for row in cells.values()}
@@ -169,9 +197,8 @@ def render(config, corners, names, specs, cells, netlist, revision, date, drawn=
 
     lines += ["", "The rows judged are these, with the limits that the sign-off printed.", "",
               "| Row | Bench | Limit | Description |", "|---|---|---|---|"]
-    first = corners[0]["name"]
     for name in names:
-        cell = cells[name, first]
+        cell = next(cells[name, corner["name"]] for corner in corners if (name, corner["name"]) in cells)
         limit = f"{cell['limit']} {cell['unit']}"
         if specs[name].get("stretch"):
             limit += " (stretch, gates nothing)"
@@ -188,11 +215,13 @@ def render(config, corners, names, specs, cells, netlist, revision, date, drawn=
               "|---|" + "---|" * len(names)]
     for corner in corners:
         row = [f"{cells[name, corner['name']]['value']} {cells[name, corner['name']]['verdict']}"
-               for name in names]
+               if (name, corner["name"]) in cells else "not run" for name in names]
         lines.append(f"| {corner['name']} | " + " | ".join(row) + " |")
+    if any((name, corner["name"]) not in cells for name in names for corner in corners):
+        lines += ["", "A cell reads \"not run\" where its bench is not run at that corner by this target."]
 
     missed = [(name, corner["name"]) for name in names for corner in corners
-              if cells[name, corner["name"]]["verdict"] == "missed"]
+              if (name, corner["name"]) in cells and cells[name, corner["name"]]["verdict"] == "missed"]
     lines += ["", "## Missed cases", ""]
     if not missed:
         lines.append("Every row was met at every corner of this table.")
@@ -215,6 +244,8 @@ def main(arguments=None):
     options.add_argument("--intro", default=CROSSINGS_INTRO,
                          help="the paragraph that says why these corners are run; {config} names the configuration")
     options.add_argument("--target", default="make crossings", help="the make target that writes the document")
+    options.add_argument("--only", default="",
+                         help="benches run at some corners alone, as bench=corner,corner separated by spaces")
     options.add_argument("logs", nargs="+", type=Path, help="what each `signoff sim` run printed")
     arguments = options.parse_args(arguments)
 
@@ -224,7 +255,7 @@ def main(arguments=None):
             raise ReportError(f"the corner list {arguments.corners!r} is empty or repeats a corner")
         if not arguments.revision.strip():
             raise ReportError("no revision was given")
-        table = collect(arguments.config, corners, arguments.logs)
+        table = collect(arguments.config, corners, arguments.logs, parse_only(arguments.only, corners))
         drawn = drawn_cells(arguments.config)
     except ReportError as error:
         print(f"crossings_report: {error}", file=sys.stderr)

@@ -188,3 +188,47 @@ def test_corner_parameters_and_own_title(run, tmp_path):
     assert lines[4] == f"Runs with the corners of `{config}`."
     assert "| hot | ff | 1.62 V | 85 C | high | clk_period = 2.2727e-08 |" in lines
     assert "| cold | sf | 1.62 V | 0 C | low |  |" in lines
+
+
+def only_report(run, only, logs):
+    out = run / "only.md"
+    status = crossings_report.main(["--config", CONFIG, "--corners", "hot cold", "--revision", "abc1234",
+                                    "--out", str(out), "--only", only] + [str(run / log) for log in logs])
+    return status, out
+
+
+def test_bench_at_one_corner_only(run):
+    status, out = only_report(run, "wakeup=cold", ["hot/ac.log", "cold/ac.log", "cold/wakeup.log"])
+    assert status == 0
+    text = out.read_text()
+    assert table(text)[("hot", "wakeup")] == "not run"
+    assert table(text)[("cold", "wakeup")] == "191.5 met"
+    assert table(text)[("hot", "zt35")] == "60.4123 met"
+    assert 'A cell reads "not run" where its bench is not run at that corner' in text
+    # a stretch row missed only where it ran
+    assert "wakeup_stretch, a stretch row, at hot" not in text
+
+
+def test_bench_at_its_corner_still_needed(run):
+    status, out = only_report(run, "wakeup=cold", ["hot/ac.log", "cold/ac.log"])
+    assert status != 0
+    assert not out.exists()
+
+
+def test_bench_outside_its_corners_fails(run):
+    status, out = only_report(run, "wakeup=cold", LOGS)
+    assert status != 0
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("only", ["wakeup", "wakeup=", "wakeup=warm", "nobench=cold", "wakeup=cold wakeup=hot"])
+def test_garbled_only_fails(run, only):
+    status, out = only_report(run, only, LOGS)
+    assert status != 0
+    assert not out.exists()
+
+
+def test_no_only_sentence_when_all_ran(run):
+    status, out = report(run)
+    assert status == 0
+    assert "not run" not in out.read_text()
