@@ -151,10 +151,10 @@ capacitor charges with IN during pre-charge and nothing moves when its switch op
 element, grounded until its switch closes, shares its charge with IN, which the loop then recovers
 during pre-charge.
 
-The selchange bench (`make review-runs`, run outside CI on revision fc3a23c with the extracted core)
+The selchange bench (`make review-runs`, run outside CI on revision e9777e7 with the extracted core)
 raises SEL at 800 ns, while READY is high, with a 35 MHz tone on element B alone. At the four corners
 READY falls 55 to 56 ns after the SEL edge, the two series gates are never high together (the lower of
-the two stays under 5 mV), and READY rises again 430 ns after the edge, 20.7 to 21.7 ns after the
+the two stays under 4 mV), and READY rises again 505 ns after the edge, 20.7 to 21.1 ns after the
 output has settled on the new element. The change costs the same time as a wake-up from EN.
 
 ## Behavioural model
