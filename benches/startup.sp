@@ -7,10 +7,10 @@ DULTRA start-up: VDD ramps with EN already high and a 35 MHz echo tone on the se
 .include benches/lib/harness.spice
 
 .param t_ramp=1u
-* Release falls near 1.5 us at tt and 1.75 us at ss_cold, and the slowest line settles with
-* 200 ns. Ending 1.8 us after the ramp keeps the values read from the last 200 ns within 0.1 mV of
-* those of a run 2.6 us past the ramp.
-.csparam t_stop={t_ramp + 1.8u}
+* Release falls near 1.6 us at ss_hot, and the slowest line settles with 200 ns. With seven
+* pre-charge cycles a run ending 1.8 us after the ramp still drifted 2.01 mV over its last 200 ns
+* at ss_hot, against the 2 mV that the post script takes as flat, so the run ends 2 us after it.
+.csparam t_stop={t_ramp + 2u}
 
 .csparam t_ramp={t_ramp}
 .csparam vdd_final={vdd}
