@@ -202,14 +202,14 @@ XMK17 Q2 PK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad={drain_area(0.42,
 
 * switch replica: one 7 um finger of the series switch, its gate on VDDG as the switch's, over one
 * 5 um finger of M1 for IN
-* XMK30 runs below M1's density, so KIN sits some 30 mV under IN. XMK31 adds 16.8 uA to the 5 uA
-* test current, which makes up for that and puts the trip near 9 Ohm of the real switch with VDD
-* sagged. The test stays live while the macro receives, so its own hysteresis is only the 1 uA of
-* XMK32 while Q3 is low.
+* XMK30 runs below M1's density, so KIN sits some 30 mV under IN. XMK31 adds 19.3 uA to the 5 uA
+* test current, which makes up for that and puts the trip near 7 Ohm of the real switch with VDD
+* sagged, so that the replica's mismatch (about 1 Ohm sigma) stays under 10 Ohm. The test stays live
+* while the macro receives, so its own hysteresis is only the 1 uA of XMK32 while Q3 is low.
 XMK28 KSW PK VDD VDD sky130_fd_pr__pfet_01v8 w=2.85 l=0.5 nf=1 ad={drain_area(2.85, 1)} as={source_area(2.85, 1)} pd={drain_perim(2.85, 1)} ps={source_perim(2.85, 1)}
 XMK29 KSW VDDG KIN VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad={drain_area(7, 1)} as={source_area(7, 1)} pd={drain_perim(7, 1)} ps={source_perim(7, 1)}
 XMK30 KIN KIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 nf=1 ad={drain_area(5, 1)} as={source_area(5, 1)} pd={drain_perim(5, 1)} ps={source_perim(5, 1)}
-XMK31 KSW PK VDD VDD sky130_fd_pr__pfet_01v8 w=9.58 l=0.5 nf=1 ad={drain_area(9.58, 1)} as={source_area(9.58, 1)} pd={drain_perim(9.58, 1)} ps={source_perim(9.58, 1)}
+XMK31 KSW PK VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.5 nf=1 ad={drain_area(11, 1)} as={source_area(11, 1)} pd={drain_perim(11, 1)} ps={source_perim(11, 1)}
 XMK48 KX6 PK VDD VDD sky130_fd_pr__pfet_01v8 w=0.57 l=0.5 nf=1 ad={drain_area(0.57, 1)} as={source_area(0.57, 1)} pd={drain_perim(0.57, 1)} ps={source_perim(0.57, 1)}
 XMK32 KSW Q3 KX6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={drain_area(0.42, 1)} as={source_area(0.42, 1)} pd={drain_perim(0.42, 1)} ps={source_perim(0.42, 1)}
 * reference: 5 uA over about 15 kOhm, 60 to 80 mV over the corners. The replica is judged at

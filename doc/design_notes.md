@@ -148,6 +148,13 @@ the sag bench at ss_cold (revision 780f8ea) saw SW_OK fall only as the real swit
 because the replica's references sit on VDD, which had fallen by 100 mV. 21.8 uA while passing moves the
 fall to 8.1 Ohm there and 8.8 Ohm at ff_hot, and moves the rising trip at ss_cold up by 12 mV to 1.566 V.
 
+**The sag row missed 10 Ohm in one of ten mismatch samples.** With 21.8 uA of test current the switch
+test fell as the real switch passed 8.1 Ohm at ss_cold, and `make sag-mismatch` (revision e3c9721) read
+6.9 to 10.04 Ohm over ten samples (about 1 Ohm sigma), so one sample missed the row by 0.04 Ohm. The
+replica is one 7 um finger over a small comparator, so its trip spreads more than the switch's. XMK31
+now adds 19.3 uA in place of 16.8 uA, which moves the fall to about 7 Ohm and the rising trip up by
+about 11 mV.
+
 **THD at IBIAS 40 uA missed -40 dBc at ff_hot.** It read -38.8 dBc (HD2 -39.6 dBc), because the
 follower's current and M1's followed IBIAS down by a fifth. Raising the sink's reference from PBR by 25 %
 and by 40 % gave -40.7 and -41.3 dBc. The sink's reference is now mirrored from SHR instead, whose
