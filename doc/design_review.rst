@@ -237,7 +237,7 @@ made on the current circuit. Rows written before the core was drawn give figures
        stays up down to the sink replica's fall 60 to 135 mV lower, and READY can rise or stay high with
        the series switch's Ron at 35 Ohm or more (0.6 dB or more of gain).
      - serious
-     - The switch test stays live as SW_OK, with 1 uA of hysteresis on its 22 uA, and its replica's gate
+     - The switch test stays live as SW_OK, with 1 uA of hysteresis on its 24 uA, and its replica's gate
        on the switch's own filtered supply. SW_OK drops READY at once and READY returns after eight
        counted cycles with SW_OK high, while OE stays high.
      - sag bench (rows sag, sag_ready_after_settle, sag_oe) at ss_cold and ff_hot in CI: at most 8.4 and

@@ -83,18 +83,19 @@ bias_ok holds the sequencer in reset until VDD is high enough for the whole fron
 while the supply ramps. It rises only when three replicas agree. A diode at the load's density must carry
 its share of IBIAS, a load replica over a replica of D1's peak must leave the sink its room, and a 7 um
 finger of the series switch, its gate on the switch's own filtered gate supply VDDG and its source on a
-replica of IN, must pass about 22 uA with less than 75 to 80 mV across it. The last test is the switch
+replica of IN, must pass about 24 uA with less than 75 to 80 mV across it. The last test is the switch
 test. It sets the trip, because on a slow supply ramp READY rises where bias_ok does and the series
 switch's Ron is what the gain error follows there (about 0.02 dB per Ohm). Once bias_ok is up, the switch
 test no longer holds it. bias_ok then falls only where the sink's replica loses its room, 60 to 135 mV
-lower, and the detector draws about 13 uA more than before with EN high and nothing while EN is low.
+lower, and the detector draws about 15 uA more than before with EN high and nothing while EN is low.
 bias_ok falls only after about 20 ns, so the small dip of the reference when pre-charge starts does not
 reset the sequencer.
 
 The switch test stays live while the macro receives and goes to the sequencer as SW_OK. Its own
 hysteresis is only the 1 uA that XMK32 adds to the test current while it fails. In the sag bench at
-ss_cold (VDD at 1.50 V) it fails as the real switch passes about 9 Ohm, and it passes again at about 7
-Ohm once VDD is back at 1.62 V, because the replica's references sit on VDD. If the supply sags while
+ss_cold (VDD at 1.53 V) READY falls before the real switch passes 7 Ohm, which leaves room for the
+replica's mismatch of about 1 Ohm sigma under the 10 Ohm of the row sag. The test passes again at a
+lower Ohm figure once VDD is back at 1.62 V, because the replica's references sit on VDD. If the supply sags while
 READY is high, the series switch's gate decays behind its 400 ns filter, the switch test fails, and the
 sequencer drops READY at once while OE stays high, so OUT never steps to ground. When the test passes
 again READY returns through the settling count (see the sequencer below).
