@@ -240,9 +240,9 @@ made on the current circuit. Rows written before the core was drawn give figures
      - The switch test stays live as SW_OK, with 1 uA of hysteresis on its 24 uA, and its replica's gate
        on the switch's own filtered supply. SW_OK drops READY at once and READY returns after eight
        counted cycles with SW_OK high, while OE stays high.
-     - sag bench (rows sag, sag_ready_after_settle, sag_oe) at ss_cold and ff_hot in CI: at most 8.4 and
-       8.7 Ohm while READY is high, OE never low; also at 44 MHz at both corners (one run each outside
-       CI) and in 10 mismatch samples at ss_cold (make sag-mismatch); run, met
+     - sag bench (rows sag, sag_ready_after_settle, sag_oe) at ss_cold and ff_hot in CI: at most 6.8 and
+       7.4 Ohm while READY is high, OE never low; also at 44 MHz at both corners (make clock-tolerance)
+       and in 10 mismatch samples at ss_cold (make sag-mismatch, 6.0 to 8.5 Ohm); run, met
    * - D2
      - The 60 mV of hysteresis is not budgeted against the 5.5 mA step at pre-charge. Above about 11 Ohm of
        supply source impedance bias_ok falls, the reset removes the load, VDD recovers and bias_ok rises

@@ -8,7 +8,7 @@ once EN rises. READY tells the chip when gain and output level have settled.
 
 The core's gain node is cascoded on both sides, and a current bleed under the input cascode lets the load
 carry only a third of the input device's current, so the cascoded load fits in the room left at 1.62 V. The
-loop gain at 35 MHz is about 10, which keeps THD at -43.5 dBc or better over the corners (extracted core, the CI run in Results). The bias lines are
+loop gain at 35 MHz is about 10, which keeps THD at -45.8 dBc or better over the corners (extracted core, the CI run in Results). The bias lines are
 filtered by RC sections of 100 to 200 ns, so the mirrors add almost no noise in band, and during pre-charge
 each filter is bypassed and a boost leg drives its line. A level shift through Rf sets the output level to
 4/7 of a replica of the input device's VGS, from resistor ratios alone, so the level does not move with VDD.
@@ -39,7 +39,7 @@ CLK, EN, SEL ── dultra_seq ── bias_on, pre, sel_a, sel_b, oe, READY
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision fb59fe1, which runs
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 6aa5161, which runs
 `signoff run signoff/dultra.toml` for the macro and `signoff run signoff/dultra_core.toml` for the drawn
 core alone. Wherever a bench holds the core, the core is the netlist that Magic extracts from its layout,
 capacitance only. The other blocks (selector, hold capacitor, bias, output gate and the sequencer's kit
@@ -47,54 +47,66 @@ cells) are not drawn and run as schematic netlists with junction areas and estim
 signoff's `spec/values.csv` labels such runs "schematic" because of them. The model rows come from the
 Python model, whose parameters are read from the same extracted runs. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C, low passives), ss_hot (1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low
-passives). The whole CI run took 2364 s on 8 cores, over the 30 minutes that CI aims at. The macro's spec
-check took 1670 s and its faults check 640 s, and the drawn core's configuration took under a minute.
+passives). The whole CI run took WALL s of wall time on 8 cores and CPU CPU-minutes (both printed by
+`.ci/run`), and the per-bench times are in the design notes.
 
-Both configurations end in SIGNOFF PASS. `signoff/dultra.toml` meets all 26 of its rows, and its three
-planted faults are caught: Cf drawn at the first cut's size fails stability (20.0 degrees at ff_hot), the
-VBP boost leg left off fails ready_after_settle, and the pre-charge count compared one cycle early fails
-the logic bench. `signoff/dultra_core.toml` meets core_zt35 at the four corners, DRC is clean in KLayout
-and Magic, LVS matches in netgen, and Rf drawn one square short is caught by core_zt35.
-`signoff run --release` on both configurations also ends in SIGNOFF PASS (run outside CI on the same
-clean clone of fb59fe1, 2033 s of spec and 597 s of faults for the macro). Two of the project's own items
-stay open in `signoff/pending`, which CI prints: the wake-up stretch row (409 to 410 ns against 200 ns),
-and case D1 of the design review, where READY can rise or stay high while the series switch is still
-resistive if the supply at the pin sags below bias_ok's trip. While D1 stands open the macro is not
-signed off for use, although the sign-off command passes it.
+`signoff/dultra_core.toml` ends in SIGNOFF PASS: core_zt35 is met at the four corners, DRC is clean in
+KLayout and Magic, LVS matches in netgen, and Rf drawn one square short is caught by core_zt35.
+`signoff/dultra.toml` ends in SIGNOFF OPEN. Every row is met except psrr, the gain from VDD to OUT over
+the band, which reads -9.0 to -10.1 dB over the corners against -15 dB after three recorded attempts,
+and the stretch rows psrr_stretch and wakeup_stretch. Four of its five planted faults are caught: Cf drawn
+at the first cut's size fails stability, the VBP boost leg left off fails function_tt, and the
+pre-charge count compared one cycle early and the clock gate's enable taken from the last synchroniser
+stage alone both fail the logic bench. The fifth, the series gate drivers on raw VDD, takes psrr to +0.7
+dB at tt, but the sign-off counts a fault as caught only on a row that passes without it. Both misses
+stand in `signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off, so the macro is not signed
+off for use: it meets every other row, the supply sag included (case D1 of the review table is closed),
+but ripple on VDD at the top of the band reaches OUT only 9 to 10 dB down, so the chip's supply must be
+kept quiet there until psrr is met.
 
-`doc/datasheet.md` gives the same rows with the curves, and what no row covers (recovery from a large
-echo, input admittance). The crossing corners are in `doc/crossings.md`, every row
-met there, and the model's long records in `doc/long_records.md`.
+`doc/datasheet.md` gives each row at every corner with the curves, and what no row covers (recovery from
+a large echo, input admittance). The runs outside CI are recorded in `doc/crossings.md` (crossing
+corners), `doc/clock_tolerance.md` (CLK at 36 and 44 MHz), `doc/sag_mismatch.md` (the sag in ten
+mismatch samples), `doc/supply_rejection.md` (each supply path's share) and `doc/long_records.md` (the
+model's long records).
 
-| Figure | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
-|---|---|---|---|---|---|---|---|---|
-| Core alone, transimpedance at 35 MHz | core_zt35 | 59 to 63 dBOhm | 61.42 | 60.45 | 62.13 | 60.80 | extracted core alone | met |
-| Echo transimpedance as READY rises | function | 59 to 63 dBOhm | 61.43 | 60.41 | 62.07 | 60.81 | extracted core, other blocks schematic, with the sequencer | met |
-| Transimpedance at 35 MHz | zt35 | 59 to 63 dBOhm | 61.44 | 60.42 | 62.12 | 60.83 | extracted core, other blocks schematic | met |
-| Transimpedance, 20 mismatch samples at tt | zt35_mismatch | 59 to 63 dBOhm | 61.34 to 61.56 |  |  |  | extracted core, other blocks schematic | met |
-| Upper -3 dB frequency | bw | >= 52.5 MHz | 81.8 | 111.3 | 62.4 | 109.7 | extracted core, other blocks schematic | met |
-| Input noise, 17.5 to 52.5 MHz | noise | <= 0.3 uA rms (stretch 0.15) | 0.115 | 0.116 | 0.129 | 0.133 | extracted core, other blocks schematic, .noise | met, stretch met too |
-| Phase margin at FB | stability | >= 45 deg | 56.9 | 60.6 | 58.3 | 55.1 | extracted core, other blocks schematic | met |
-| Phase margin, both series switches open | stability_open | >= 45 deg | 67.2 | 69.8 | 64.3 | 69.3 | extracted core, other blocks schematic | met |
-| THD at 0.4 Vpp, 35 MHz | thd | <= -40 dBc | -50.7 | -46.6 | -47.6 | -43.5 | extracted core, other blocks schematic | met |
-| THD, 10 mismatch samples at ss_hot and ff_hot | thd_mismatch | <= -40 dBc | -48.4 to -42.8 |  |  |  | extracted core, other blocks schematic | met |
-| Series switch resistance | ron | <= 5 Ohm | 0.77 | 3.69 | 2.23 | 0.53 | extracted core, other blocks schematic | met |
-| Wake-up from EN | wakeup | <= 1000 ns | 409 | 410 | 410 | 409 | extracted core, other blocks schematic, with the sequencer | met |
-| Wake-up, 10 mismatch samples at tt | wakeup_mismatch | <= 1000 ns | 409 to 409 |  |  |  | extracted core, other blocks schematic, with the sequencer | met |
-| Wake-up, stretch | wakeup_stretch | <= 200 ns | 409 | 410 | 410 | 409 | extracted core, other blocks schematic, with the sequencer | missed, stretch, open in signoff/pending |
-| READY after settling | ready_after_settle | >= 0 ns | 20.9 | 20.2 | 20.4 | 20.8 | extracted core, other blocks schematic, with the sequencer | met |
-| READY after settling, 10 mismatch samples | ready_after_settle_mismatch | >= 0 ns | 20.6 to 21.0 |  |  |  | extracted core, other blocks schematic, with the sequencer | met |
-| READY after settling, VDD ramped in 1 us | startup | >= 0 ns | 21.5 | 22.4 | 18.8 | 20.9 | extracted core, other blocks schematic, with the sequencer | met |
-| Slow ramp: output level where bias_ok rises | slow_ramp_level | <= 20 mV | 0.20 | 0.06 | 0.75 | 0.99 | extracted core, other blocks schematic, held as when READY | met |
-| Slow ramp: transimpedance where bias_ok rises | slow_ramp_gain | <= 0.5 dB | 0.20 | 0.15 | 0.23 | 0.17 | extracted core, other blocks schematic, held as when READY | met |
-| Supply current asleep | idd_off | <= 10 uA | 0.39 | 0.26 | 0.29 | 2.50 | extracted core, other blocks schematic, with the sequencer | met |
-| Active power | power | <= 10 mW at tt | 7.77 |  |  |  | extracted core, other blocks schematic, with the sequencer | met |
-| Model against transistors at 35 MHz | model_agreement | <= 0.5 dB | 0.006 | 0.027 | 0.013 | 0.018 | model, from the extracted core | met |
-| Earliest echo within 1 dB, pulse-echo train | model_earliest_echo | <= 1000 ns | 390.0 | 397.5 | 397.5 | 387.5 | model, from the extracted core | met |
-| Sequencer bench failures, Icarus RTL and gates | logic_bench | 0 | 0 |  |  |  | logic bench | met |
-| Setup slack, slow corner, 5 % derate | flow_setup | >= 0 ns | 16.78 |  |  |  | routed sequencer | met |
-| Hold slack, fast corner, 5 % derate | flow_hold | >= 0 ns | 0.236 |  |  |  | routed sequencer | met |
-| Routing violations | flow_drc | 0 | 0 |  |  |  | routed sequencer | met |
+| Figure | Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| Core alone, transimpedance at 35 MHz | core_zt35 | 59 to 63 dBOhm | 62.1 | ss_hot | extracted core alone | met |
+| Echo transimpedance as READY rises, at tt | function_tt | 59 to 63 dBOhm | 61.3 | tt | extracted core, other blocks schematic, with the sequencer | met |
+| Echo transimpedance as READY rises | function | 59 to 63 dBOhm | 62 | ss_hot | extracted core, other blocks schematic, with the sequencer | met |
+| Transimpedance at 35 MHz | zt35 | 59 to 63 dBOhm | 62 | ss_hot | extracted core, other blocks schematic | met |
+| Transimpedance, 20 mismatch samples at tt | zt35_mismatch | 59 to 63 dBOhm | 61.4 | tt, sample 13 | extracted core, other blocks schematic | met |
+| Upper -3 dB frequency | bw | >= 52.5 MHz | 63.1 | ss_hot | extracted core, other blocks schematic | met |
+| Input noise, 17.5 to 52.5 MHz | noise | <= 0.3 uA | 0.115 | ss_hot | extracted core, other blocks schematic | met |
+| Input noise, stretch | noise_stretch | <= 0.15 uA | 0.115 | ss_hot | extracted core, other blocks schematic | met, stretch |
+| Phase margin at FB | stability | >= 45 deg | 52 | ff_hot | extracted core, other blocks schematic | met |
+| THD at 0.4 Vpp, 35 MHz | thd | <= -40 dBc | -45.8 | ff_hot | extracted core, other blocks schematic | met |
+| Series switch resistance | ron | <= 5 Ohm | 3.69 | ss_cold | extracted core, other blocks schematic | met |
+| Wake-up from EN | wakeup | <= 1000 ns | 510 | ss_cold | extracted core, other blocks schematic, with the sequencer | met |
+| Wake-up, 10 mismatch samples at tt | wakeup_mismatch | <= 1000 ns | 484 | tt, sample 1 | extracted core, other blocks schematic, with the sequencer | met |
+| READY after settling | ready_after_settle | >= 0 ns | 20.7 | ss_cold | extracted core, other blocks schematic, with the sequencer | met |
+| READY after settling, 10 mismatch samples | ready_after_settle_mismatch | >= 0 ns | 20.7 | tt, sample 9 | extracted core, other blocks schematic, with the sequencer | met |
+| READY after settling, VDD ramped in 1 us | startup | >= 0 ns | 20.9 | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
+| Wake-up, stretch | wakeup_stretch | <= 200 ns | 510 | ss_cold | extracted core, other blocks schematic, with the sequencer | missed, stretch, open in signoff/pending |
+| Supply current asleep | idd_off | <= 10 uA | 2.62 | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
+| Active power at tt | power | <= 10 mW | 8.2 | tt | extracted core, other blocks schematic, with the sequencer | met |
+| Model against transistors at 35 MHz | model_agreement | <= 0.5 dB | 0.0329 | ss_hot | model, from the extracted core | met |
+| Earliest echo within 1 dB, pulse-echo train | model_earliest_echo | <= 1000 ns | 488 | ss_cold | model, from the extracted core | met |
+| Sequencer bench failures, Icarus RTL and gates | logic_bench | <= 0 failures | 0 | | logic bench | met |
+| Setup slack, slow corner, 5 % derate | flow_setup | >= 0 ns | 16.8 | | routed sequencer | met |
+| Hold slack, fast corner, 5 % derate | flow_hold | >= 0 ns | 0.237 | | routed sequencer | met |
+| Routing violations | flow_drc | <= 0 violations | 0 | | routed sequencer | met |
+| Series switch resistance while READY is high, supply sag | sag | <= 10 Ohm | 7.35 | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
+| READY after settling, after a supply sag | sag_ready_after_settle | >= 0 ns | 161 | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
+| Time with OE low during a supply sag | sag_oe | <= 0 ns | 0 | ss_cold | extracted core, other blocks schematic, with the sequencer | met |
+| Slow ramp: output level where bias_ok rises | slow_ramp_level | <= 20 mV | 0.909 | ff_hot | extracted core, other blocks schematic | met |
+| Slow ramp: transimpedance where bias_ok rises | slow_ramp_gain | <= 0.5 dB | 0.108 | ff_hot | extracted core, other blocks schematic | met |
+| THD, 10 mismatch samples at ss_hot and ff_hot | thd_mismatch | <= -40 dBc | -45.2 | ff_hot, sample 4 | extracted core, other blocks schematic | met |
+| Phase margin, both series switches open | stability_open | >= 45 deg | 58 | ss_hot | extracted core, other blocks schematic | met |
+| THD with IBIAS at 40 and 60 uA | thd_ibias | <= -40 dBc | -43 | ff_hot with IBIAS at 40 uA | extracted core, other blocks schematic | met |
+| Gain from VDD to OUT, worst over the band | psrr | <= -15 dB | -8.97 | ss_hot | extracted core, other blocks schematic | missed, open in signoff/pending |
+| Gain from VDD to OUT, stretch | psrr_stretch | <= -25 dB | -8.97 | ss_hot | extracted core, other blocks schematic | missed, stretch, open in signoff/pending |
 
 ## Use
 

@@ -317,6 +317,34 @@ READY, so the front end sits at its static point, and reading it just above the 
 itself measures was lost too. Every whole-circuit bench therefore needs its post script to pass before any of
 its figures count.
 
+**CI took 39 minutes and 326 CPU-minutes.** The wake-up bench ran 14 times at 0.25 ns steps for several
+microseconds, the boost-off fault reran it at every corner, and the start-up deck was the longest single
+run. Each transient deck now ends once the settling it must show is shown, THD is read over 18 periods
+at 256 points, the transient decks use KLU, and the boost-off fault runs one function bench at tt. The
+sign-off also starts runs in the order of the rows that need them, so the sag and slow-ramp rows, the
+longest runs, now come first among the project's rows. In the clean-clone CI run of revision e9f291f,
+alone on 8 cores, the whole `.ci/run` took 1240 s of wall time and 131 CPU-minutes, the macro's spec
+check 1033 s and its faults check 142 s. The bench runs took these times (from the file times of each
+run's folder, so a run that waited for a core counts its wait):
+
+| Bench | Runs | Longest run (s) | All runs (CPU-min) |
+|---|---|---|---|
+| model | 4 | 377 (tt) | 22.1 |
+| wakeup | 14 | 108 (ss_cold) | 21.5 |
+| startup | 4 | 260 (ss_hot) | 17.1 |
+| sag | 2 | 493 (ss_cold) | 15.9 |
+| ramp | 4 | 341 (ff_hot) | 15.6 |
+| thd | 28 | 38 (ss_hot, sample 10) | 12.7 |
+| function | 4 | 156 (ss_cold) | 10.1 |
+| sleep | 4 | 103 (tt) | 6.5 |
+| flow | 1 | 78 | 1.3 |
+| ac | 24 | 4 (ss_cold) | 1.2 |
+| stb, psrr, ron, noise, logic | 17 | 8 (stb, ff_hot) | 1.3 |
+
+The start-up deck then ended 1.8 us after the ramp, and with seven pre-charge cycles its last 200 ns at
+ss_hot drifted 2.01 mV against the post script's 2 mV, so it now ends 2 us after the ramp, some 10 % more
+time on its four runs.
+
 **A static sweep inside the sag deck took over ten minutes.** The deck finds the switch test's trip on a
 copy of the bias block, but every DC point also solved the whole macro, and every other point needed
 gmin stepping. The deck now bisects ten operating points with the macro unpowered, in under a minute.
