@@ -47,8 +47,9 @@ cells) are not drawn and run as schematic netlists with junction areas and estim
 signoff's `spec/values.csv` labels such runs "schematic" because of them. The model rows come from the
 Python model, whose parameters are read from the same extracted runs. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C, low passives), ss_hot (1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low
-passives). The whole CI run took WALL s of wall time on 8 cores and CPU CPU-minutes (both printed by
-`.ci/run`), and the per-bench times are in the design notes.
+passives). The whole CI run took 1370 s of wall time on 8 cores, with low-priority runs outside CI
+sharing the machine, and 142 CPU-minutes of its own (both printed by `.ci/run`). The per-bench times
+are in the design notes, from the run before it (revision e9f291f, alone on the machine, 1240 s).
 
 `signoff/dultra_core.toml` ends in SIGNOFF PASS: core_zt35 is met at the four corners, DRC is clean in
 KLayout and Magic, LVS matches in netgen, and Rf drawn one square short is caught by core_zt35.
