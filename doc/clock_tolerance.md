@@ -28,18 +28,18 @@ The rows judged are these, with the limits that the sign-off printed.
 
 ## Results
 
-Every figure comes from one `signoff sim` run at revision e9777e7 on 2026-12-24, on the schematic netlists with no mismatch. Each cell gives the figure and the sign-off's verdict. Wherever a bench holds dultra_core, that cell is the netlist extracted from its layout, and the sign-off names the run by its other blocks, which are schematic.
+Every figure comes from one `signoff sim` run at revision 326ae95 on 2026-12-24, on the schematic netlists with no mismatch. Each cell gives the figure and the sign-off's verdict. Wherever a bench holds dultra_core, that cell is the netlist extracted from its layout, and the sign-off names the run by its other blocks, which are schematic.
 
 | Corner | sag | sag_ready_after_settle | sag_oe | wakeup | ready_after_settle | wakeup_stretch |
 |---|---|---|---|---|---|---|
 | tt_36mhz | not run | not run | not run | 516.136 met | 27.8441 met | 516.136 missed |
 | tt_44mhz | not run | not run | not run | 433.993 met | 16.5414 met | 433.993 missed |
 | ss_cold_36mhz | not run | not run | not run | 544.976 met | 27.0904 met | 544.976 missed |
-| ss_cold_44mhz | 8.29341 met | 1698.42 met | 0 met | 457.03 met | 16.5403 met | 457.03 missed |
+| ss_cold_44mhz | 6.91709 met | 1743.87 met | 0 met | 457.03 met | 16.5403 met | 457.03 missed |
 | ss_hot_36mhz | not run | not run | not run | 544.11 met | 27.9746 met | 544.11 missed |
 | ss_hot_44mhz | not run | not run | not run | 456.61 met | 16.9838 met | 456.61 missed |
 | ff_hot_36mhz | not run | not run | not run | 515.737 met | 28.1134 met | 515.737 missed |
-| ff_hot_44mhz | 8.73996 met | 134.301 met | 0 met | 433.594 met | 16.7462 met | 433.594 missed |
+| ff_hot_44mhz | 7.3545 met | 135.64 met | 0 met | 433.594 met | 16.7462 met | 433.594 missed |
 
 A cell reads "not run" where its bench is not run at that corner by this target.
 

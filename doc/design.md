@@ -121,7 +121,7 @@ later. The counts are in clock cycles, so a fast clock shortens both. With six s
 11 ns before the output had settled at ss_hot with CLK at 44 MHz, the top of its range, and with six
 pre-charge cycles and eight settling cycles IN was still 0.3 V short at release at ss_cold and 44 MHz,
 which left READY only 3 ns after settling. With seven and eight, `make clock-tolerance` (revision
-e9777e7, recorded in `doc/clock_tolerance.md`) gives READY 16.5 to 17.0 ns after settling at 44 MHz and
+326ae95, recorded in `doc/clock_tolerance.md`) gives READY 16.5 to 17.0 ns after settling at 44 MHz and
 27.1 to 28.1 ns at 36 MHz at the four corners, with the wake-up 434 to 545 ns.
 
 ## Sequencer

@@ -4,7 +4,7 @@
 
 These records are too long for CI, so `make records` and `make fault-echo` make them and `scripts/records_report.py` writes this page. Every figure comes from the behavioural model, fitted at each corner to block runs with the core as its extracted netlist and the other blocks as schematics.
 
-Run: revision fb59fe1, corners tt ss_cold ss_hot ff_hot, figures from the model fitted to block runs with the core extracted.
+Run: revision 6aa5161, corners tt ss_cold ss_hot ff_hot, figures from the model fitted to block runs with the core extracted.
 
 ## Distortion
 
@@ -14,25 +14,25 @@ THD at 0.4 Vpp and 35 MHz:
 
 | Corner | HD2 (dBc) | HD3 (dBc) | THD (dBc) | Worst THD over 17.5 to 52.5 MHz (dBc) |
 |---|---|---|---|---|
-| tt | -50.5 | -59.5 | -50.0 | -42.4 at 52.5 MHz |
-| ss_cold | -48.7 | -61.5 | -48.5 | -40.4 at 52.5 MHz |
-| ss_hot | -49.7 | -63.4 | -49.6 | -41.5 at 52.5 MHz |
-| ff_hot | -47.5 | -52.0 | -46.2 | -41.2 at 52.5 MHz |
+| tt | -52.4 | -61.0 | -51.9 | -45.0 at 52.5 MHz |
+| ss_cold | -53.9 | -59.0 | -52.7 | -47.3 at 52.5 MHz |
+| ss_hot | -50.2 | -64.2 | -50.0 | -41.9 at 52.5 MHz |
+| ff_hot | -48.7 | -52.8 | -47.3 | -43.2 at 52.5 MHz |
 
 THD at 35 MHz against the output swing (dBc, blank where the model does not reach):
 
 | Swing (Vpp) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| 0.1 | -64.0 | -62.7 | -63.9 | -66.8 |
-| 0.15 | -60.4 | -59.0 | -60.2 | -62.4 |
-| 0.2 | -57.6 | -56.3 | -57.4 | -58.7 |
-| 0.25 | -55.4 | -54.0 | -55.2 | -55.3 |
-| 0.3 | -53.5 | -52.0 | -53.2 | -52.1 |
-| 0.35 | -51.7 | -50.2 | -51.3 | -49.1 |
-| 0.4 | -50.0 | -48.5 | -49.6 | -46.2 |
-| 0.45 | -48.4 | -46.8 | -47.8 | -43.4 |
-| 0.5 | -46.7 | -45.2 | -46.1 | -40.7 |
-| 0.55 | -45.1 | -43.6 | -44.4 | -38.1 |
+| 0.1 | -66.5 | -65.2 | -64.4 | -69.6 |
+| 0.15 | -62.7 | -61.8 | -60.7 | -64.8 |
+| 0.2 | -60.0 | -59.5 | -57.9 | -60.7 |
+| 0.25 | -57.7 | -57.8 | -55.6 | -57.0 |
+| 0.3 | -55.6 | -56.2 | -53.6 | -53.5 |
+| 0.35 | -53.7 | -54.5 | -51.8 | -50.3 |
+| 0.4 | -51.9 | -52.7 | -50.0 | -47.3 |
+| 0.45 | -50.1 | -50.8 | -48.3 | -44.4 |
+| 0.5 | -48.3 | -48.7 | -46.6 | -41.6 |
+| 0.55 | -46.5 | -46.5 | -44.9 | -39.0 |
 | 0.6 |  |  |  |  |
 | 0.65 |  |  |  |  |
 | 0.7 |  |  |  |  |
@@ -42,7 +42,7 @@ THD at 35 MHz against the output swing (dBc, blank where the model does not reac
 At tt the model's THD stays below -40 dBc up to 0.55 Vpp, where the swing leaves the range its curves were fitted on, so the model does not give the crossing.
 At ss_cold the model's THD stays below -40 dBc up to 0.55 Vpp, where the swing leaves the range its curves were fitted on, so the model does not give the crossing.
 At ss_hot the model's THD stays below -40 dBc up to 0.55 Vpp, where the swing leaves the range its curves were fitted on, so the model does not give the crossing.
-At ff_hot the model's THD rises through -40 dBc at 0.51 Vpp, so by the model the amplifier misses the limit above that swing.
+At ff_hot the model's THD rises through -40 dBc at 0.53 Vpp, so by the model the amplifier misses the limit above that swing.
 At 0.4 Vpp the THD stays below -40 dBc over the band at every corner.
 
 ## Pulse-echo train
@@ -51,10 +51,10 @@ The train transmits at 9.9 kHz with EN low for 1 us while the pulser fires, so E
 
 | Corner | Echoes | First echo (ns, dB) | Earliest received (ns, mm) | Last received (ns, mm) | Missed after the earliest |
 |---|---|---|---|---|---|
-| tt | 39849 | 390.0, -0.02 | 390.0, 0.30 | 100010.0, 77.0 | 0 |
-| ss_cold | 39846 | 397.5, -0.03 | 397.5, 0.31 | 100010.0, 77.0 | 0 |
-| ss_hot | 39846 | 397.5, -0.08 | 397.5, 0.31 | 100010.0, 77.0 | 0 |
-| ff_hot | 39850 | 387.5, -0.03 | 387.5, 0.30 | 100010.0, 77.0 | 0 |
+| tt | 39819 | 465.0, -0.01 | 465.0, 0.36 | 100010.0, 77.0 | 0 |
+| ss_cold | 39810 | 487.5, -0.03 | 487.5, 0.38 | 100010.0, 77.0 | 0 |
+| ss_hot | 39815 | 475.0, -0.07 | 475.0, 0.37 | 100010.0, 77.0 | 0 |
+| ff_hot | 39820 | 462.5, -0.01 | 462.5, 0.36 | 100010.0, 77.0 | 0 |
 
 At every corner each echo from the earliest received one to the end of the window is received within 1 dB.
 
@@ -62,14 +62,14 @@ At every corner each echo from the earliest received one to the end of the windo
 
 The fault leaves the VBP line's boost leg off during pre-charge (the planted fault `tests/faults/bias_boost_off.patch`), applied to a copy of the tree. The model bench runs at tt on the copy and on the tree as it stands.
 
-Run: revision fb59fe1, corner tt, earliest echo from the model fitted to block runs with the core extracted, on the tree and on a copy with tests/faults/bias_boost_off.patch.
+Run: revision 0508c18-dirty, corner tt, earliest echo from the model fitted to block runs with the core extracted, on the tree and on a copy with tests/faults/bias_boost_off.patch.
 
 | Tree | Earliest echo within 1 dB (ns) |
 |---|---|
-| as it stands | 390.0 |
-| VBP boost leg left off | 787.5 |
+| as it stands | 465.0 |
+| VBP boost leg left off | 992.5 |
 
-With the boost leg left off, the earliest echo moves from 390.0 ns to 787.5 ns after EN, so the model sees the fault.
+With the boost leg left off, the earliest echo moves from 465.0 ns to 992.5 ns after EN, so the model sees the fault.
 
 ## Failed runs
 
