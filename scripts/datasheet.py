@@ -657,25 +657,6 @@ def fmt(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def listing(words):
-    return " and ".join(filter(None, [", ".join(words[:-1]), words[-1]]))
-
-
-def where_text(run, name, place):
-    match = WHERE.fullmatch(place)
-    words = [match["corner"], *match["at"].split()]
-    if match["sample"]:
-        samples = [WHERE.fullmatch(other) for _, other in run.values[name]]
-        count = len({other["sample"] for other in samples
-                     if other["sample"] and (other["corner"], other["at"]) == (match["corner"], match["at"])})
-        words.append(f"sample {match['sample']} of {count}")
-    text = ", ".join(words)
-    corners = run.config.rows[name].get("corners")
-    if corners and len(corners) < len(run.corner_names()):
-        text += " only" if corners == [text] else f" ({listing(corners)} only)"
-    return text
-
-
 def status_text(run, name, pending, notes):
     row = run.config.rows[name]
     words = run.table[name]["status"]
@@ -688,16 +669,40 @@ def status_text(run, name, pending, notes):
     return words
 
 
+def corner_cell(run, name, corner):
+    """The row's figures at one corner: a value, each at value, or the range over the samples."""
+    entries = [(value, WHERE.fullmatch(place)) for value, place in run.values[name]]
+    entries = [(value, match) for value, match in entries if match["corner"] == corner]
+    plain = [value for value, match in entries if not match["at"] and not match["sample"]]
+    parts = [fmt(value) for value in plain]
+    # at values in the order the row lists them, whatever the order of values.csv
+    at = {key: [str(value) for value in (values if isinstance(values, list) else [values])]
+          for key, values in run.config.rows[name].get("at", {}).items()}
+
+    def listed(text):
+        return [at[key].index(value) for key, value in (pair.split("=", 1) for pair in text.split())]
+
+    for text in sorted({match["at"].strip() for _, match in entries if match["at"]}, key=listed):
+        values = [value for value, match in entries if match["at"].strip() == text and not match["sample"]]
+        parts += [f"{text}: {fmt(value)}" for value in values]
+    samples = [value for value, match in entries if match["sample"]]
+    if samples:
+        parts.append(f"{fmt(min(samples))} to {fmt(max(samples))} ({len(samples)} samples)")
+    return "; ".join(parts)
+
+
 def spec_lines(runs, pending):
-    lines = ["| Row | Description | Limit | Worst | Where | Source | Status |", "|---|---|---|---|---|---|---|"]
+    corners = runs[0].corner_names()
+    lines = ["| Row | Description | Limit | " + " | ".join(corners) + " | Source | Status |",
+             "|---|---|---|" + "---|" * len(corners) + "---|---|"]
     notes = []
     for run in runs:
         for name in run.values:
             entry = run.table[name]
             about = run.config.rows[name].get("about", name).replace("|", r"\|")
             limit = f"{entry['limit']} {entry['unit']}".strip()
-            worst = f"{fmt(entry['worst'], 5)} {entry['unit']}".strip()
-            lines.append(f"| {name} | {about} | {limit} | {worst} | {where_text(run, name, entry['where'])} | "
+            cells = [corner_cell(run, name, corner) for corner in corners]
+            lines.append(f"| {name} | {about} | {limit} | " + " | ".join(cells) + " | "
                          f"{run.sources[name]} | {status_text(run, name, pending, notes)} |")
     return lines, notes
 
@@ -847,8 +852,10 @@ def render(context):
         "",
         "## Specification",
         "",
-        f"Every row of both sign-off configurations, with its worst figure over the corners and mismatch "
-        f"samples (run: {run_name}). `signoff/dultra.toml` judges the macro, where the core is the "
+        f"Every row of both sign-off configurations at each corner (run: {run_name}). A cell gives the "
+        f"figure, each value of a parameter that the row is run at, or the range over the mismatch samples, "
+        f"and it is empty where the row is not run at that corner. The README gives each row's worst "
+        f"figure. `signoff/dultra.toml` judges the macro, where the core is the "
         f"netlist extracted from its layout and the other blocks are schematic netlists with junction areas "
         f"and estimated wire loads. `signoff/dultra_core.toml` judges the drawn core alone. The model rows "
         f"come from the Python model, whose parameters are read from block runs at the same corner. A "

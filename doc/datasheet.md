@@ -32,45 +32,45 @@ The macro works from a supply of 1.62 to 1.98 V at 0 to 85 C. The chip must supp
 
 ## Specification
 
-Every row of both sign-off configurations, with its worst figure over the corners and mismatch samples (run: clean-clone CI of 6aa5161; the datasheet benches and the model's records outside CI on the same netlists). `signoff/dultra.toml` judges the macro, where the core is the netlist extracted from its layout and the other blocks are schematic netlists with junction areas and estimated wire loads. `signoff/dultra_core.toml` judges the drawn core alone. The model rows come from the Python model, whose parameters are read from block runs at the same corner. A stretch row gates nothing.
+Every row of both sign-off configurations at each corner (run: clean-clone CI of 6aa5161; the datasheet benches and the model's records outside CI on the same netlists). A cell gives the figure, each value of a parameter that the row is run at, or the range over the mismatch samples, and it is empty where the row is not run at that corner. The README gives each row's worst figure. `signoff/dultra.toml` judges the macro, where the core is the netlist extracted from its layout and the other blocks are schematic netlists with junction areas and estimated wire loads. `signoff/dultra_core.toml` judges the drawn core alone. The model rows come from the Python model, whose parameters are read from block runs at the same corner. A stretch row gates nothing.
 
-| Row | Description | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|---|
-| function_tt | Echo received from the selected element as READY rises, transimpedance (transistors) | at least 59, at most 63 dBΩ | 61.324 dBΩ | tt only | extracted core, other blocks schematic, with the sequencer | met |
-| function | Echo received from the selected element as READY rises, transimpedance (transistors) | at least 59, at most 63 dBΩ | 61.99 dBΩ | ss_hot | extracted core, other blocks schematic, with the sequencer | met |
-| zt35 | Transimpedance at 35 MHz (extracted core once drawn) | at least 59, at most 63 dBΩ | 62.044 dBΩ | ss_hot | extracted core, other blocks schematic | met |
-| zt35_mismatch | Transimpedance at 35 MHz under mismatch (extracted core once drawn) | at least 59, at most 63 dBΩ | 61.394 dBΩ | tt, sample 13 of 20 | extracted core, other blocks schematic | met |
-| bw | Upper -3 dB frequency (extracted core once drawn) | at least 52.5 MHz | 63.147 MHz | ss_hot | extracted core, other blocks schematic | met |
-| noise | Input-referred noise current, 17.5 to 52.5 MHz, from .noise (extracted core once drawn) | at most 0.3 uA | 0.1145 uA | ss_hot | extracted core, other blocks schematic | met |
-| noise_stretch | Input-referred noise current, stretch (extracted core once drawn) | at most 0.15 uA | 0.1145 uA | ss_hot | extracted core, other blocks schematic | met, stretch |
-| stability | Phase margin of the TIA loop, broken at FB (extracted core once drawn) | at least 45 deg | 51.96 deg | ff_hot | extracted core, other blocks schematic | met |
-| thd | THD at 0.4 Vpp output and 35 MHz (transistors) | at most -40 dBc | -45.82 dBc | ff_hot | extracted core, other blocks schematic | met |
-| ron | Series switch resistance, worse element (transistors) | at most 5 Ω | 3.6915 Ω | ss_cold | extracted core, other blocks schematic | met |
-| wakeup | Wake-up from EN to gain within 0.5 dB and output within 20 mV of settled (transistors with the sequencer) | at most 1000 ns | 509.71 ns | ss_cold | extracted core, other blocks schematic, with the sequencer | met |
-| wakeup_mismatch | Wake-up under mismatch (transistors with the sequencer) | at most 1000 ns | 483.54 ns | tt, sample 1 of 10 | extracted core, other blocks schematic, with the sequencer | met |
-| ready_after_settle | READY rises no earlier than gain and output level settle (transistors with the sequencer) | at least 0 ns | 20.682 ns | ss_cold | extracted core, other blocks schematic, with the sequencer | met |
-| ready_after_settle_mismatch | READY after settling, under mismatch (transistors with the sequencer) | at least 0 ns | 20.657 ns | tt, sample 9 of 10 | extracted core, other blocks schematic, with the sequencer | met |
-| startup | VDD ramped with EN high: READY rises, and no earlier than gain and output level settle (transistors with the sequencer) | at least 0 ns | 20.893 ns | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
-| wakeup_stretch | Wake-up, stretch (transistors with the sequencer) | at most 200 ns | 509.71 ns | ss_cold | extracted core, other blocks schematic, with the sequencer | missed, stretch, pending (1) |
-| idd_off | Supply current while disabled, from a transient (transistors) | at most 10 uA | 2.6213 uA | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
-| power | Active power (transistors with the sequencer) | at most 10 mW | 8.2034 mW | tt only | extracted core, other blocks schematic, with the sequencer | met |
-| model_agreement | Model against transistors, transimpedance at 35 MHz, absolute difference | at most 0.5 dB | 0.032859 dB | ss_hot | model, parameters from extracted core, other blocks schematic | met |
-| model_earliest_echo | Model, duty-cycled pulse-echo train: earliest echo within 1 dB of settled gain, after EN | at most 1000 ns | 487.5 ns | ss_cold | model, parameters from extracted core, other blocks schematic | met |
-| logic_bench | Sequencer bench and reset test in Icarus, against its reference model | at most 0 failures | 0 failures | tt only | logic | met |
-| flow_setup | Worst setup slack at the slow corner with a 5% derate, routed sequencer | at least 0 ns | 16.752 ns | tt only | logic | met |
-| flow_hold | Worst hold slack at the fast corner with a 5% derate, routed sequencer | at least 0 ns | 0.2374 ns | tt only | logic | met |
-| flow_drc | Routing violations of the sequencer's stock flow | at most 0 violations | 0 violations | tt only | logic | met |
-| sag | Supply sag while awake: the series switch's highest resistance while READY is high, with VDD falling in 1 ns to 50 mV below the switch test's trip and returning after 1 us | at most 10 Ω | 7.3518 Ω | ff_hot (ss_cold and ff_hot only) | extracted core, other blocks schematic, with the sequencer | met |
-| sag_ready_after_settle | Supply sag while awake: READY rises again only after gain and level have settled, read as in the wake-up bench | at least 0 ns | 160.66 ns | ff_hot (ss_cold and ff_hot only) | extracted core, other blocks schematic, with the sequencer | met |
-| sag_oe | Supply sag while awake: time with OE low after READY first rose, since pulling OUT to ground would step the next stage | at most 0 ns | 0 ns | ss_cold (ss_cold and ff_hot only) | extracted core, other blocks schematic, with the sequencer | met |
-| slow_ramp_level | Slow supply ramp: output level where bias_ok rises, off its value at the corner's supply; 20 mV is the level bound of the start-up row's settling | at most 20 mV | 0.909 mV | ff_hot | extracted core, other blocks schematic | met |
-| slow_ramp_gain | Slow supply ramp: transimpedance at 35 MHz where bias_ok rises, off its value at the corner's supply; 0.5 dB is the gain bound of the start-up row's settling | at most 0.5 dB | 0.10832 dB | ff_hot | extracted core, other blocks schematic | met |
-| thd_mismatch | THD at 0.4 Vpp output and 35 MHz under mismatch, at the corners of least room | at most -40 dBc | -45.249 dBc | ff_hot, sample 4 of 10 (ss_hot and ff_hot only) | extracted core, other blocks schematic | met |
-| stability_open | Phase margin of the TIA loop with both series switches open, as in the cycle of a SEL change | at least 45 deg | 57.992 deg | ss_hot | extracted core, other blocks schematic | met |
-| thd_ibias | THD at 0.4 Vpp output and 35 MHz with IBIAS at each end of its operating range | at most -40 dBc | -42.964 dBc | ff_hot, ibias_current=40u (ss_cold and ff_hot only) | extracted core, other blocks schematic | met |
-| psrr | Gain from VDD to OUT, worst over 17.5 to 52.5 MHz, with the front end static as when READY (extracted core) | at most -15 dB | -8.9719 dB | ss_hot | extracted core, other blocks schematic | missed, pending (2) |
-| psrr_stretch | Gain from VDD to OUT over the band, stretch (extracted core) | at most -25 dB | -8.9719 dB | ss_hot | extracted core, other blocks schematic | missed, stretch, pending (3) |
-| core_zt35 | Transimpedance at 35 MHz of the extracted core alone, with the bench's CMUT element, bias and TGC load | at least 59, at most 63 dBΩ | 62.127 dBΩ | ss_hot | extracted core alone | met |
+| Row | Description | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | Echo received from the selected element as READY rises, transimpedance (transistors) | at least 59, at most 63 dBΩ | 61.32 |  |  |  | extracted core, other blocks schematic, with the sequencer | met |
+| function | Echo received from the selected element as READY rises, transimpedance (transistors) | at least 59, at most 63 dBΩ | 61.32 | 60.24 | 61.99 | 60.68 | extracted core, other blocks schematic, with the sequencer | met |
+| zt35 | Transimpedance at 35 MHz (extracted core once drawn) | at least 59, at most 63 dBΩ | 61.33 | 60.26 | 62.04 | 60.69 | extracted core, other blocks schematic | met |
+| zt35_mismatch | Transimpedance at 35 MHz under mismatch (extracted core once drawn) | at least 59, at most 63 dBΩ | 61.27 to 61.39 (20 samples) |  |  |  | extracted core, other blocks schematic | met |
+| bw | Upper -3 dB frequency (extracted core once drawn) | at least 52.5 MHz | 82.24 | 110.7 | 63.15 | 114.6 | extracted core, other blocks schematic | met |
+| noise | Input-referred noise current, 17.5 to 52.5 MHz, from .noise (extracted core once drawn) | at most 0.3 uA | 0.09916 | 0.09702 | 0.1145 | 0.113 | extracted core, other blocks schematic | met |
+| noise_stretch | Input-referred noise current, stretch (extracted core once drawn) | at most 0.15 uA | 0.09916 | 0.09702 | 0.1145 | 0.113 | extracted core, other blocks schematic | met, stretch |
+| stability | Phase margin of the TIA loop, broken at FB (extracted core once drawn) | at least 45 deg | 52.64 | 62.44 | 52.43 | 51.96 | extracted core, other blocks schematic | met |
+| thd | THD at 0.4 Vpp output and 35 MHz (transistors) | at most -40 dBc | -52.05 | -50.96 | -47.6 | -45.82 | extracted core, other blocks schematic | met |
+| ron | Series switch resistance, worse element (transistors) | at most 5 Ω | 0.7724 | 3.692 | 2.229 | 0.5362 | extracted core, other blocks schematic | met |
+| wakeup | Wake-up from EN to gain within 0.5 dB and output within 20 mV of settled (transistors with the sequencer) | at most 1000 ns | 483.5 | 509.7 | 484.3 | 483.1 | extracted core, other blocks schematic, with the sequencer | met |
+| wakeup_mismatch | Wake-up under mismatch (transistors with the sequencer) | at most 1000 ns | 434 to 483.5 (10 samples) |  |  |  | extracted core, other blocks schematic, with the sequencer | met |
+| ready_after_settle | READY rises no earlier than gain and output level settle (transistors with the sequencer) | at least 0 ns | 21.54 | 20.68 | 21.12 | 21.81 | extracted core, other blocks schematic, with the sequencer | met |
+| ready_after_settle_mismatch | READY after settling, under mismatch (transistors with the sequencer) | at least 0 ns | 20.66 to 21.6 (10 samples) |  |  |  | extracted core, other blocks schematic, with the sequencer | met |
+| startup | VDD ramped with EN high: READY rises, and no earlier than gain and output level settle (transistors with the sequencer) | at least 0 ns | 21.54 | 22 | 21.57 | 20.89 | extracted core, other blocks schematic, with the sequencer | met |
+| wakeup_stretch | Wake-up, stretch (transistors with the sequencer) | at most 200 ns | 483.5 | 509.7 | 484.3 | 483.1 | extracted core, other blocks schematic, with the sequencer | missed, stretch, pending (1) |
+| idd_off | Supply current while disabled, from a transient (transistors) | at most 10 uA | 0.4489 | 0.3104 | 0.3427 | 2.621 | extracted core, other blocks schematic, with the sequencer | met |
+| power | Active power (transistors with the sequencer) | at most 10 mW | 8.203 |  |  |  | extracted core, other blocks schematic, with the sequencer | met |
+| model_agreement | Model against transistors, transimpedance at 35 MHz, absolute difference | at most 0.5 dB | 0.02868 | 0.0276 | 0.03286 | 0.02798 | model, parameters from extracted core, other blocks schematic | met |
+| model_earliest_echo | Model, duty-cycled pulse-echo train: earliest echo within 1 dB of settled gain, after EN | at most 1000 ns | 465 | 487.5 | 475 | 462.5 | model, parameters from extracted core, other blocks schematic | met |
+| logic_bench | Sequencer bench and reset test in Icarus, against its reference model | at most 0 failures | 0 |  |  |  | logic | met |
+| flow_setup | Worst setup slack at the slow corner with a 5% derate, routed sequencer | at least 0 ns | 16.75 |  |  |  | logic | met |
+| flow_hold | Worst hold slack at the fast corner with a 5% derate, routed sequencer | at least 0 ns | 0.2374 |  |  |  | logic | met |
+| flow_drc | Routing violations of the sequencer's stock flow | at most 0 violations | 0 |  |  |  | logic | met |
+| sag | Supply sag while awake: the series switch's highest resistance while READY is high, with VDD falling in 1 ns to 50 mV below the switch test's trip and returning after 1 us | at most 10 Ω |  | 6.821 |  | 7.352 | extracted core, other blocks schematic, with the sequencer | met |
+| sag_ready_after_settle | Supply sag while awake: READY rises again only after gain and level have settled, read as in the wake-up bench | at least 0 ns |  | 1696 |  | 160.7 | extracted core, other blocks schematic, with the sequencer | met |
+| sag_oe | Supply sag while awake: time with OE low after READY first rose, since pulling OUT to ground would step the next stage | at most 0 ns |  | 0 |  | 0 | extracted core, other blocks schematic, with the sequencer | met |
+| slow_ramp_level | Slow supply ramp: output level where bias_ok rises, off its value at the corner's supply; 20 mV is the level bound of the start-up row's settling | at most 20 mV | 0.206 | 0.011 | 0.459 | 0.909 | extracted core, other blocks schematic | met |
+| slow_ramp_gain | Slow supply ramp: transimpedance at 35 MHz where bias_ok rises, off its value at the corner's supply; 0.5 dB is the gain bound of the start-up row's settling | at most 0.5 dB | 0.1046 | 0.04501 | 0.1019 | 0.1083 | extracted core, other blocks schematic | met |
+| thd_mismatch | THD at 0.4 Vpp output and 35 MHz under mismatch, at the corners of least room | at most -40 dBc |  |  | -48.31 to -47.04 (10 samples) | -45.94 to -45.25 (10 samples) | extracted core, other blocks schematic | met |
+| stability_open | Phase margin of the TIA loop with both series switches open, as in the cycle of a SEL change | at least 45 deg | 61.14 | 66.06 | 57.99 | 64.61 | extracted core, other blocks schematic | met |
+| thd_ibias | THD at 0.4 Vpp output and 35 MHz with IBIAS at each end of its operating range | at most -40 dBc |  | ibias_current=40u: -51.59; ibias_current=60u: -49.26 |  | ibias_current=40u: -42.96; ibias_current=60u: -47.74 | extracted core, other blocks schematic | met |
+| psrr | Gain from VDD to OUT, worst over 17.5 to 52.5 MHz, with the front end static as when READY (extracted core) | at most -15 dB | -10.03 | -10.09 | -8.972 | -9.771 | extracted core, other blocks schematic | missed, pending (2) |
+| psrr_stretch | Gain from VDD to OUT over the band, stretch (extracted core) | at most -25 dB | -10.03 | -10.09 | -8.972 | -9.771 | extracted core, other blocks schematic | missed, stretch, pending (3) |
+| core_zt35 | Transimpedance at 35 MHz of the extracted core alone, with the bench's CMUT element, bias and TGC load | at least 59, at most 63 dBΩ | 61.42 | 60.45 | 62.13 | 60.8 | extracted core alone | met |
 
 These rows are missed and stand open in `signoff/pending`:
 
