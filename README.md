@@ -3,7 +3,7 @@
 DULTRA is the receive preamplifier macro of a CMUT ultrasound probe chip, in SKY130 for a 1.62 to 1.98 V
 supply and 0 to 85 C. A resistive-feedback transimpedance amplifier turns the echo current of one of two CMUT
 elements into a single-ended voltage for the TGC input, at 61 dBOhm over 17.5 to 52.5 MHz. The macro sleeps
-while the pulser fires, drawing only leakage, and a SystemVerilog sequencer wakes it in a few 40 MHz cycles
+while the pulser fires, drawing only leakage, and a SystemVerilog sequencer wakes it in about 20 cycles of its 40 MHz clock
 once EN rises. READY tells the chip when gain and output level have settled.
 
 The core's gain node is cascoded on both sides, and a current bleed under the input cascode lets the load
@@ -73,41 +73,41 @@ model's long records).
 
 | Figure | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Core alone, transimpedance at 35 MHz | core_zt35 | 59 to 63 dBOhm | 62.1 | ss_hot | extracted core alone | met |
-| Echo transimpedance as READY rises, at tt | function_tt | 59 to 63 dBOhm | 61.3 | tt | extracted core, other blocks schematic, with the sequencer | met |
-| Echo transimpedance as READY rises | function | 59 to 63 dBOhm | 62 | ss_hot | extracted core, other blocks schematic, with the sequencer | met |
-| Transimpedance at 35 MHz | zt35 | 59 to 63 dBOhm | 62 | ss_hot | extracted core, other blocks schematic | met |
-| Transimpedance, 20 mismatch samples at tt | zt35_mismatch | 59 to 63 dBOhm | 61.4 | tt, sample 13 | extracted core, other blocks schematic | met |
-| Upper -3 dB frequency | bw | >= 52.5 MHz | 63.1 | ss_hot | extracted core, other blocks schematic | met |
-| Input noise, 17.5 to 52.5 MHz | noise | <= 0.3 uA | 0.115 | ss_hot | extracted core, other blocks schematic | met |
-| Input noise, stretch | noise_stretch | <= 0.15 uA | 0.115 | ss_hot | extracted core, other blocks schematic | met, stretch |
-| Phase margin at FB | stability | >= 45 deg | 52 | ff_hot | extracted core, other blocks schematic | met |
-| THD at 0.4 Vpp, 35 MHz | thd | <= -40 dBc | -45.8 | ff_hot | extracted core, other blocks schematic | met |
-| Series switch resistance | ron | <= 5 Ohm | 3.69 | ss_cold | extracted core, other blocks schematic | met |
-| Wake-up from EN | wakeup | <= 1000 ns | 510 | ss_cold | extracted core, other blocks schematic, with the sequencer | met |
-| Wake-up, 10 mismatch samples at tt | wakeup_mismatch | <= 1000 ns | 484 | tt, sample 1 | extracted core, other blocks schematic, with the sequencer | met |
-| READY after settling | ready_after_settle | >= 0 ns | 20.7 | ss_cold | extracted core, other blocks schematic, with the sequencer | met |
-| READY after settling, 10 mismatch samples | ready_after_settle_mismatch | >= 0 ns | 20.7 | tt, sample 9 | extracted core, other blocks schematic, with the sequencer | met |
-| READY after settling, VDD ramped in 1 us | startup | >= 0 ns | 20.9 | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
-| Wake-up, stretch | wakeup_stretch | <= 200 ns | 510 | ss_cold | extracted core, other blocks schematic, with the sequencer | missed, stretch, open in signoff/pending |
-| Supply current asleep | idd_off | <= 10 uA | 2.62 | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
-| Active power at tt | power | <= 10 mW | 8.2 | tt | extracted core, other blocks schematic, with the sequencer | met |
-| Model against transistors at 35 MHz | model_agreement | <= 0.5 dB | 0.0329 | ss_hot | model, from the extracted core | met |
-| Earliest echo within 1 dB, pulse-echo train | model_earliest_echo | <= 1000 ns | 488 | ss_cold | model, from the extracted core | met |
+| Core alone, transimpedance at 35 MHz | core_zt35 | 59 to 63 dBOhm | 62.13 | ss_hot | extracted core alone | met |
+| Echo transimpedance as READY rises, at tt | function_tt | 59 to 63 dBOhm | 61.32 | tt | extracted core, other blocks schematic, with the sequencer | met |
+| Echo transimpedance as READY rises | function | 59 to 63 dBOhm | 61.99 | ss_hot | extracted core, other blocks schematic, with the sequencer | met |
+| Transimpedance at 35 MHz | zt35 | 59 to 63 dBOhm | 62.04 | ss_hot | extracted core, other blocks schematic | met |
+| Transimpedance, 20 mismatch samples at tt | zt35_mismatch | 59 to 63 dBOhm | 61.39 | tt, sample 13 | extracted core, other blocks schematic | met |
+| Upper -3 dB frequency | bw | >= 52.5 MHz | 63.15 | ss_hot | extracted core, other blocks schematic | met |
+| Input noise, 17.5 to 52.5 MHz | noise | <= 0.3 uA | 0.1145 | ss_hot | extracted core, other blocks schematic | met |
+| Input noise, stretch | noise_stretch | <= 0.15 uA | 0.1145 | ss_hot | extracted core, other blocks schematic | met, stretch |
+| Phase margin at FB | stability | >= 45 deg | 51.96 | ff_hot | extracted core, other blocks schematic | met |
+| THD at 0.4 Vpp, 35 MHz | thd | <= -40 dBc | -45.82 | ff_hot | extracted core, other blocks schematic | met |
+| Series switch resistance | ron | <= 5 Ohm | 3.692 | ss_cold | extracted core, other blocks schematic | met |
+| Wake-up from EN | wakeup | <= 1000 ns | 509.7 | ss_cold | extracted core, other blocks schematic, with the sequencer | met |
+| Wake-up, 10 mismatch samples at tt | wakeup_mismatch | <= 1000 ns | 483.5 | tt, sample 1 | extracted core, other blocks schematic, with the sequencer | met |
+| READY after settling | ready_after_settle | >= 0 ns | 20.68 | ss_cold | extracted core, other blocks schematic, with the sequencer | met |
+| READY after settling, 10 mismatch samples | ready_after_settle_mismatch | >= 0 ns | 20.66 | tt, sample 9 | extracted core, other blocks schematic, with the sequencer | met |
+| READY after settling, VDD ramped in 1 us | startup | >= 0 ns | 20.89 | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
+| Wake-up, stretch | wakeup_stretch | <= 200 ns | 509.7 | ss_cold | extracted core, other blocks schematic, with the sequencer | missed, stretch, open in signoff/pending |
+| Supply current asleep | idd_off | <= 10 uA | 2.621 | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
+| Active power at tt | power | <= 10 mW | 8.203 | tt | extracted core, other blocks schematic, with the sequencer | met |
+| Model against transistors at 35 MHz | model_agreement | <= 0.5 dB | 0.03286 | ss_hot | model, from the extracted core | met |
+| Earliest echo within 1 dB, pulse-echo train | model_earliest_echo | <= 1000 ns | 487.5 | ss_cold | model, from the extracted core | met |
 | Sequencer bench failures, Icarus RTL and gates | logic_bench | <= 0 failures | 0 | | logic bench | met |
-| Setup slack, slow corner, 5 % derate | flow_setup | >= 0 ns | 16.8 | | routed sequencer | met |
-| Hold slack, fast corner, 5 % derate | flow_hold | >= 0 ns | 0.237 | | routed sequencer | met |
+| Setup slack, slow corner, 5 % derate | flow_setup | >= 0 ns | 16.75 | | routed sequencer | met |
+| Hold slack, fast corner, 5 % derate | flow_hold | >= 0 ns | 0.2374 | | routed sequencer | met |
 | Routing violations | flow_drc | <= 0 violations | 0 | | routed sequencer | met |
-| Series switch resistance while READY is high, supply sag | sag | <= 10 Ohm | 7.35 | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
-| READY after settling, after a supply sag | sag_ready_after_settle | >= 0 ns | 161 | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
+| Series switch resistance while READY is high, supply sag | sag | <= 10 Ohm | 7.352 | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
+| READY after settling, after a supply sag | sag_ready_after_settle | >= 0 ns | 160.7 | ff_hot | extracted core, other blocks schematic, with the sequencer | met |
 | Time with OE low during a supply sag | sag_oe | <= 0 ns | 0 | ss_cold | extracted core, other blocks schematic, with the sequencer | met |
 | Slow ramp: output level where bias_ok rises | slow_ramp_level | <= 20 mV | 0.909 | ff_hot | extracted core, other blocks schematic | met |
-| Slow ramp: transimpedance where bias_ok rises | slow_ramp_gain | <= 0.5 dB | 0.108 | ff_hot | extracted core, other blocks schematic | met |
-| THD, 10 mismatch samples at ss_hot and ff_hot | thd_mismatch | <= -40 dBc | -45.2 | ff_hot, sample 4 | extracted core, other blocks schematic | met |
-| Phase margin, both series switches open | stability_open | >= 45 deg | 58 | ss_hot | extracted core, other blocks schematic | met |
-| THD with IBIAS at 40 and 60 uA | thd_ibias | <= -40 dBc | -43 | ff_hot with IBIAS at 40 uA | extracted core, other blocks schematic | met |
-| Gain from VDD to OUT, worst over the band | psrr | <= -15 dB | -8.97 | ss_hot | extracted core, other blocks schematic | missed, open in signoff/pending |
-| Gain from VDD to OUT, stretch | psrr_stretch | <= -25 dB | -8.97 | ss_hot | extracted core, other blocks schematic | missed, stretch, open in signoff/pending |
+| Slow ramp: transimpedance where bias_ok rises | slow_ramp_gain | <= 0.5 dB | 0.1083 | ff_hot | extracted core, other blocks schematic | met |
+| THD, 10 mismatch samples at ss_hot and ff_hot | thd_mismatch | <= -40 dBc | -45.25 | ff_hot, sample 4 | extracted core, other blocks schematic | met |
+| Phase margin, both series switches open | stability_open | >= 45 deg | 57.99 | ss_hot | extracted core, other blocks schematic | met |
+| THD with IBIAS at 40 and 60 uA | thd_ibias | <= -40 dBc | -42.96 | ff_hot with IBIAS at 40 uA | extracted core, other blocks schematic | met |
+| Gain from VDD to OUT, worst over the band | psrr | <= -15 dB | -8.972 | ss_hot | extracted core, other blocks schematic | missed, open in signoff/pending |
+| Gain from VDD to OUT, stretch | psrr_stretch | <= -25 dB | -8.972 | ss_hot | extracted core, other blocks schematic | missed, stretch, open in signoff/pending |
 
 ## Use
 

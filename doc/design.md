@@ -3,7 +3,7 @@
 DULTRA turns the echo current of one of two CMUT elements into a voltage for the TGC input. The core is a
 resistive-feedback transimpedance amplifier: Rf (about 1.18 kOhm) sets 61 dBOhm, and a high-gain amplifier
 holds its input node IN nearly still, so the element's 45 pF takes almost none of the echo current. Between echoes the macro
-sleeps, and a small sequencer wakes it in a few 40 MHz cycles.
+sleeps, and a small sequencer wakes it in about 20 cycles of its 40 MHz clock.
 
 ## Signal path
 
