@@ -39,7 +39,7 @@ CLK, EN, SEL ── dultra_seq ── bias_on, pre, sel_a, sel_b, oe, READY
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision 6aa5161, which runs
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 0098d0c, which runs
 `signoff run signoff/dultra.toml` for the macro and `signoff run signoff/dultra_core.toml` for the drawn
 core alone. Wherever a bench holds the core, the core is the netlist that Magic extracts from its layout,
 capacitance only. The other blocks (selector, hold capacitor, bias, output gate and the sequencer's kit
@@ -47,9 +47,10 @@ cells) are not drawn and run as schematic netlists with junction areas and estim
 signoff's `spec/values.csv` labels such runs "schematic" because of them. The model rows come from the
 Python model, whose parameters are read from the same extracted runs. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C, low passives), ss_hot (1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low
-passives). The whole CI run took 1370 s of wall time on 8 cores, with low-priority runs outside CI
-sharing the machine, and 142 CPU-minutes of its own (both printed by `.ci/run`). The per-bench times
-are in the design notes, from the run before it (revision e9f291f, alone on the machine, 1240 s).
+passives). The whole CI run took 1533 s of wall time on 8 cores and 164 CPU-minutes (both printed by
+`.ci/run`). An earlier clean-clone run of the same circuits (revision e9f291f) took 1240 s and 131
+CPU-minutes on the same machine, every bench some 20 % faster, and the per-bench times in the design
+notes come from it.
 
 `signoff/dultra_core.toml` ends in SIGNOFF PASS: core_zt35 is met at the four corners, DRC is clean in
 KLayout and Magic, LVS matches in netgen, and Rf drawn one square short is caught by core_zt35.
