@@ -324,7 +324,9 @@ at 256 points, the transient decks use KLU, and the boost-off fault runs one fun
 sign-off also starts runs in the order of the rows that need them, so the sag and slow-ramp rows, the
 longest runs, now come first among the project's rows. In the clean-clone CI run of revision e9f291f,
 alone on 8 cores, the whole `.ci/run` took 1240 s of wall time and 131 CPU-minutes, the macro's spec
-check 1033 s and its faults check 142 s. The bench runs took these times (from the file times of each
+check 1033 s and its faults check 142 s. The last clean-clone run, of 0098d0c with the same circuits,
+took 1533 s and 164 CPU-minutes, every bench about 20 % slower on the same machine. The bench runs of
+e9f291f took these times (from the file times of each
 run's folder, so a run that waited for a core counts its wait):
 
 | Bench | Runs | Longest run (s) | All runs (CPU-min) |
