@@ -17,6 +17,7 @@ all: packages seq layout
 	@$(MAKE) --no-print-directory -j$(JOBS) results
 
 include mk/seq.mk
+include mk/runs.mk
 include mk/crossings.mk
 include mk/records.mk
 include mk/datasheet.mk

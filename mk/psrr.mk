@@ -5,7 +5,7 @@ PSRR_SPLIT_CONFIG := signoff/psrr/dultra_psrr_split.toml
 PSRR_CORNERS := tt ss_cold ss_hot ff_hot
 PSRR_JOBS ?= 3
 PSRR_BUILD := build/psrr
-PSRR_RUNS := $(foreach core,drawn split,$(patsubst %,$(PSRR_BUILD)/$(core)/%.log,$(PSRR_CORNERS)))
+PSRR_RUNS := $(foreach core,drawn split,$(patsubst %,$(PSRR_BUILD)/$(core)/%/psrr_paths.log,$(PSRR_CORNERS)))
 
 .PHONY: psrr-paths
 
@@ -13,7 +13,7 @@ PSRR_RUNS := $(foreach core,drawn split,$(patsubst %,$(PSRR_BUILD)/$(core)/%.log
 psrr-paths: seq layout
 	@$(MAKE) --no-print-directory -k -j$(PSRR_JOBS) $(PSRR_RUNS)
 	@for core in drawn split; do for corner in $(PSRR_CORNERS); do \
-	  grep -E '^[a-z0-9_]+ = ' $(PSRR_BUILD)/$$core/$$corner/spec/psrr_paths/$$corner/run.log | sed "s|^|$$core $$corner |"; \
+	  grep -E '^[a-z0-9_]+ = ' $(PSRR_BUILD)/$$core/$$corner/psrr_paths/spec/psrr_paths/$$corner/run.log | sed "s|^|$$core $$corner |"; \
 	done; done > $(PSRR_BUILD)/paths.txt
 	@echo "revision $$(git describe --always --dirty), figures in $(PSRR_BUILD)/paths.txt"
 
@@ -24,16 +24,5 @@ $(PSRR_BUILD)/dultra_core_split.spice: netlist/dultra_core.spice
 	sed -e 's/^XM3 VDD D1 VO VO /XM3 VDDF D1 VO VO /' -e 's/^\.ends dultra_core/Rfollow VDDF VDD 1m\n&/' $< > $@
 	@grep -q '^XM3 VDDF ' $@ || { echo "$<: no follower XM3 on VDD to split" >&2; rm -f $@; exit 1; }
 
-$(PSRR_BUILD)/drawn/%.log: $(LAYOUT) $(wildcard netlist/*.spice benches/*.sp benches/lib/*.spice) $(SIGNOFF_CONFIG) $(PSRR_CONFIG)
-	@mkdir -p $(dir $@)
-	@echo "signoff sim psrr_paths --corner $* (drawn core)"
-	@signoff sim $(PSRR_CONFIG) psrr_paths --corner $* --samples 0 -j 1 --out $(PSRR_BUILD)/drawn/$* > $@.part 2>&1 \
-	  && grep -Eq '^psrr_paths $*: ' $@.part || { cat $@.part; exit 1; }
-	@mv $@.part $@
-
-$(PSRR_BUILD)/split/%.log: $(PSRR_BUILD)/dultra_core_split.spice $(wildcard netlist/*.spice benches/*.sp benches/lib/*.spice) $(PSRR_SPLIT_CONFIG)
-	@mkdir -p $(dir $@)
-	@echo "signoff sim psrr_paths --corner $* (split schematic core)"
-	@signoff sim $(PSRR_SPLIT_CONFIG) psrr_paths --corner $* --samples 0 -j 1 --out $(PSRR_BUILD)/split/$* > $@.part 2>&1 \
-	  && grep -Eq '^psrr_paths $*: ' $@.part || { cat $@.part; exit 1; }
-	@mv $@.part $@
+$(eval $(call corner_runs,$(PSRR_BUILD)/drawn,$(PSRR_CONFIG)))
+$(eval $(call corner_runs,$(PSRR_BUILD)/split,$(PSRR_SPLIT_CONFIG),$(PSRR_BUILD)/dultra_core_split.spice))

@@ -16,20 +16,7 @@ SAG_SAMPLES ?= 10
 clock-tolerance: seq layout
 	@$(MAKE) --no-print-directory -k -j$(TOLERANCE_JOBS) doc/clock_tolerance.md
 
-# as the crossing runs: a missed row still gives a log, a run with no figure does not
-define tolerance_run
-$(TOLERANCE_BUILD)/%/$(1).log: $(LAYOUT) $(SEQ_BUILD)/dultra_seq.spice $(wildcard netlist/*.spice benches/*.sp benches/lib/*.spice benches/post/*.py) $(SIGNOFF_CONFIG) $(TOLERANCE_CONFIG)
-	@mkdir -p $$(dir $$@)
-	@echo "signoff sim $(1) --corner $$*"
-	@status=0; \
-	signoff sim $(TOLERANCE_CONFIG) $(1) --corner $$* --samples 0 -j 1 --out $(TOLERANCE_BUILD)/$$*/$(1) > $$@.part 2>&1 || status=$$$$?; \
-	if [ $$$$status -gt 1 ] || ! grep -Eq '^$(1) $$*: [A-Za-z_][A-Za-z0-9_]*=' $$@.part || grep -q '^row [^,]*, not measured' $$@.part; then \
-	  cat $$@.part; echo "$(1) at $$* failed (exit $$$$status), see $$@.part" >&2; exit 1; \
-	fi
-	@mv $$@.part $$@
-endef
-$(eval $(call tolerance_run,wakeup))
-$(eval $(call tolerance_run,sag))
+$(eval $(call corner_runs,$(TOLERANCE_BUILD),$(TOLERANCE_CONFIG)))
 
 doc/clock_tolerance.md: $(CLOCK_RUNS) scripts/crossings_report.py
 	@$(PYTHON) scripts/crossings_report.py --config $(TOLERANCE_CONFIG) --corners "$(CLOCK_CORNERS)" \

@@ -227,6 +227,12 @@ def read_values(folder, config):
     return values
 
 
+def at_values(row):
+    """{parameter: [values as text]} of a row's at table, in the order the row lists them."""
+    return {key: [str(value) for value in (values if isinstance(values, list) else [values])]
+            for key, values in row.get("at", {}).items()}
+
+
 def check_place(config, name, place, where):
     """A place must be a corner, the at values and the sample that the row is run at."""
     match = WHERE.fullmatch(place)
@@ -238,8 +244,7 @@ def check_place(config, name, place, where):
         raise DatasheetError(f"{where}: row {name} is not run at {match['corner']}")
 
     # every at key, each at one of its listed values
-    at = {key: [str(value) for value in (values if isinstance(values, list) else [values])]
-          for key, values in row.get("at", {}).items()}
+    at = at_values(row)
     given = dict(pair.split("=", 1) for pair in match["at"].split())
     if sorted(given) != sorted(at):
         raise DatasheetError(f"{where}: the place {place!r} does not set exactly {', '.join(at) or 'no parameter'}")
@@ -676,8 +681,7 @@ def corner_cell(run, name, corner):
     plain = [value for value, match in entries if not match["at"] and not match["sample"]]
     parts = [fmt(value) for value in plain]
     # at values in the order the row lists them, whatever the order of values.csv
-    at = {key: [str(value) for value in (values if isinstance(values, list) else [values])]
-          for key, values in run.config.rows[name].get("at", {}).items()}
+    at = at_values(run.config.rows[name])
 
     def listed(text):
         return [at[key].index(value) for key, value in (pair.split("=", 1) for pair in text.split())]
