@@ -11,7 +11,8 @@ from pathlib import Path
 
 FIGURE = re.compile(r"[A-Za-z_]\w*=\S+")
 ROW = re.compile(r"row (?P<name>\w+), (?P<verdict>met|missed) on the (?P<netlist>[a-z]+): "
-                 r"(?P<value>\S+) (?P<unit>\S+) \((?P<limit>[^()]+)\) at (?P<corner>\S+)")
+                 r"(?P<value>\S+) (?P<unit>\S+) \((?P<limit>[^()]+)\) at (?P<corner>[^\s;]+)"
+                 r"(?P<at>(?: [A-Za-z_]\w*=[^\s;=]+)*)(?:; \d+ values from \S+ to \S+)?")
 
 
 class ReportError(Exception):
@@ -125,6 +126,11 @@ def collect(config, corners, logs, only=None):
         for row in rows:
             if row["name"] not in order:
                 raise ReportError(f"{log} judges {row['name']}, which {config} does not hold")
+            # a row run at parameter values prints its worst with those values, and only such a row
+            keys = sorted(pair.split("=", 1)[0] for pair in row["at"].split())
+            if keys != sorted(specs[order[row["name"]]].get("at", {})):
+                raise ReportError(f"{log} judges {row['name']} at {row['at'].strip() or 'no parameter'}, "
+                                  f"which its row in {config} does not list")
             if (row["name"], corner) in cells:
                 raise ReportError(f"{row['name']} at {corner} is judged twice")
             cells[row["name"], corner] = row
@@ -157,6 +163,12 @@ def collect(config, corners, logs, only=None):
 
     judged = {spec["name"]: spec for spec in specs if spec["name"] in names}
     return [defined[corner] for corner in corners], names, judged, cells, netlists.pop()
+
+
+def cell_text(cell):
+    """The figure and verdict, with the parameter values of a row's worst where it is run at several."""
+    at = f" ({cell['at'].strip()})" if cell["at"] else ""
+    return f"{cell['value']}{at} {cell['verdict']}"
 
 
 def drawn_cells(config):
@@ -214,8 +226,8 @@ def render(config, corners, names, specs, cells, netlist, revision, date, drawn=
               "| Corner | " + " | ".join(names) + " |",
               "|---|" + "---|" * len(names)]
     for corner in corners:
-        row = [f"{cells[name, corner['name']]['value']} {cells[name, corner['name']]['verdict']}"
-               if (name, corner["name"]) in cells else "not run" for name in names]
+        row = [cell_text(cells[name, corner["name"]]) if (name, corner["name"]) in cells else "not run"
+               for name in names]
         lines.append(f"| {corner['name']} | " + " | ".join(row) + " |")
     if any((name, corner["name"]) not in cells for name in names for corner in corners):
         lines += ["", "A cell reads \"not run\" where its bench is not run at that corner by this target."]
@@ -230,7 +242,7 @@ def render(config, corners, names, specs, cells, netlist, revision, date, drawn=
         for name, corner in missed:
             cell = cells[name, corner]
             note = ", a stretch row" if specs[name].get("stretch") else ""
-            lines.append(f"- {name}{note}, at {corner}: {cell['value']} {cell['unit']} ({cell['limit']})")
+            lines.append(f"- {name}{note}, at {corner}{cell['at']}: {cell['value']} {cell['unit']} ({cell['limit']})")
     return "\n".join(lines) + "\n"
 
 

@@ -232,3 +232,48 @@ def test_no_only_sentence_when_all_ran(run):
     status, out = report(run)
     assert status == 0
     assert "not run" not in out.read_text()
+
+
+def at_report(run, tmp_path, hot_line, cold_line):
+    config = tmp_path / "at.toml"
+    config.write_text((CASE / "crossings.toml").read_text()
+                      + '\n[[spec]]\nname = "bw_ibias"\nfigure = "ac.f3db_mhz"\nmin = 52.5\nunit = "MHz"\n'
+                        'at = {ibias_current = ["40u", "60u"]}\n')
+    for log, line in (("hot/ac.log", hot_line), ("cold/ac.log", cold_line)):
+        path = run / log
+        path.write_text(path.read_text() + line + "\n")
+    out = run / "at.md"
+    status = crossings_report.main(["--config", str(config), "--corners", "hot cold", "--revision", "abc1234",
+                                    "--out", str(out)] + [str(run / log) for log in LOGS])
+    return status, out
+
+
+def test_row_at_parameter_values(run, tmp_path):
+    status, out = at_report(
+        run, tmp_path,
+        "row bw_ibias, met on the schematic: 90.1 MHz (at least 52.5) at hot ibias_current=40u; "
+        "2 values from 90.1 to 95.2",
+        "row bw_ibias, missed on the schematic: 50.2 MHz (at least 52.5) at cold ibias_current=60u; "
+        "2 values from 50.2 to 61.3")
+    assert status == 0
+    text = out.read_text()
+    lines = text.splitlines()
+    header = next(line for line in lines if line.startswith("| Corner | ") and "bw_ibias" in line)
+    column = header.strip("| ").split(" | ").index("bw_ibias")
+    cells = {line.strip("| ").split(" | ")[0]: line.strip("| ").split(" | ")[column]
+             for line in lines[lines.index(header) + 2:] if line.startswith("| ")}
+    assert cells == {"hot": "90.1 (ibias_current=40u) met", "cold": "50.2 (ibias_current=60u) missed"}
+    assert "- bw_ibias, at cold ibias_current=60u: 50.2 MHz (at least 52.5)" in text
+
+
+@pytest.mark.parametrize("hot_line", [
+    # a row with parameter values printed without them
+    "row bw_ibias, met on the schematic: 90.1 MHz (at least 52.5) at hot",
+    # a parameter that the row does not list
+    "row bw_ibias, met on the schematic: 90.1 MHz (at least 52.5) at hot vdd=1.3; 2 values from 90.1 to 95.2",
+])
+def test_row_at_wrong_parameters_fails(run, tmp_path, hot_line):
+    status, out = at_report(run, tmp_path, hot_line,
+                            "row bw_ibias, met on the schematic: 60.2 MHz (at least 52.5) at cold ibias_current=60u")
+    assert status != 0
+    assert not out.exists()

@@ -39,7 +39,7 @@ CLK, EN, SEL ── dultra_seq ── bias_on, pre, sel_a, sel_b, oe, READY
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision 0098d0c, which runs
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 2d4d5be with an empty HOME, which runs
 `signoff run signoff/dultra.toml` for the macro and `signoff run signoff/dultra_core.toml` for the drawn
 core alone. Wherever a bench holds the core, the core is the netlist that Magic extracts from its layout,
 capacitance only. The other blocks (selector, hold capacitor, bias, output gate and the sequencer's kit
@@ -47,10 +47,10 @@ cells) are not drawn and run as schematic netlists with junction areas and estim
 signoff's `spec/values.csv` labels such runs "schematic" because of them. The model rows come from the
 Python model, whose parameters are read from the same extracted runs. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C, low passives), ss_hot (1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low
-passives). The whole CI run took 1533 s of wall time on 8 cores and 164 CPU-minutes (both printed by
-`.ci/run`). An earlier clean-clone run of the same circuits (revision e9f291f) took 1240 s and 131
-CPU-minutes on the same machine, every bench some 20 % faster, and the per-bench times in the design
-notes come from it.
+passives). The whole CI run took 1443 s of wall time on 8 cores and 161 CPU-minutes (both printed by
+`.ci/run`), and the design notes give its per-bench times. The clone lay outside the project's folder,
+so the sign-off's lock check had no `../shared/lock` to compare and read N/A there; `signoff lock` in
+the project says LOCK PASS.
 
 `signoff/dultra_core.toml` ends in SIGNOFF PASS: core_zt35 is met at the four corners, DRC is clean in
 KLayout and Magic, LVS matches in netgen, and Rf drawn one square short is caught by core_zt35.
@@ -59,8 +59,9 @@ the band, which reads -9.0 to -10.1 dB over the corners against -15 dB after thr
 and the stretch rows psrr_stretch and wakeup_stretch. Four of its five planted faults are caught: Cf drawn
 at the first cut's size fails stability, the VBP boost leg left off fails function_tt, and the
 pre-charge count compared one cycle early and the clock gate's enable taken from the last synchroniser
-stage alone both fail the logic bench. The fifth, the series gate drivers on raw VDD, takes psrr to +0.7
-dB at tt, but the sign-off counts a fault as caught only on a row that passes without it. Both misses
+stage alone both fail the logic bench. The fifth, the series gate drivers on raw VDD, takes psrr to -1.0 to
++0.7 dB over the corners in the same run's faults check (extracted core), but the sign-off counts a
+fault as caught only on a row that passes without it. Both misses
 stand in `signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off, so the macro is not signed
 off for use: it meets every other row, the supply sag included (case D1 of the review table is closed),
 but ripple on VDD at the top of the band reaches OUT only 9 to 10 dB down, so the chip's supply must be

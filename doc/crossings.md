@@ -18,6 +18,7 @@ The rows judged are these, with the limits that the sign-off printed.
 | Row | Bench | Limit | Description |
 |---|---|---|---|
 | stability_open | stb | at least 45 deg | Phase margin of the TIA loop with both series switches open, as in the cycle of a SEL change |
+| thd_ibias | thd | at most -40 dBc | THD at 0.4 Vpp output and 35 MHz with IBIAS at each end of its operating range |
 | zt35 | ac | at least 59, at most 63 dBΩ | Transimpedance at 35 MHz (extracted core once drawn) |
 | bw | ac | at least 52.5 MHz | Upper -3 dB frequency (extracted core once drawn) |
 | noise | noise | at most 0.3 uA | Input-referred noise current, 17.5 to 52.5 MHz, from .noise (extracted core once drawn) |
@@ -31,24 +32,24 @@ The rows judged are these, with the limits that the sign-off printed.
 
 ## Results
 
-Every figure comes from one `signoff sim` run at revision fc3a23c (netlists, benches and configurations as committed) on 2026-12-23, on the schematic netlists with no mismatch. Each cell gives the figure and the sign-off's verdict. Wherever a bench holds dultra_core, that cell is the netlist extracted from its layout, and the sign-off names the run by its other blocks, which are schematic.
+Every figure comes from one `signoff sim` run at revision 2d4d5be-dirty on 2026-12-24, on the schematic netlists with no mismatch. Each cell gives the figure and the sign-off's verdict. Wherever a bench holds dultra_core, that cell is the netlist extracted from its layout, and the sign-off names the run by its other blocks, which are schematic.
 
-| Corner | stability_open | zt35 | bw | noise | noise_stretch | stability | thd | ron | wakeup | ready_after_settle | wakeup_stretch |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_hipass | 64.8804 met | 62.0613 met | 58.9356 met | 0.123701 met | 0.123701 met | 57.8057 met | -49.6854 met | 0.532664 met | 409.128 met | 20.8161 met | 409.128 missed |
-| ff_hot_lowv | 70.4876 met | 60.843 met | 106.919 met | 0.134079 met | 0.134079 met | 56.9508 met | -44.5402 met | 1.13543 met | 409.423 met | 20.4924 met | 409.423 missed |
-| ff_cold | 70.4307 met | 60.488 met | 111.224 met | 0.11107 met | 0.11107 met | 56.3392 met | -47.0897 met | 0.319555 met | 409.133 met | 20.8518 met | 409.133 missed |
-| sf_cold | 71.2238 met | 60.4849 met | 115.084 met | 0.11236 met | 0.11236 met | 56.1338 met | -48.1768 met | 1.07143 met | 409.825 met | 20.2948 met | 409.825 missed |
-| fs_cold | 70.372 met | 60.4215 met | 103.229 met | 0.11604 met | 0.11604 met | 65.6047 met | -46.6895 met | 4.7718 met | 409.803 met | 20.4255 met | 409.803 missed |
-| ss_cold_hipass | 64.7734 met | 61.7876 met | 62.1671 met | 0.107927 met | 0.107927 met | 65.0564 met | -47.6479 met | 3.58846 met | 424.91 met | 5.47155 met | 424.91 missed |
+| Corner | stability_open | thd_ibias | zt35 | bw | noise | noise_stretch | stability | thd | ron | wakeup | ready_after_settle | wakeup_stretch |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_hipass | 57.9189 met | -45.9748 (ibias_current=40u) met | 62.0272 met | 60.4351 met | 0.109521 met | 0.109521 met | 48.9309 met | -48.3774 met | 0.53492 met | 482.701 met | 22.2547 met | 482.701 missed |
+| ff_hot_lowv | 66.224 met | -43.8247 (ibias_current=40u) met | 60.6839 met | 112.002 met | 0.113719 met | 0.113719 met | 54.2536 met | -47.1408 met | 1.14152 met | 483.504 met | 21.5548 met | 483.504 missed |
+| ff_cold | 64.9814 met | -48.0309 (ibias_current=40u) met | 60.3506 met | 112.336 met | 0.0929752 met | 0.0929752 met | 54.2353 met | -50.82 met | 0.319552 met | 483.154 met | 21.7732 met | 483.154 missed |
+| sf_cold | 66.0921 met | -50.0314 (ibias_current=40u) met | 60.336 met | 116.093 met | 0.0943194 met | 0.0943194 met | 54.8943 met | -53.0019 met | 1.07117 met | 483.89 met | 21.2304 met | 483.89 missed |
+| fs_cold | 66.7071 met | -49.8955 (ibias_current=60u) met | 60.2553 met | 103.658 met | 0.0965294 met | 0.0965294 met | 67.4662 met | -51.4065 met | 4.76719 met | 657.996 met | 22.1648 met | 657.996 missed |
+| ss_cold_hipass | 58.2797 met | -48.7819 (ibias_current=60u) met | 61.7109 met | 62.4454 met | 0.0935017 met | 0.0935017 met | 60.8537 met | -49.172 met | 3.58794 met | 484.262 met | 21.1282 met | 484.262 missed |
 
 ## Missed cases
 
 These cases were missed:
 
-- wakeup_stretch, a stretch row, at ff_hot_hipass: 409.128 ns (at most 200)
-- wakeup_stretch, a stretch row, at ff_hot_lowv: 409.423 ns (at most 200)
-- wakeup_stretch, a stretch row, at ff_cold: 409.133 ns (at most 200)
-- wakeup_stretch, a stretch row, at sf_cold: 409.825 ns (at most 200)
-- wakeup_stretch, a stretch row, at fs_cold: 409.803 ns (at most 200)
-- wakeup_stretch, a stretch row, at ss_cold_hipass: 424.91 ns (at most 200)
+- wakeup_stretch, a stretch row, at ff_hot_hipass: 482.701 ns (at most 200)
+- wakeup_stretch, a stretch row, at ff_hot_lowv: 483.504 ns (at most 200)
+- wakeup_stretch, a stretch row, at ff_cold: 483.154 ns (at most 200)
+- wakeup_stretch, a stretch row, at sf_cold: 483.89 ns (at most 200)
+- wakeup_stretch, a stretch row, at fs_cold: 657.996 ns (at most 200)
+- wakeup_stretch, a stretch row, at ss_cold_hipass: 484.262 ns (at most 200)

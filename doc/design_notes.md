@@ -322,26 +322,25 @@ microseconds, the boost-off fault reran it at every corner, and the start-up dec
 run. Each transient deck now ends once the settling it must show is shown, THD is read over 18 periods
 at 256 points, the transient decks use KLU, and the boost-off fault runs one function bench at tt. The
 sign-off also starts runs in the order of the rows that need them, so the sag and slow-ramp rows, the
-longest runs, now come first among the project's rows. In the clean-clone CI run of revision e9f291f,
-alone on 8 cores, the whole `.ci/run` took 1240 s of wall time and 131 CPU-minutes, the macro's spec
-check 1033 s and its faults check 142 s. The last clean-clone run, of 0098d0c with the same circuits,
-took 1533 s and 164 CPU-minutes, every bench about 20 % slower on the same machine. The bench runs of
-e9f291f took these times (from the file times of each
-run's folder, so a run that waited for a core counts its wait):
+longest runs, now come first among the project's rows. In the clean-clone CI run of revision 2d4d5be on
+8 cores, the whole `.ci/run` took 1443 s of wall time and 161 CPU-minutes, the macro's spec check
+1243 s and its faults check 123 s. An earlier clean-clone run of the same circuits (e9f291f) took 1240 s
+and 131 CPU-minutes, every bench some 20 % faster on the same machine. The bench runs of 2d4d5be took
+these times (from the file times of each run's folder, so a run that waited for a core counts its wait):
 
 | Bench | Runs | Longest run (s) | All runs (CPU-min) |
 |---|---|---|---|
-| model | 4 | 377 (tt) | 22.1 |
-| wakeup | 14 | 108 (ss_cold) | 21.5 |
-| startup | 4 | 260 (ss_hot) | 17.1 |
-| sag | 2 | 493 (ss_cold) | 15.9 |
-| ramp | 4 | 341 (ff_hot) | 15.6 |
-| thd | 28 | 38 (ss_hot, sample 10) | 12.7 |
-| function | 4 | 156 (ss_cold) | 10.1 |
-| sleep | 4 | 103 (tt) | 6.5 |
-| flow | 1 | 78 | 1.3 |
-| ac | 24 | 4 (ss_cold) | 1.2 |
-| stb, psrr, ron, noise, logic | 17 | 8 (stb, ff_hot) | 1.3 |
+| wakeup | 14 | 126 (tt, sample 9) | 28.1 |
+| model | 4 | 455 (tt) | 27.0 |
+| startup | 4 | 366 (ss_cold) | 23.5 |
+| ramp | 4 | 376 (ff_hot) | 18.0 |
+| sag | 2 | 551 (ss_cold) | 17.9 |
+| thd | 28 | 47 (ss_hot, sample 8) | 15.5 |
+| function | 4 | 202 (ss_cold) | 12.5 |
+| sleep | 4 | 131 (tt) | 8.2 |
+| flow | 1 | 91 | 1.5 |
+| ac | 24 | 5 (tt, sample 20) | 1.5 |
+| stb, noise, ron, psrr, logic | 17 | 9 (stb, ss_hot) | 1.7 |
 
 The start-up deck then ended 1.8 us after the ramp, and with seven pre-charge cycles its last 200 ns at
 ss_hot drifted 2.01 mV against the post script's 2 mV, so it now ends 2 us after the ramp, some 10 % more
