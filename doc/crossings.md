@@ -32,7 +32,7 @@ The rows judged are these, with the limits that the sign-off printed.
 
 ## Results
 
-Every figure comes from one `signoff sim` run at revision 2d4d5be-dirty on 2026-12-24, on the schematic netlists with no mismatch. Each cell gives the figure and the sign-off's verdict. Wherever a bench holds dultra_core, that cell is the netlist extracted from its layout, and the sign-off names the run by its other blocks, which are schematic.
+Every figure comes from one `signoff sim` run at revision 2d4d5be on 2026-12-24, on the schematic netlists with no mismatch. Each cell gives the figure and the sign-off's verdict. Wherever a bench holds dultra_core, that cell is the netlist extracted from its layout, and the sign-off names the run by its other blocks, which are schematic.
 
 | Corner | stability_open | thd_ibias | zt35 | bw | noise | noise_stretch | stability | thd | ron | wakeup | ready_after_settle | wakeup_stretch |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

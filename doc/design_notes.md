@@ -346,6 +346,11 @@ The start-up deck then ended 1.8 us after the ramp, and with seven pre-charge cy
 ss_hot drifted 2.01 mV against the post script's 2 mV, so it now ends 2 us after the ramp, some 10 % more
 time on its four runs.
 
+**The crossings report could not read a row run at parameter values.** thd_ibias prints its worst as
+"at ff_hot_hipass ibias_current=40u; 2 values from ...", which the report's row pattern rejected, so
+`make crossings` failed after its runs. The report now reads the parameter values and the count, holds
+them to the row's own at table, and shows them beside the figure.
+
 **A static sweep inside the sag deck took over ten minutes.** The deck finds the switch test's trip on a
 copy of the bias block, but every DC point also solved the whole macro, and every other point needed
 gmin stepping. The deck now bisects ten operating points with the macro unpowered, in under a minute.
