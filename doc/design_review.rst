@@ -334,8 +334,8 @@ made on the current circuit. Rows written before the core was drawn give figures
      - minor
      - Faults aimed at the shortest bench that catches them (boost-off on one function run at tt), runs
        that end once the settling they show is shown, THD on 18 periods, KLU in the transient decks.
-     - CI, which prints its wall and CPU time: 1443 s and 161 CPU-minutes on 8 cores in the clean-clone
-       run of 2d4d5be, with the per-bench times in the design notes; run, met
+     - CI, which prints its wall and CPU time: 1424 s and 153 CPU-minutes on 8 cores in the clean-clone
+       run of 1e9df72, with the per-bench times in the design notes; run, met
    * - E1
      - The document read as if the clock gate were open while EN is low, since bias_ok is then low.
      - serious

@@ -39,7 +39,7 @@ CLK, EN, SEL ── dultra_seq ── bias_on, pre, sel_a, sel_b, oe, READY
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision 2d4d5be with an empty HOME, which runs
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 1e9df72 with an empty HOME, which runs
 `signoff run signoff/dultra.toml` for the macro and `signoff run signoff/dultra_core.toml` for the drawn
 core alone. Wherever a bench holds the core, the core is the netlist that Magic extracts from its layout,
 capacitance only. The other blocks (selector, hold capacitor, bias, output gate and the sequencer's kit
@@ -47,7 +47,7 @@ cells) are not drawn and run as schematic netlists with junction areas and estim
 signoff's `spec/values.csv` labels such runs "schematic" because of them. The model rows come from the
 Python model, whose parameters are read from the same extracted runs. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C, low passives), ss_hot (1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low
-passives). The whole CI run took 1443 s of wall time on 8 cores and 161 CPU-minutes (both printed by
+passives). The whole CI run took 1424 s of wall time on 8 cores and 153 CPU-minutes (both printed by
 `.ci/run`), and the design notes give its per-bench times. The clone lay outside the project's folder,
 so the sign-off's lock check had no `../shared/lock` to compare and read N/A there; `signoff lock` in
 the project says LOCK PASS.

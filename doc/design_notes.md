@@ -322,25 +322,25 @@ microseconds, the boost-off fault reran it at every corner, and the start-up dec
 run. Each transient deck now ends once the settling it must show is shown, THD is read over 18 periods
 at 256 points, the transient decks use KLU, and the boost-off fault runs one function bench at tt. The
 sign-off also starts runs in the order of the rows that need them, so the sag and slow-ramp rows, the
-longest runs, now come first among the project's rows. In the clean-clone CI run of revision 2d4d5be on
-8 cores, the whole `.ci/run` took 1443 s of wall time and 161 CPU-minutes, the macro's spec check
-1243 s and its faults check 123 s. An earlier clean-clone run of the same circuits (e9f291f) took 1240 s
-and 131 CPU-minutes, every bench some 20 % faster on the same machine. The bench runs of 2d4d5be took
+longest runs, now come first among the project's rows. In the clean-clone CI run of revision 1e9df72 on
+8 cores, the whole `.ci/run` took 1424 s of wall time and 153 CPU-minutes, the macro's spec check
+1209 s and its faults check 144 s. An earlier clean-clone run of the same circuits (e9f291f) took 1240 s
+and 131 CPU-minutes, every bench some 20 % faster on the same machine. The bench runs of 1e9df72 took
 these times (from the file times of each run's folder, so a run that waited for a core counts its wait):
 
 | Bench | Runs | Longest run (s) | All runs (CPU-min) |
 |---|---|---|---|
-| wakeup | 14 | 126 (tt, sample 9) | 28.1 |
-| model | 4 | 455 (tt) | 27.0 |
-| startup | 4 | 366 (ss_cold) | 23.5 |
-| ramp | 4 | 376 (ff_hot) | 18.0 |
-| sag | 2 | 551 (ss_cold) | 17.9 |
-| thd | 28 | 47 (ss_hot, sample 8) | 15.5 |
-| function | 4 | 202 (ss_cold) | 12.5 |
-| sleep | 4 | 131 (tt) | 8.2 |
-| flow | 1 | 91 | 1.5 |
-| ac | 24 | 5 (tt, sample 20) | 1.5 |
-| stb, noise, ron, psrr, logic | 17 | 9 (stb, ss_hot) | 1.7 |
+| model | 4 | 458 (tt) | 26.2 |
+| wakeup | 14 | 122 (tt) | 24.9 |
+| startup | 4 | 304 (ff_hot) | 19.7 |
+| ramp | 4 | 391 (ff_hot) | 19.3 |
+| sag | 2 | 558 (ss_cold) | 17.9 |
+| thd | 28 | 47 (ss_hot) | 14.7 |
+| function | 4 | 196 (tt) | 12.2 |
+| sleep | 4 | 111 (ss_cold) | 7.3 |
+| flow | 1 | 95 | 1.6 |
+| ac | 24 | 5 (tt, sample 12) | 1.5 |
+| stb, noise, psrr, ron, logic | 17 | 9 (stb, ss_hot) | 1.6 |
 
 The start-up deck then ended 1.8 us after the ramp, and with seven pre-charge cycles its last 200 ns at
 ss_hot drifted 2.01 mV against the post script's 2 mV, so it now ends 2 us after the ramp, some 10 % more
