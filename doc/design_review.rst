@@ -405,3 +405,8 @@ made on the current circuit. Rows written before the core was drawn give figures
      - minor
      - None in this revision.
      - not run: a transistor run of the gate and the SEL synchroniser with the SEL edge stepped across CLK
+   * - P1
+     - EN raised 100 ns after a 20 ns supply ramp misses the 1 us wake-up: bias_ok waits for VDDG.
+     - minor
+     - Documents ask for VDD in range 2 us first.
+     - not run: no bench raises EN soon after a ramp

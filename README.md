@@ -3,8 +3,8 @@
 DULTRA is the receive preamplifier macro of a CMUT ultrasound probe chip, in SKY130 for a 1.62 to 1.98 V
 supply and 0 to 85 C. A resistive-feedback transimpedance amplifier turns the echo current of one of two CMUT
 elements into a single-ended voltage for the TGC input, at 61 dBOhm over 17.5 to 52.5 MHz. The macro sleeps
-while the pulser fires, drawing only leakage, and a SystemVerilog sequencer wakes it in about 20 cycles of its 40 MHz clock
-once EN rises. READY tells the chip when gain and output level have settled.
+while the pulser fires, drawing only leakage, and a SystemVerilog sequencer wakes it from sleep in about 20
+cycles of its 40 MHz clock once EN rises. READY tells the chip when gain and output level have settled.
 
 The core's gain node is cascoded on both sides, and a current bleed under the input cascode lets the load
 carry only a third of the input device's current, so the cascoded load fits in the room left at 1.62 V. The
@@ -32,7 +32,7 @@ CLK, EN, SEL ── dultra_seq ── bias_on, pre, sel_a, sel_b, oe, READY
 | ELEM_A, ELEM_B | analog in | CMUT elements. The unselected one, and both while asleep, are grounded |
 | IBIAS | analog in | 40 to 60 uA (50 uA nominal) from the chip's PMOS bias source. Clamped to VDD while asleep, so the source stops |
 | CLK | in | 36 to 44 MHz (40 MHz nominal). Gated off inside the macro while asleep and while READY is high with nothing pending |
-| EN | in | High wakes the macro, low puts it to sleep at once. May be high while VDD ramps |
+| EN | in | High wakes the macro, low puts it to sleep at once. May be high while VDD ramps. The wake-up time holds once VDD has been in range for 2 us, five time constants of the series gates' filtered supply VDDG. EN raised sooner, or held high through the ramp, gives a later READY. |
 | SEL | in | Low selects ELEM_A, high ELEM_B. Synchronised, may change at any time |
 | OUT | analog out | Into 3.2 pF in parallel with 310 kOhm. Pulled to VSS while not enabled |
 | READY | out | High only while gain and output level are settled. Falls at once if the supply sags so far that the series switch's test fails |

@@ -12,7 +12,7 @@ DULTRA is the receive preamplifier of a CMUT probe chip, built in SKY130. One of
 | ELEM_B | analog in | CMUT element B, selected while SEL is high. Grounded while unselected or asleep |
 | IBIAS | analog in | 40 to 60 uA (50 uA nominal) from the chip's PMOS bias source. Held at VDD while asleep, so the source stops |
 | CLK | in | 36 to 44 MHz clock (40 MHz nominal), gated off inside the macro while asleep |
-| EN | in | High wakes the macro, low puts it to sleep at once. May be high while VDD ramps |
+| EN | in | High wakes the macro, low puts it to sleep at once. May be high while VDD ramps. The wake-up time holds once VDD has been in range for 2 us, five time constants of the series gates' filtered supply VDDG. EN raised sooner, or held high through the ramp, gives a later READY. |
 | SEL | in | Element select, synchronised inside, so it may change at any time |
 | OUT | analog out | To the TGC input. Pulled to VSS while the output is not enabled |
 | READY | out | High only while gain and output level are settled |

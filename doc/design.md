@@ -3,7 +3,7 @@
 DULTRA turns the echo current of one of two CMUT elements into a voltage for the TGC input. The core is a
 resistive-feedback transimpedance amplifier: Rf (about 1.18 kOhm) sets 61 dBOhm, and a high-gain amplifier
 holds its input node IN nearly still, so the element's 45 pF takes almost none of the echo current. Between echoes the macro
-sleeps, and a small sequencer wakes it in about 20 cycles of its 40 MHz clock.
+sleeps, and a small sequencer wakes it from sleep in about 20 cycles of its 40 MHz clock.
 
 ## Signal path
 
@@ -123,6 +123,8 @@ pre-charge cycles and eight settling cycles IN was still 0.3 V short at release 
 which left READY only 3 ns after settling. With seven and eight, `make clock-tolerance` (revision
 326ae95, recorded in `doc/clock_tolerance.md`) gives READY 16.5 to 17.0 ns after settling at 44 MHz and
 27.1 to 28.1 ns at 36 MHz at the four corners, with the wake-up 434 to 545 ns.
+After power-up, bias_ok also waits for VDDG through the switch test, so EN raised 100 ns after a 20 ns
+supply ramp misses the 1 us wake-up at tt, ss_cold and ss_hot, and READY then rises later.
 
 ## Sequencer
 
